@@ -1,0 +1,173 @@
+* Fretta whole ADC: eight DC levels, start-up and power
+* ----------------------------------------------------------------------------
+* levels.sp : whole ADC converting eight DC levels
+* ----------------------------------------------------------------------------
+
+.include spice/bootstrap_switch.spice
+.include spice/sar_dac1.spice
+.include spice/residue_amp.spice
+.include spice/comparator.spice
+.include spice/sar_dac2.spice
+.include spice/fretta_analog.spice
+.include spice/fretta_logic.spice
+
+* ----------------------------------------------------------------------------
+* Levels, in the order converted
+* ----------------------------------------------------------------------------
+* The end levels sit within 0.6 % of full scale, so that a converter whose
+* range falls short of 2 Vpp saturates there and fails the endpoint fit.
+
+.param level1 = -0.993994
+.param level2 = -0.60140
+.param level3 = -0.36312
+.param level4 = -0.09456
+.param level5 =  0.12614
+.param level6 =  0.39274
+.param level7 =  0.63298
+.param level8 =  0.996240
+.param vin_cm = 0.85
+
+* Sample k is taken at 15.5 us + 20 us k and read at 31.5 us + 20 us k
+.param frame = 20u
+.param first_read = 31.5u
+
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+
+vvdd   vdd     0 pwl(0 0 10u {vdd})
+vvrefp vrefp_s 0 1.45
+vvrefn vrefn_s 0 0.35
+vvcm   vcm_s   0 0.9
+rrefp  vrefp_s vrefp 50
+rrefn  vrefn_s vrefn 50
+rvcm   vcm_s   vcm   50
+
+* Bias generator output: 1 uA that follows the supply ramp
+ibias  vdd ibias pwl(0 0 10u 1u)
+rbias  vdd ibias 100meg
+
+* ----------------------------------------------------------------------------
+* Clock and reset
+* ----------------------------------------------------------------------------
+
+vclk   clk_s  0 pulse(0 {vdd} 0 2n 2n 498n 1u)
+rclk   clk_s  clk 50
+vrst   rst_s  0 pwl(0 0 12.25u 0 12.252u {vdd})
+rrst   rst_s  rst_n 50
+
+* ----------------------------------------------------------------------------
+* Input source, 1 kohm with 5 pF a side
+* ----------------------------------------------------------------------------
+
+.param t0 = 4u
+vinp_s inp_s 0 pwl(
++ 0 {vin_cm+level4/2}
++ {t0+2*frame} {vin_cm+level4/2}  {t0+2*frame+2n} {vin_cm+level1/2}
++ {t0+3*frame} {vin_cm+level1/2}  {t0+3*frame+2n} {vin_cm+level8/2}
++ {t0+4*frame} {vin_cm+level8/2}  {t0+4*frame+2n} {vin_cm+level5/2}
++ {t0+5*frame} {vin_cm+level5/2}  {t0+5*frame+2n} {vin_cm+level2/2}
++ {t0+6*frame} {vin_cm+level2/2}  {t0+6*frame+2n} {vin_cm+level7/2}
++ {t0+7*frame} {vin_cm+level7/2}  {t0+7*frame+2n} {vin_cm+level3/2}
++ {t0+8*frame} {vin_cm+level3/2}  {t0+8*frame+2n} {vin_cm+level6/2} )
+vinn_s inn_s 0 pwl(
++ 0 {vin_cm-level4/2}
++ {t0+2*frame} {vin_cm-level4/2}  {t0+2*frame+2n} {vin_cm-level1/2}
++ {t0+3*frame} {vin_cm-level1/2}  {t0+3*frame+2n} {vin_cm-level8/2}
++ {t0+4*frame} {vin_cm-level8/2}  {t0+4*frame+2n} {vin_cm-level5/2}
++ {t0+5*frame} {vin_cm-level5/2}  {t0+5*frame+2n} {vin_cm-level2/2}
++ {t0+6*frame} {vin_cm-level2/2}  {t0+6*frame+2n} {vin_cm-level7/2}
++ {t0+7*frame} {vin_cm-level7/2}  {t0+7*frame+2n} {vin_cm-level3/2}
++ {t0+8*frame} {vin_cm-level3/2}  {t0+8*frame+2n} {vin_cm-level6/2} )
+rinp   inp_s vinp 1k
+rinn   inn_s vinn 1k
+cinp   vinp 0 5p
+cinn   vinn 0 5p
+
+* ----------------------------------------------------------------------------
+* Converter
+* ----------------------------------------------------------------------------
+
+xlogic clk rst_n comp1 comp2 track amp rst cmfb1 cmfb2 sample clear clk1 clk2
++ ctrl1_10 ctrl1_9 ctrl1_8 ctrl1_7 ctrl1_6 ctrl1_5 ctrl1_4 ctrl1_3 ctrl1_2 ctrl1_1 ctrl1_0
++ ctrl2_6 ctrl2_5 ctrl2_4 ctrl2_3 ctrl2_2 ctrl2_1 ctrl2_0
++ dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid
++ fretta_logic
+
+xadc vinp vinn track
++ ctrl1_10 ctrl1_9 ctrl1_8 ctrl1_7 ctrl1_6 ctrl1_5 ctrl1_4 ctrl1_3 ctrl1_2 ctrl1_1 ctrl1_0
++ clk1 comp1 amp rst rst_n cmfb1 cmfb2 sample clear
++ ctrl2_6 ctrl2_5 ctrl2_4 ctrl2_3 ctrl2_2 ctrl2_1 ctrl2_0
++ clk2 comp2 vrefp vrefn vcm ibias vdd 0 fretta_analog
+
+* ----------------------------------------------------------------------------
+* Run and measure
+* ----------------------------------------------------------------------------
+
+.save v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4)
++ v(dout3) v(dout2) v(dout1) v(dout0) v(valid) v(vdd)
++ vvdd#branch vvrefp#branch vvrefn#branch vvcm#branch
+.tran 5n 192u
+
+.control
+run
+
+* Conversions and their inputs
+let read_first = 31.5e-6
+let frame = 20e-6
+let levels = vector(9)
+let levels[0] = -0.09456
+let levels[1] = -0.09456
+let levels[2] = -0.993994
+let levels[3] =  0.996240
+let levels[4] =  0.12614
+let levels[5] = -0.60140
+let levels[6] =  0.63298
+let levels[7] = -0.36312
+let levels[8] =  0.39274
+let vdd_now = v(vdd)[length(v(vdd))-1]
+echo "vdd = $&vdd_now" > levels.txt
+echo "conversions = 9" >> levels.txt
+let k = 0
+while k < 9
+  let t_read = read_first + k*frame
+  let vin_now = levels[k]
+  meas tran b11 find v(dout11) at=$&t_read
+  meas tran b10 find v(dout10) at=$&t_read
+  meas tran b9 find v(dout9) at=$&t_read
+  meas tran b8 find v(dout8) at=$&t_read
+  meas tran b7 find v(dout7) at=$&t_read
+  meas tran b6 find v(dout6) at=$&t_read
+  meas tran b5 find v(dout5) at=$&t_read
+  meas tran b4 find v(dout4) at=$&t_read
+  meas tran b3 find v(dout3) at=$&t_read
+  meas tran b2 find v(dout2) at=$&t_read
+  meas tran b1 find v(dout1) at=$&t_read
+  meas tran b0 find v(dout0) at=$&t_read
+  meas tran vld find v(valid) at=$&t_read
+  echo "vin_$&k = $&vin_now" >> levels.txt
+  echo "valid_$&k = $&vld" >> levels.txt
+  echo "bits_$&k = $&b11 $&b10 $&b9 $&b8 $&b7 $&b6 $&b5 $&b4 $&b3 $&b2 $&b1 $&b0" >> levels.txt
+  let k = k + 1
+end
+
+* Whole conversions after the start-up one, rise 0 to rise 0
+let t_from = 23e-6
+let t_to = 183e-6
+let window = t_to - t_from
+meas tran q_vdd integ i(vvdd) from=23u to=183u
+meas tran q_vrefp integ i(vvrefp) from=23u to=183u
+meas tran q_vrefn integ i(vvrefn) from=23u to=183u
+meas tran q_vcm integ i(vvcm) from=23u to=183u
+echo "window_s = $&window" >> levels.txt
+echo "charge_vdd = $&q_vdd" >> levels.txt
+echo "volts_vdd = $&vdd_now" >> levels.txt
+echo "charge_vrefp = $&q_vrefp" >> levels.txt
+echo "volts_vrefp = 1.45" >> levels.txt
+echo "charge_vrefn = $&q_vrefn" >> levels.txt
+echo "volts_vrefn = 0.35" >> levels.txt
+echo "charge_vcm = $&q_vcm" >> levels.txt
+echo "volts_vcm = 0.9" >> levels.txt
+.endc
+
+.end

@@ -1,0 +1,128 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst : findings against the Fretta plan and their cover
+.. ----------------------------------------------------------------------------
+
+Fretta design review
+====================
+
+1 Findings
+----------
+
+The plan of the converter was reviewed against the specification before any
+circuit was designed. The review worked concrete cases through the plan by
+hand. The table below gives each finding with its failing case, severity, the
+fix that was taken into the plan, and the run or test that now covers it.
+Serious findings whose cover is not built yet stay open in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the half-LSB1 shift kept through the final DAC update the residue
+       is one-sided, so a +5 mV comparator offset at +20 mV input puts the
+       amplified residue beyond the stage-2 range and dout 10 LSB low.
+     - serious
+     - The half unit has its own control line (``ctrl1[10]``) and is switched
+       in the final update, which centres the residue on zero.
+     - ``levels`` rows (L4 and L5 near a stage-1 threshold), every corner and
+       five mismatch samples.
+   * - R2
+     - The stage-2 top-plate parasitic Cp2 (about 15 fF) shrinks the stage-2
+       steps against the sampled residue by 3 %, a +-1 LSB sawtooth.
+     - serious
+     - Cx is 24 Cu2 less the estimated Cp2, and the bridge capacitor includes
+       its node parasitic. Inter-stage gain error budget 1 %.
+     - ``residue`` bench: ``gain_error_pct`` (project row ``interstage_gain``)
+       and the measured gain, every corner; ``levels`` rows.
+   * - R3
+     - Phase transitions shared clock edges, so the DAC return could reach
+       the summing node before S2 opened (57 LSB2 of error).
+     - serious
+     - The timing table of the plan, section 4, with S2 opening on the rising
+       edge of cycle 0 and the other transitions on later edges.
+     - ``levels`` and ``residue`` benches run the real phases. The logic's
+       self-checking bench is not built yet (pending).
+   * - R4
+     - Shorting Cf does not store the OTA offset, which was missing from the
+       redundancy budget.
+     - moderate
+     - Redundancy shared out as 6 mV comparator, 4 mV OTA, 4 mV noise and
+       1.5 mV settling and kickback.
+     - ``comparator`` bench (offset) and the ``levels_mismatch`` row.
+   * - R5
+     - All eight levels had the same stage-1 residue, so an inter-stage gain
+       error vanished in the endpoint fit.
+     - serious
+     - Levels with residues of both signs from 4 to 30 LSB, two of them near a
+       stage-1 threshold.
+     - ``levels`` rows. The model agreement row is pending with the model.
+   * - R6
+     - In reset the OTA runs at unity feedback with a light load and its loop
+       was unstable while the amplification loop showed 68 degrees.
+     - serious
+     - ``ota_loop`` reports the worse of the amplification and reset phases
+       for both loops.
+     - ``ota_pm`` and ``cm_pm`` rows.
+   * - R7
+     - Settling had been derived for one pole, and stage-2 top plates carried
+       part of the previous residue into the next.
+     - moderate
+     - OTA sized for two-pole settling. The stage-2 top plates and bridge
+       nodes are cleared to vcm in cycles 9 to 18. The residue bench settles a
+       largest residue after one of the other sign.
+     - ``settling`` row.
+   * - R8
+     - Eight levels runs of 15 CPU minutes, plus faults in blocks without a
+       short bench, did not fit a 30-minute CI.
+     - moderate
+     - The levels run is held to 10 CPU minutes (limit 20 minutes on its
+       bench), and planted faults aim at short benches.
+     - CPU time of the levels run, recorded in the README.
+   * - R9
+     - After the supply ramp the outputs rest at 0 V and cut off the NMOS
+       input pair through the shorted Cf, so the amplifier can stay dead.
+     - serious
+     - While ``rst_n`` is low the summing nodes are held at vcm and the CMFB
+       capacitors are precharged.
+     - ``startup`` row (first conversion after the ramp) and
+       ``startup_cm_v`` of the ``residue`` bench.
+   * - R10
+     - The summing nodes and the CMFB node are held only by charge, so .op is
+       singular or biased through gmin, and .noise of a StrongARM at its .op
+       means nothing.
+     - serious
+     - AC and noise benches run a transient to steady state and tie those
+       nodes through 1 Tohm to the voltages found. Comparator noise comes
+       from .noise of the input pair at integration bias over the measured
+       integration time.
+     - ``ota_gain``, ``ota_pm``, ``cm_pm`` and ``noise`` rows.
+   * - R11
+     - Stage 2 samples on its top plate, so a Cp2 19 fF above its estimate
+       grows D2 by 4 %. The eight levels stay within 1.7 LSB and the model,
+       which lacks the error, reports 68 dB where the converter makes
+       about 63.4 dB.
+     - serious
+     - The residue bench measures the stage-2 steps with the real comparator,
+       switches and wiring against a stage-1 unit step, and holds the ratio
+       to the 1 % budget. The model is to take that ratio as its inter-stage
+       gain.
+     - Project row ``interstage_gain`` on ``residue.gain_error_pct``, every
+       corner. The model's use of it is pending with the model.
+   * - R12
+     - The stage-1 top-plate parasitics (0.15 pF and the half unit) shrink
+       every DAC step by 2.0/2.17, so with a 1 V reference span the converter
+       saturates at about +-0.92 V. The old end levels (-0.869 V and
+       +0.903 V) never reached the lost range.
+     - serious
+     - The reference span is widened to 1.1 V (vrefp 1.45 V, vrefn 0.35 V),
+       the ratio of total top-plate capacitance to 64 Cu1 with margin, and
+       the end levels move to -0.99399 V and +0.99624 V.
+     - ``levels`` rows, and the project row ``fullscale`` on
+       ``levels.fullscale_vpp`` (span of the endpoint line, at least 2 Vpp).

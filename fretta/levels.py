@@ -1,0 +1,123 @@
+# ----------------------------------------------------------------------------
+# levels.py : static levels, start-up and power of the whole ADC
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+
+from fretta.results import ResultError, read_results, scalar
+
+BITS = 12
+FULL_SCALE_CODES = 2 ** BITS
+
+# A bit read between these fractions of vdd was not decided
+LOGIC_LOW = 0.2
+LOGIC_HIGH = 0.8
+
+
+def code_from_bits(volts, vdd):
+    """Output code from the dout bit voltages, most significant first."""
+    volts = np.asarray(volts, dtype=float)
+    if volts.size != BITS:
+        raise ResultError(f"expected {BITS} dout bits, got {volts.size}")
+    undecided = (volts > LOGIC_LOW * vdd) & (volts < LOGIC_HIGH * vdd)
+    if undecided.any():
+        raise ResultError(f"dout bit between logic levels: {volts.tolist()}")
+    bits = (volts >= LOGIC_HIGH * vdd).astype(int)
+    return int(bits @ (1 << np.arange(BITS - 1, -1, -1)))
+
+
+def endpoint_fit(vin, codes):
+    """Error of each code from the line through the lowest and highest input.
+
+    Returns (errors in LSB, slope in codes per volt).
+    """
+    vin = np.asarray(vin, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if vin.size != codes.size or vin.size < 3:
+        raise ResultError("endpoint fit needs at least three levels with codes")
+    low, high = np.argmin(vin), np.argmax(vin)
+    if vin[high] == vin[low]:
+        raise ResultError("endpoint fit needs two distinct inputs")
+    slope = (codes[high] - codes[low]) / (vin[high] - vin[low])
+    if slope <= 0:
+        raise ResultError(f"codes fall as the input rises (slope {slope:g} per volt)")
+    line = codes[low] + slope * (vin - vin[low])
+    return codes - line, slope
+
+
+def worst(errors):
+    """Largest magnitude, whatever its sign."""
+    return float(np.max(np.abs(errors)))
+
+
+def power(charges, volts, window):
+    """Average power drawn from the sources, in watts.
+
+    charges: integral of each source's ngspice branch current over the
+    window, which is negative for a source that delivers current.
+    """
+    if window <= 0:
+        raise ResultError(f"power window must be positive, got {window}")
+    if set(charges) != set(volts):
+        raise ResultError("every source needs both its charge and its voltage")
+    return -sum(volts[name] * charges[name] for name in charges) / window
+
+
+def evaluate(values):
+    """Figures of the levels bench from its result file."""
+    vdd = scalar(values, "vdd")
+    count = int(scalar(values, "conversions"))
+    if count < 4:
+        raise ResultError(f"too few conversions: {count}")
+
+    vin = [scalar(values, f"vin_{index}") for index in range(count)]
+    codes = []
+    for index in range(count):
+        if scalar(values, f"valid_{index}") < LOGIC_HIGH * vdd:
+            raise ResultError(f"conversion {index} was read while valid was low")
+        if f"bits_{index}" not in values:
+            raise ResultError(f"missing result bits_{index}")
+        codes.append(code_from_bits(values[f"bits_{index}"], vdd))
+
+    # The first conversion repeats the second level's input
+    if vin[0] != vin[1]:
+        raise ResultError("the start-up conversion must repeat the next input")
+    startup = abs(codes[0] - codes[1])
+
+    errors, slope = endpoint_fit(vin[1:], codes[1:])
+
+    sources = [name[len("charge_"):] for name in values if name.startswith("charge_")]
+    if not sources:
+        raise ResultError("no source charges in the results")
+    charges = {name: scalar(values, f"charge_{name}") for name in sources}
+    volts = {name: scalar(values, f"volts_{name}") for name in sources}
+    watts = power(charges, volts, scalar(values, "window_s"))
+
+    figures = {
+        "inl_lsb": worst(errors),
+        "startup_error_lsb": float(startup),
+        "power_uw": watts * 1e6,
+        "fullscale_vpp": FULL_SCALE_CODES / slope,
+    }
+    for index, code in enumerate(codes):
+        figures[f"code_{index}"] = float(code)
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = evaluate(read_results(os.path.join(folder, "levels.txt")))
+    except ResultError as error:
+        print(f"levels: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,76 @@
+* ----------------------------------------------------------------------------
+* comparator.spice : StrongARM comparator with NAND output latch
+* ----------------------------------------------------------------------------
+
+.subckt comparator inp inn clk outp outn vdd vss
+
+* clock input and buffer
+Xclk_in_n   clkb  clk   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xclk_in_p   clkb  clk   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* drives the tail and four reset gates, about 8 fF
+Xclk_buf_n  clki  clkb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xclk_buf_p  clki  clkb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* tail
+* The long channel holds the pair near 7 uA a side while it integrates (tt,
+* noise_comparator operating point), close to weak inversion, for gm/Id.
+Xtail       tail  clki  vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* input pair
+* 8 um2 each for offset. The kit's 3.356 mV um per device (Pelgrom), with its
+* 1.06 short-length factor at l = 1, gives 1.77 mV sigma for the pair. Shorter
+* than 2 um, so less channel charge is pulled from the drains at the clock edge.
+Xin_p       dp    inp   tail vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xin_n       dn    inn   tail vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* integration capacitors
+* 50 fF on each drain stretches the integration to about 1.3 ns at tt, which
+* brings the input-referred noise under 0.4 mV (noise_comparator bench)
+Xcint_p     dp    vss   sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+Xcint_n     dn    vss   sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* cross-coupled latch
+* referred to the input through the integration gain, so 0.5 um2 is enough
+Xlatch_na   oa    ob    dp   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlatch_nb   ob    oa    dn   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlatch_pa   oa    ob    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlatch_pb   ob    oa    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reset switches
+Xreset_oa   oa    clki  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xreset_ob   ob    clki  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xreset_dp   dp    clki  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xreset_dn   dn    clki  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* latch output buffers
+* Inverter gates load oa and ob the same whatever the SR latch holds, which
+* keeps the previous decision from biasing the next one.
+Xbuf_a1_n   oab   oa    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbuf_a1_p   oab   oa    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xbuf_a2_n   seta  oab   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbuf_a2_p   seta  oab   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xbuf_b1_n   obb   ob    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbuf_b1_p   obb   ob    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xbuf_b2_n   setb  obb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbuf_b2_p   setb  obb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* SR latch
+* oa falls when v(inp) > v(inn) and sets outp, ob falls and sets outn
+Xnand_p_na  nand_p seta vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnand_p_nb  outp  outn  nand_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnand_p_pa  outp  seta  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnand_p_pb  outp  outn  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnand_n_na  nand_n setb vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnand_n_nb  outn  outp  nand_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnand_n_pa  outn  setb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnand_n_pb  outn  outp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire loads (estimate)
+cw_dp       dp    vss  1f
+cw_dn       dn    vss  1f
+cw_oa       oa    vss  1f
+cw_ob       ob    vss  1f
+cw_outp     outp  vss  2f
+cw_outn     outn  vss  2f
+
+.ends comparator

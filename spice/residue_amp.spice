@@ -1,0 +1,206 @@
+* ----------------------------------------------------------------------------
+* residue_amp.spice : residue amplifier, Miller OTA with SC CMFB
+* ----------------------------------------------------------------------------
+
+.subckt residue_amp inp inn outp outn vcm ibias amp rst rst_n cmfb1 cmfb2 vdd vss
+
+* ----------------------------------------------------------------------------
+* Control inputs
+* ----------------------------------------------------------------------------
+
+* amp, S1 drive (minimum inverters, S1 gates are below 5 fF)
+Xamp_in_n   ampb   amp    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xamp_in_p   ampb   amp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xamp_buf_n  ampi   ampb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xamp_buf_p  ampi   ampb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* rst, Cf reset drive, held off while rst_n is low
+Xrst_in_n   rstb   rst    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrst_in_p   rstb   rst    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrst_nor_n1 rsti   rstb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrst_nor_n2 rsti   pre    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrst_nor_p1 rstnor rstb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrst_nor_p2 rsti   pre    rstnor vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrst_inv_n  rstib  rsti   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrst_inv_p  rstib  rsti   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* rst_n, power-on precharge drive (pre is high while rst_n is low)
+Xpre_in_n   pre    rst_n  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpre_in_p   pre    rst_n  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xpre_buf_n  preb   pre    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpre_buf_p  preb   pre    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* cmfb1 and cmfb2 inputs
+Xc1_in_n    c1b    cmfb1  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xc1_in_p    c1b    cmfb1  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xc2_in_n    c2b    cmfb2  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xc2_in_p    c2b    cmfb2  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Non-overlap of the CMFB phases
+* Each gate waits for the other phase to fall through two inverters, which
+* leaves a gap of a few gate delays between phia and phib. While rst_n is
+* low phib is held on, so the refresh capacitors stay charged to vcm - v(ibias).
+Xnora_n1    phia   c1b    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnora_n2    phia   phibd  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnora_n3    phia   pre    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnora_p1    nora1  c1b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xnora_p2    nora2  phibd  nora1  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xnora_p3    phia   pre    nora2  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xaoib_n1    aoib   c2b    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xaoib_n2    phib   preb   aoib   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xaoib_n3    phib   phiad  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xaoib_p1    aoibp  c2b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xaoib_p2    aoibp  preb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xaoib_p3    phib   phiad  aoibp  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xphia_inv_n phiab  phia   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphia_inv_p phiab  phia   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xphia_dly_n phiad  phiab  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphia_dly_p phiad  phiab  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xphib_inv_n phibb  phib   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphib_inv_p phibb  phib   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xphib_dly_n phibd  phibb  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphib_dly_p phibd  phibb  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+
+* Every nfet mirror is built from one unit (w = 1, l = 4, 0.5 uA), so the
+* ratios hold without narrow-width error. The long channel keeps the sinks'
+* output conductance near 0.3 uS, about half the second-stage gain budget.
+Xbias       ibias  ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+Xtail       tail   ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+Xsink_p     outp   ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12
+Xsink_n     outn   ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12
+
+* Load bias: a fixed 1.5 uA plus 0.5 uA from the CMFB device set the pfet
+* diode, which the stage-1 loads copy 1:1. The CMFB device carries one unit
+* current when ctrl sits at v(ibias), which is where the refresh capacitors
+* put it, so the outputs rest at vcm.
+Xload_fix   xload  ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
+Xload_cmfb  xload  ctrl   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xload_diode xload  xload  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ----------------------------------------------------------------------------
+* OTA
+* ----------------------------------------------------------------------------
+
+* input pair
+* lvt for headroom above the tail at 0.85 V common mode. w/l = 16 keeps the
+* pair in weak inversion, 47 uS at 2 uA (tt .op), and 16 um2 gives about
+* 1.3 mV offset sigma (estimate). A larger pair loads the reset-phase loop
+* through the shorted Cf and cost 20 degrees of margin (ota_loop, tt).
+Xin_p       v1p    sump   tail   vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xin_n       v1n    sumn   tail   vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* stage-1 loads, 2 uA each
+* lvt because the standard pfet needs 1.08 V at this current, which left the
+* input pair in triode; l = 2 for gain
+Xload_p     v1p    xload  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload_n     v1n    xload  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* output stage, 6 uA each at the loads' current density
+* gm 55 uS (tt .op) puts the second pole above the reset-phase crossover
+Xout_p      outp   v1p    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
+Xout_n      outn   v1n    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
+
+* Miller compensation
+* Cc = 0.38 pF sets the gain-bandwidth near 20 MHz and the output noise near
+* 0.6 mV rms (noise_ota, tt). Rz is about 36 kohm, twice 1/gm of the output
+* stage, so its zero sits near the reset-phase crossover of 25 MHz (ota_loop
+* gave 67 degrees at 21 kohm and 94 at 36 kohm, tt).
+xrz_p        v1p    zp     vss    sky130_fd_pr__res_high_po w=0.35 l=35
+xrz_n        v1n    zn     vss    sky130_fd_pr__res_high_po w=0.35 l=35
+xcc_p        zp     outp   sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
+xcc_n        zn     outn   sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
+
+* ----------------------------------------------------------------------------
+* S1, Cf and Cf reset
+* ----------------------------------------------------------------------------
+
+* S1, 2.6 kohm (tt .op) against the 2.2 pF top plate. Every analog switch is lvt:
+* the standard pfet does not conduct at 0.9 V and the standard nfet alone
+* is nearly off at ss, 1.71 V and -40 C.
+Xs1_p_n     inp    ampi   sump   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xs1_p_p     inp    ampb   sump   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xs1_n_n     inn    ampi   sumn   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xs1_n_p     inn    ampb   sumn   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Cf = 8 Cu1 a side, one instance per unit for the common-centroid layout
+xcf_p1       sump   outn   sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcf_p2       sump   outn   sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcf_p3       sump   outn   sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcf_p4       sump   outn   sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcf_p5       sump   outn   sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcf_p6       sump   outn   sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcf_p7       sump   outn   sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcf_p8       sump   outn   sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcf_n1       sumn   outp   sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcf_n2       sumn   outp   sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcf_n3       sumn   outp   sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcf_n4       sumn   outp   sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcf_n5       sumn   outp   sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcf_n6       sumn   outp   sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcf_n7       sumn   outp   sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcf_n8       sumn   outp   sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+
+* Cf reset, minimum size: it only has to short 250 fF within half a cycle
+Xcfr_p_n    sump   rsti   outn   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcfr_p_p    sump   rstib  outn   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcfr_n_n    sumn   rsti   outp   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcfr_n_p    sumn   rstib  outp   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* ----------------------------------------------------------------------------
+* Switched-capacitor CMFB
+* ----------------------------------------------------------------------------
+
+* sense capacitors, outputs to ctrl
+* One Cu1 each, so the common-mode loop sees about 0.8 of the output and
+* the outputs carry only 31 fF more
+xcs_p        outp   ctrl   sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcs_n        outn   ctrl   sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+
+* refresh capacitors, across the sense capacitors in phia, on vcm and ibias in phib
+* Half the sense capacitor moves a third of any error each cycle, so 19
+* cycles clear a start-up error of 0.4 V to below 1 mV
+xcr_p        crop   crcp   sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+xcr_n        cron   crcn   sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+Xcra_op_n   crop   phia   outp   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcra_op_p   crop   phiab  outp   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcra_on_n   cron   phia   outn   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcra_on_p   cron   phiab  outn   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcra_cp     crcp   phia   ctrl   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcra_cn     crcn   phia   ctrl   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcrb_op_n   crop   phib   vcm    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcrb_op_p   crop   phibb  vcm    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcrb_on_n   cron   phib   vcm    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcrb_on_p   cron   phibb  vcm    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcrb_cp     crcp   phib   ibias  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcrb_cn     crcn   phib   ibias  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
+* Power-on precharge
+* ----------------------------------------------------------------------------
+
+* While rst_n is low the summing nodes sit at vcm and Cf is not shorted, so
+* the input pair conducts whatever the outputs do and the CMFB loop brings
+* the outputs up from 0 V.
+Xpre_sp_n   sump   pre    vcm    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpre_sp_p   sump   preb   vcm    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xpre_sn_n   sumn   pre    vcm    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpre_sn_p   sumn   preb   vcm    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* ----------------------------------------------------------------------------
+* Wire loads (estimate)
+* ----------------------------------------------------------------------------
+
+cw_sump      sump   vss    5f
+cw_sumn      sumn   vss    5f
+cw_outp      outp   vss    10f
+cw_outn      outn   vss    10f
+cw_v1p       v1p    vss    2f
+cw_v1n       v1n    vss    2f
+cw_xload     xload  vss    2f
+cw_ctrl      ctrl   vss    2f
+
+.ends residue_amp
