@@ -9,9 +9,13 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL_OUT  := build/rtl/fretta_sar.vvp
 
-.PHONY: all rtl sim test pytest signoff pending clean
+.PHONY: all setup rtl sim test pytest signoff pending clean
 
 all: rtl
+
+# Python packages that the measurement scripts import
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # Logic for the whole-ADC bench
 rtl: $(RTL_OUT)
@@ -21,11 +25,11 @@ $(RTL_OUT): rtl/fretta_sar.sv
 	iverilog -g2012 -o $@ $<
 
 # Main job: the whole ADC at the typical corner
-sim: rtl
+sim: setup rtl
 	$(SIGNOFF) sim signoff/fretta.toml levels --corner tt
 
 # Tests, then every sign-off configuration
-test: rtl pytest signoff
+test: setup rtl pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

@@ -99,9 +99,11 @@ Serious findings whose cover is not built yet stay open in
        means nothing.
      - serious
      - AC and noise benches run a transient to steady state and tie those
-       nodes through 1 Tohm to the voltages found. Comparator noise comes
-       from .noise of the input pair at integration bias over the measured
-       integration time.
+       nodes to the voltages found, for .op, .ac and .noise only. The ties
+       are 1 Gohm, not 1 Tohm, because at 85 C the junction leakage exceeds
+       the 1 pA that a 1 Tohm tie carries; their poles stay below 2 kHz.
+       Comparator noise comes from .noise of the input pair at integration
+       bias over the measured integration time.
      - ``ota_gain``, ``ota_pm``, ``cm_pm`` and ``noise`` rows.
    * - R11
      - Stage 2 samples on its top plate, so a Cp2 19 fF above its estimate

@@ -30,3 +30,101 @@ schematic simulations unless a note says otherwise.
    comparator's gate capacitance is not the same as at mid range, and the
    16-code transitions showed a DNL of -0.18 LSB2. It was re-measured at 0 V
    and set to 15.42 fF (2.617 um square).
+
+2.3 Stage-2 switches nearly off at ss and -40 C
+   The S2 transmission gates and the clear switches were standard-threshold
+   devices passing about 0.9 V. At ss and -40 C the clear left about 0.2 of
+   the previous residue (57 mV) on the top plates and S2 left about 1 LSB2
+   after its 1 us window, so the inter-stage gain error read 3.56 % in the
+   residue bench. Both are now low-threshold transmission gates (S2 nfet
+   1/0.15 with pfet 2/0.35), and the error fell to 0.42 % there. The larger
+   junctions moved the nominal step, and Cx lost one quarter unit.
+
+3 Residue amplifier
+-------------------
+
+3.1 Input pair in triode
+   A standard pfet load needs 1.08 V of source-gate voltage at 1 uA, which
+   pushed the input pair into triode. The loads and the output stage use
+   low-threshold pfets.
+
+3.2 Standard-threshold switches at 0.9 V
+   Transmission gates of standard devices did not conduct at mid supply.
+   Every switch of the amplifier is built of low-threshold devices.
+
+3.3 Precharge fighting the output stage
+   Forcing the outputs during the power-on precharge fought the output stage
+   (summing node at 1.13 V), and pulling the outputs to vdd left the
+   amplifier dead at release. The precharge now holds only the summing nodes
+   at vcm and the refresh capacitors on vcm and the bias node.
+
+3.4 CMFB offset of 38 mV
+   Mirror devices of different widths mismatched through the narrow-width
+   effect. Every mirror is built from one unit device.
+
+3.5 Gain of 65.4 dB at ff and 85 C
+   The loads were lengthened to 2 um and the mirror units to 4 um, which
+   gives 70.2 dB there.
+
+3.6 Reset-phase margin of 47 degrees
+   A 48 um2 input pair loaded the first stage too much for the unity-feedback
+   reset loop. The pair went back to 16/1, and the nulling resistor went from
+   21 kohm (67 degrees) to 36 kohm.
+
+4 Benches
+---------
+
+4.1 Operating point lost at 85 C
+   Ties of 1 Tohm carry about 1 pA, less than the leakage and gmin at 85 C,
+   and the AC operating point fell to 0 V. The ties are 1 Gohm (poles below
+   2 kHz), gmin is lowered to 1e-15 after the transient, and the summing-node
+   ties take one correction pass. A fixed tie on the CMFB control node railed
+   the outputs, so that tie follows the output common mode.
+
+4.2 Reset-phase operating point dead
+   With the Cf reset switches closed the .op fell into the dead state. For
+   .op and .ac only they are held open and bridged by 5 kohm resistors blocked
+   at DC.
+
+4.3 Phase unwrapping
+   Continuous unwrapping of the common-mode loop phase gave 437 degrees of
+   margin. The margin is now taken from the principal value.
+
+4.4 No .noise data with a save list
+   A restricted ``save`` list left .noise without data. The noise decks save
+   all nodes before .ac and .noise.
+
+4.5 Comparator hysteresis from the time step
+   An apparent 0.6 mV hysteresis of the comparator was a time-step artefact.
+   The comparator bench limits the step to 0.2 ns, and the hysteresis reads
+   0.001 mV.
+
+5 Comparator and input switch
+-----------------------------
+
+5.1 Offset from the SR latch load
+   With the set inputs on the upper nfet of each NAND, the StrongARM outputs
+   were loaded differently by the held state, a 2.4 mV systematic offset.
+   The set inputs moved to the nfet next to vss, behind inverter buffers.
+
+5.2 Kickback of a long input pair
+   An L = 2 um input pair pulled channel charge from its drains at the clock
+   edge and kicked them to 2.55 V. The pair is W = 8 um, L = 1 um.
+
+5.3 Noise of 652 uV
+   With only parasitic drain capacitance the integration was too short. A
+   50 fF MIM capacitor on each drain gives 342 uV at tt.
+
+5.4 First conversion wrong after power-up
+   The logic held the input switches on through reset, so their boost
+   capacitors never charged and the first sample was taken through an
+   unboosted switch. A scratch levels run, with a behavioural stand-in in
+   place of the residue amplifier, read the first code 166 LSB off. The switches
+   now stay open while ``rst_n`` is low, and the first track phase runs from
+   the falling edge of cycle 10 after the release.
+
+5.5 Gate over-stress at the start of tracking
+   When tracking starts with the plate at 0.9 V and the input at 1.45 V, the
+   switch gate sees about 0.3 V more than vdd for under 1 ns. A weaker gate
+   drive removed the peak but under-drove the gate, so the first cut keeps
+   the stronger drive and the peak stands open.

@@ -51,7 +51,7 @@ def mim_constants(header_text):
     if not match:
         raise ResultError("the header names no MIM parameter file")
     text = pathlib.Path(match.group(1)).read_text()
-    return _corner_value(text, "sw_cap_mim_ca") * 1e12, _corner_value(text, "sw_cap_mim_dw") * 1e6
+    return _corner_value(text, "sw_cap_mim_ca"), _corner_value(text, "sw_cap_mim_dw") * 1e6
 
 
 def _corner_value(text, name):
@@ -131,6 +131,9 @@ def run_deck(name, body_path, header, netlist, folder, wanted):
 
 def estimate(kelvin, stage1_farad, stage2_farad, amplifier, comparator):
     """Contributors in V rms referred to the ADC input, and their total."""
+    for farad in (stage1_farad, stage2_farad):
+        if not 1e-14 < farad < 1e-10:
+            raise ResultError(f"sampling capacitance {farad:g} F is not plausible")
     gain = amplifier["ota_gain"]
     if gain <= 1:
         raise ResultError(f"residue gain {gain} is not an amplification")

@@ -66,8 +66,8 @@ Xphib_dly_p phibd  phibb  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0
 * ----------------------------------------------------------------------------
 
 * Every nfet mirror is built from one unit (w = 1, l = 4, 0.5 uA), so the
-* ratios hold without narrow-width error. The long channel keeps the sinks'
-* output conductance near 0.3 uS, about half the second-stage gain budget.
+* ratios hold without narrow-width error. The long channel keeps each sink
+* at 0.27 uS output conductance (tt .op), below the output pfet's 0.70 uS.
 Xbias       ibias  ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 Xtail       tail   ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 Xsink_p     outp   ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12
@@ -118,9 +118,9 @@ xcc_n        zn     outn   sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
 * S1, Cf and Cf reset
 * ----------------------------------------------------------------------------
 
-* S1, 2.6 kohm (tt .op) against the 2.2 pF top plate. Every analog switch is lvt:
-* the standard pfet does not conduct at 0.9 V and the standard nfet alone
-* is nearly off at ss, 1.71 V and -40 C.
+* S1, 2.6 kohm (tt .op) against the 2.2 pF top plate. Every analog switch
+* is lvt, because the standard pfet does not conduct at 0.9 V and the
+* standard nfet alone is nearly off at ss, 1.71 V and -40 C.
 Xs1_p_n     inp    ampi   sump   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xs1_p_p     inp    ampb   sump   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xs1_n_n     inn    ampi   sumn   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -72,3 +72,26 @@ def test_kit_corner_shift_is_added_with_its_sign():
 def test_unexpected_kit_parameter_form_fails():
     with pytest.raises(ResultError):
         noise._corner_value(".param sw_cap_mim_ca = 2e-15\n", "sw_cap_mim_ca")
+
+
+def test_mim_constants_are_farad_per_square_micron_and_microns():
+    header = f".include {CASES / 'parameters_cap_case.spice'}\n"
+    area, edge = noise.mim_constants(header)
+    assert area == pytest.approx(1.78e-15)
+    assert edge == pytest.approx(0.055)
+    # A 3.8 um unit at this corner holds 26.5 fF
+    assert area * (3.8 + edge) ** 2 == pytest.approx(26.45e-15, rel=1e-3)
+
+
+def test_header_without_mim_parameters_fails():
+    with pytest.raises(ResultError):
+        noise.mim_constants(".include /nowhere/models_fet.spice\n")
+
+
+def test_capacitance_outside_any_plausible_range_fails():
+    amplifier = {"ota_out_uv": 870.0, "ota_gain": 8.7}
+    comparator = {"comp_noise_uv": 435.0}
+    with pytest.raises(ResultError):
+        noise.estimate(358.15, 2.0, 0.5e-12, amplifier, comparator)
+    with pytest.raises(ResultError):
+        noise.estimate(358.15, 2e-12, 0.5e-24, amplifier, comparator)

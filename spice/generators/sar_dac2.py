@@ -7,13 +7,13 @@ import pathlib
 OUTPUT = pathlib.Path(__file__).resolve().parents[1] / "sar_dac2.spice"
 
 # Cx as whole and quarter units, bridge side in um, S2 widths in um
-cx_units, cx_quarters, cb_w = 22, 2, "2.617"
-s2n, s2p = 0.5, 1.0
+cx_units, cx_quarters, cb_w = 23, 1, "3.817"
+s2n, s2p = 1.0, 2.0
 
-def fet(name, d, g, s, kind, w, l=0.15):
+def fet(name, d, g, s, kind, w, l=0.15, flavour=""):
     b = "vss" if kind == "n" else "vdd"
     a = 0.29 * w; p = 2 * (w + 0.29)
-    return (f"{name:<14s}{d:<9s}{g:<10s}{s:<7s}{b:<5s}sky130_fd_pr__{kind}fet_01v8 "
+    return (f"{name:<14s}{d:<9s}{g:<10s}{s:<7s}{b:<5s}sky130_fd_pr__{kind}fet_01v8{flavour} "
             f"w={w:<4g} l={l:<4g} ad={a:<6.4g} as={a:<6.4g} pd={p:<5.4g} ps={p:.4g}")
 
 def inv(prefix, a, y):
@@ -22,7 +22,7 @@ def inv(prefix, a, y):
 def driver(prefix, gate, bottom):
     return [fet(f"x{prefix}_n", bottom, gate, "vrefn", "n", 0.42), fet(f"x{prefix}_p", bottom, gate, "vrefp", "p", 0.84)]
 
-def mim(name, top, bottom, w="2.6"):
+def mim(name, top, bottom, w="3.8"):
     return f"{name:<14s}{top:<9s}{bottom:<10s}sky130_fd_pr__cap_mim_m3_1 w={w} l={w}"
 
 L = ["* ----------------------------------------------------------------------------",
@@ -49,17 +49,21 @@ L += ["",
       "* ----------------------------------------------------------------------------",
       "",
       "* S2, closed while sample = 1",
-      "* Below 10 kohm at ss and -40 C, so the 0.5 pF top plate settles in well under",
-      "* the 1 us window. Kept small because its junctions add to Cp2.",]
+      "* Low-threshold gates, so the 1 pF top plate follows within the 1 us window at",
+      "* ss and -40 C (residue bench). Kept small because its junctions add to Cp2.",]
 for s, i in (("p", "inp"), ("n", "inn")):
-    L += [fet(f"xs2{s}_n", f"top{s}", "sample_i", i, "n", s2n),
-          fet(f"xs2{s}_p", f"top{s}", "sample_b", i, "p", s2p)]
+    L += [fet(f"xs2{s}_n", f"top{s}", "sample_i", i, "n", s2n, flavour="_lvt"),
+          fet(f"xs2{s}_p", f"top{s}", "sample_b", i, "p", s2p, 0.35, "_lvt")]
 L += ["",
       "* top plates and bridge nodes to vcm while clear = 1",
-      "* minimum size: 9.5 us to clear about 0.5 pF"]
+      "* Low-threshold gates because a standard nfet at 0.9 V is nearly off at ss",
+      "* and -40 C, which left a fifth of the previous residue on the plates.",
+      "* Minimum width, since 9.5 us is ample for about 1 pF."]
 for s in "pn":
-    L += [fet(f"xclear{s}_top", f"top{s}", "clear_i", "vcm", "n", 0.42),
-          fet(f"xclear{s}_sub", f"sub{s}", "clear_i", "vcm", "n", 0.42)]
+    for node in (f"top{s}", f"sub{s}"):
+        name = "top" if node.startswith("top") else "sub"
+        L += [fet(f"xclear{s}_{name}_n", node, "clear_i", "vcm", "n", 0.42, flavour="_lvt"),
+              fet(f"xclear{s}_{name}_p", node, "clear_b", "vcm", "p", 0.42, 0.35, "_lvt")]
 L += ["",
       "* ----------------------------------------------------------------------------",
       "* Bottom-plate drivers",
@@ -73,21 +77,28 @@ L += ["",
       "* ----------------------------------------------------------------------------",
       "* Capacitor arrays",
       "* ----------------------------------------------------------------------------",
-      "* Cu2 is a 2.6 um x 2.6 um MIM unit (15.2 fF), one instance per unit so that",
+      "* Cu2 is a 3.8 um x 3.8 um MIM unit (31.2 fF), the stage-1 unit, one instance",
+      "* per unit so that every unit has its own mismatch. It is twice the first",
+      "* 15 fF choice because the parasitic Cp2 does not track the MIM corners: at",
+      "* 15 fF the stage-2 steps moved by +0.5 % and -0.3 % between the cap-high and",
+      "* cap-low corners against the residue steps (residue bench, ss and ff).",
       "* every unit has its own mismatch. Top plates (c0) face topp, topn, subp, subn.",
       "*",
-      "* Cp2, the parasitic on each main top plate, is about 23.5 fF (1.54 Cu2). It was",
-      "* taken from the DAC steps with Cx = 24 Cu2, which came out 4.5 % short, with",
+      "* Cp2, the parasitic on each main top plate, is about 24.5 fF (0.79 Cu2), from",
+      "* the DAC steps with Cx = 23 Cu2, which came out 0.68 % long at tt, with",
       "* the comparator attached and held in reset (transient, tt, 27 C). Of this,",
       "* 6 fF is wiring (cw_top), about 1.5 fF the S2 and clear junctions and overlaps,",
       "* and the rest the comparator input gate in its reset phase (about 16 fF).",
-      f"* Cx = 24 Cu2 - Cp2 = 22.46 Cu2, built as {cx_units} units and {cx_quarters} quarter units (1.225 um",
-      "* square, 3.79 fF), so the main top plate totals 32 Cu2.",
+      f"* Cx = 24 Cu2 - Cp2 is built as {cx_units} units and {cx_quarters} quarter unit (1.825 um square,",
+      "* 7.8 fF). Cp2 does not follow the MIM corners, so the stage-2 steps move by",
+      "* 0.8 % from the cap-high to the cap-low corner. The quarter unit centres the",
+      "* inter-stage gain error between them (residue bench at ss and ff).",
       "*",
       "* The bridge node parasitic Cps is about 3.1 fF: wiring 2.5 fF (cw_sub) and the",
       "* clear switch junction. The sub-array steps came out 1.2 % short of the main",
-      "* ones with Cb = Cu2, which gives the same figure. Cb = (15 Cu2 + Cps) / 15 =",
-      f"* 15.42 fF, drawn {cb_w} um square. Cx is tied to vss.",
+      "* ones with Cb = Cu2, which gives the same figure. With about 4 fF on the",
+      f"* larger array, Cb = (15 Cu2 + Cps) / 15 = 31.5 fF, drawn {cb_w} um square.",
+      "* Cx is tied to vss.",
       ""]
 for s in "pn":
     side = "P" if s == "p" else "N"
@@ -104,17 +115,17 @@ for s in "pn":
     for j in range(cx_units):
         L += [mim(f"xatten{s}_{j}", f"top{s}", "vss")]
     for j in range(cx_quarters):
-        L += [mim(f"xattenq{s}_{j}", f"top{s}", "vss", "1.225")]
+        L += [mim(f"xattenq{s}_{j}", f"top{s}", "vss", "1.825")]
     L += [""]
 L += ["* ----------------------------------------------------------------------------",
       "* Wire loads (estimate)",
       "* ----------------------------------------------------------------------------",
-      "* top plate across the main array and to S2 and the comparator, about 150 um",
-      "cw_topp       topp     vss       6f",
-      "cw_topn       topn     vss       6f",
-      "* bridge node across the sub array, about 60 um",
-      "cw_subp       subp     vss       2.5f",
-      "cw_subn       subn     vss       2.5f",
+      "* top plate across the main array and to S2 and the comparator, about 200 um",
+      "cw_topp       topp     vss       8f",
+      "cw_topn       topn     vss       8f",
+      "* bridge node across the sub array, about 85 um",
+      "cw_subp       subp     vss       3.5f",
+      "cw_subn       subn     vss       3.5f",
       "",
       ".ends sar_dac2"]
 OUTPUT.write_text("\n".join(L) + "\n")
