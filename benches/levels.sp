@@ -107,8 +107,9 @@ xadc vinp vinn track
 .save v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4)
 + v(dout3) v(dout2) v(dout1) v(dout0) v(valid) v(vdd)
 + vvdd#branch vvrefp#branch vvrefn#branch vvcm#branch
-* The 100 ns step only caps the largest step. The clock and control edges are
-* breakpoints, and the results match a 5 ns cap at tt within 0.01 uW.
+* The 100 ns figure only caps the largest step, since the clock and control
+* edges are breakpoints. At tt it gave the same codes as a 5 ns cap, with the
+* power within 0.01 uW, in a third less time.
 .tran 100n 192u
 
 .control

@@ -8,12 +8,12 @@ Fretta design review
 1 Findings
 ----------
 
-The plan of the converter was reviewed against the specification before any
-circuit was designed. The review worked concrete cases through the plan by
-hand. The table below gives each finding with its failing case, severity, the
-fix that was taken into the plan, and the run or test that now covers it.
-Serious findings whose cover is not built yet stay open in
-``signoff/pending``.
+Findings R1 to R10 come from the review of the plan against the
+specification before any circuit was designed, worked by hand. R11 and R12
+come from a second reading of the plan, and both held for it. The table
+gives each finding with its failing case, severity, the fix that was taken
+into the design, and the run or test that now covers it. Parts of a cover
+that are not built yet stay open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,8 @@ Serious findings whose cover is not built yet stay open in
      - moderate
      - Redundancy shared out as 6 mV comparator, 4 mV OTA, 4 mV noise and
        1.5 mV settling and kickback.
-     - ``comparator`` bench (offset) and the ``levels_mismatch`` row.
+     - ``comparator`` bench (systematic offset, run by hand, as no row names
+       it) and the ``levels_mismatch`` row (five mismatch samples).
    * - R5
      - All eight levels had the same stage-1 residue, so an inter-stage gain
        error vanished in the endpoint fit.
@@ -118,10 +119,12 @@ Serious findings whose cover is not built yet stay open in
      - Project row ``interstage_gain`` on ``residue.gain_error_pct``, every
        corner. The model's use of it is pending with the model.
    * - R12
-     - The stage-1 top-plate parasitics (0.15 pF and the half unit) shrink
-       every DAC step by 2.0/2.17, so with a 1 V reference span the converter
-       saturates at about +-0.92 V. The old end levels (-0.869 V and
-       +0.903 V) never reached the lost range.
+     - The stage-1 top-plate parasitics (0.15 pF and the half unit in the
+       plan) shrink every DAC step by 2.0/2.17, so with a 1 V reference span
+       the converter saturates at about +-0.92 V. The old end levels
+       (-0.869 V and +0.903 V) never reached the lost range. The first-cut
+       circuits shrink the steps by about 3 % (2.136 Vpp span with 1.1 V
+       references, CI run at tt), which would still saturate at +-0.97 V.
      - serious
      - The reference span is widened to 1.1 V (vrefp 1.45 V, vrefn 0.35 V),
        the ratio of total top-plate capacitance to 64 Cu1 with margin, and

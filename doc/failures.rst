@@ -37,8 +37,19 @@ schematic simulations unless a note says otherwise.
    the previous residue (57 mV) on the top plates and S2 left about 1 LSB2
    after its 1 us window, so the inter-stage gain error read 3.56 % in the
    residue bench. Both are now low-threshold transmission gates (S2 nfet
-   1/0.15 with pfet 2/0.35), and the error fell to 0.42 % there. The larger
-   junctions moved the nominal step, and Cx lost one quarter unit.
+   1/0.15 with pfet 2/0.35), and the error fell to 0.42 % there.
+
+2.4 Stage-2 steps following the capacitor corner
+   With Cu2 = 15 fF the inter-stage gain error read -0.42 % at ss with Cx of
+   22.5 Cu2 and +0.83 % at ff with 22.25 Cu2 (residue bench). A quarter unit
+   moves it by about 0.8 %, so the corners lay about 2 % apart, which no
+   choice of Cx could fit within 1 %. The parasitic Cp2 (about 25 fF of
+   gates, junctions and wiring) does not follow the MIM corners, whose unit
+   capacitance differs by 38 % between cap high and cap low, so Cp2 was 5 %
+   of the top plate and moved the steps by 2 %. Cu2 is now the 31 fF stage-1
+   unit, which halves that share, and Cx (23 units and a quarter) centres the
+   error between the corners. The CI run reads 0.14 % at tt, 0.31 % at ss
+   and 0.61 % at ff.
 
 3 Residue amplifier
 -------------------

@@ -26,11 +26,44 @@ The leaf blocks are hand-written SPICE subcircuits, one a file in `spice/`. `spi
 
 `spice/sar_dac1.spice` and `spice/sar_dac2.spice` are written by the scripts in `spice/generators/`.
 
+The following table lists the signals at the edge of the converter, as the testbenches drive them.
+
+| Signal | Value |
+|---|---|
+| vinp, vinn | 2 Vpp differential, common mode 0.85 to 0.95 V, from 1 kohm with 5 pF a side |
+| vrefp, vrefn | 1.45 V and 0.35 V through 50 ohm |
+| vcm | 0.9 V through 50 ohm |
+| ibias | 1 uA into the residue amplifier |
+| clk | 1 MHz, 2 ns edges through 50 ohm, 20 cycles a conversion |
+| rst_n | Active low. While low, the input switches are open and the amplifier's summing nodes and CMFB capacitors are precharged. |
+| dout[11:0], valid | 64*D1 + D2 - 32, clipped to 0..4095, valid for the cycle that starts at rising edge 8 |
+
+The reference span is 1.1 V rather than 1 V. The stage-1 top-plate parasitics (switch junctions, comparator gates, wiring and the half unit) shrink every stage-1 step by about 3 % (the levels bench at tt measures a 2.136 Vpp span with the 1.1 V references, schematic), so a 1 V span would saturate the converter near +-0.97 V. Stage 2 takes its steps from the same references, so the two stages stay matched.
+
 ## 2 Results
 
 The following table gives the figures of the converter. Each names the run that made it, and all come from schematic simulations (transistors with junction areas and estimated wire loads, no extracted layout). "CI run" means `signoff run signoff/fretta.toml` as `make test` calls it, whose figures are in `build/signoff/fretta/report.json`.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Eight levels, largest error from the endpoint line | at most 2 LSB | 1.06 | 0.44 | 1.58 | CI run, levels |
+| Eight levels, 5 mismatch samples at tt | at most 2 LSB | worst 1.06 | | | CI run, levels |
+| First conversion after the supply ramp against the second | at most 2 LSB | 0 | 0 | 0 | CI run, levels |
+| Power while converting | at most 90 uW | 35.3 | (33.4) | (39.6) | CI run, levels |
+| Span of the endpoint line (project row) | at least 2 Vpp | 2.136 | 2.142 | 2.127 | CI run, levels |
+| Residue amplifier DC gain, worse of -40 and 85 C | at least 60 dB | 71.3 | 71.2 | 70.2 | CI run, ota_ac |
+| Phase margin, worse of amplification and reset, -40 and 85 C | at least 60 deg | 80.9 | 85.8 | 78.5 | CI run, ota_loop |
+| Common-mode phase margin, same conditions | at least 60 deg | 72.3 | 73.7 | 70.9 | CI run, ota_loop |
+| Residue settling error at the end of the 1 us phase, -40 and 85 C | at most 0.25 LSB2 | 0.0079 | 0.0029 | 0.0113 | CI run, residue |
+| Inter-stage gain error seen by stage 2 (project row) | at most 1 % | 0.14 | 0.31 | 0.61 | CI run, residue |
+| Input-referred noise at 85 C, estimate from .noise and kT/C | at most 200 uV | 116 | 107 | 126 | CI run, noise |
+| CPU time of one levels run, one ngspice thread | at most 10 min | 8.4 | 9.3 | 8.6 | levels sim, see below |
+| SNDR, -1 dBFS near Nyquist (model) | at least 66 dB | not built | | | pending |
+| Model codes against the transistors | at most 2 LSB | not built | | | pending |
+
+The power row binds at tt only; the ss and ff figures in parentheses come from the same runs. The levels run converts nine samples in 192 us of simulated time and took 8.4 CPU minutes at tt, 9.3 at ss and 8.6 at ff, with one ngspice thread (`time signoff sim signoff/fretta.toml levels --corner C --samples 0`, with four other simulations running alongside, model loading included). The whole `.ci/run` took 32 minutes on 8 cores.
+
+In the same CI run the residue amplifier draws 20.1 uA at tt (36 uW, residue bench). Of the 116 uV of noise at tt and 85 C, stage-1 sampling gives 70 uV, the residue amplifier 79 uV, the stage-2 comparator 47 uV and stage-2 sampling 12 uV (noise bench). The estimate leaves out the stage-1 comparator, whose noise the redundancy absorbs, and the noise of the references. The comparator bench (offset, decision time, power) is not run by `signoff`, because no row names it. At tt it reads an offset of -0.05 mV at 0.1 mV resolution, a decision time of 3.96 ns at 1 mV overdrive and 0.59 uW at 1 MHz (`signoff sim signoff/fretta.toml comparator --corner tt`, schematic).
 
 Rows not met, and parts of the specification not built yet, are listed in `signoff/pending`. The real-number model, the logic's self-checking bench and flow, the residue amplifier layout and the planted faults are not built yet, so the SNDR, model agreement and logic rows stand open.
 
