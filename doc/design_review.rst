@@ -124,7 +124,8 @@ that are not built yet stay open in ``signoff/pending``.
        the converter saturates at about +-0.92 V. The old end levels
        (-0.869 V and +0.903 V) never reached the lost range. The first-cut
        circuits shrink the steps by about 3 % (2.136 Vpp span with 1.1 V
-       references, CI run at tt), which would still saturate at +-0.97 V.
+       references, schematic, CI run at tt), which would still saturate at
+       +-0.97 V.
      - serious
      - The reference span is widened to 1.1 V (vrefp 1.45 V, vrefn 0.35 V),
        the ratio of total top-plate capacitance to 64 Cu1 with margin, and

@@ -5,8 +5,9 @@
 Fretta design failures
 ======================
 
-Each note gives what failed, its cause and the fix. Figures are from
-schematic simulations unless a note says otherwise.
+Each note gives what failed, its cause and the fix. Every figure comes from
+a schematic simulation, in the bench that the note names or otherwise in a
+scratch deck that is not kept.
 
 1 Logic
 -------
@@ -75,7 +76,7 @@ schematic simulations unless a note says otherwise.
 
 3.5 Gain of 65.4 dB at ff and 85 C
    The loads were lengthened to 2 um and the mirror units to 4 um, which
-   gives 70.2 dB there.
+   gives 70.2 dB there (ota_ac).
 
 3.6 Reset-phase margin of 47 degrees
    A 48 um2 input pair loaded the first stage too much for the unity-feedback
