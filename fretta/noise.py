@@ -106,8 +106,16 @@ def deck_text(body, header, netlist):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + kept) + "\n"
 
 
+# ngspice reads this from the run folder. One thread a run, and the kit's
+# compatibility mode, as the sign-off tool's own runs have.
+SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+
 def run_deck(name, body_path, header, netlist, folder, wanted):
     """Run one noise deck and return the figures it prints."""
+    init = pathlib.Path(folder) / ".spiceinit"
+    if not init.exists():
+        init.write_text(SPICE_INIT)
     deck = pathlib.Path(folder) / f"{name}.sp"
     deck.write_text(deck_text(pathlib.Path(body_path).read_text(), header, netlist))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
