@@ -22,7 +22,7 @@ The leaf blocks are hand-written SPICE subcircuits, one a file in `spice/`. `spi
 | sar_dac1 | 64 Cu1 a side (7 unary segments of 8, binary 4 2 1, dummy) plus a half unit on its own line, Cu1 = 31 fF MIM |
 | residue_amp | S1, Cf = 8 Cu1 with reset, two-stage Miller OTA with NMOS input, switched-capacitor CMFB, power-on precharge |
 | comparator | NMOS-input StrongARM with NAND latch, used in both stages |
-| sar_dac2 | S2 transmission gates, 3 + 4 bit attenuation DAC with Cu2 = 15 fF, Cx = 24 Cu2 less the top-plate parasitic, top-plate clear |
+| sar_dac2 | S2 transmission gates, 3 + 4 bit attenuation DAC with Cu2 = 31 fF (the stage-1 unit), Cx = 24 Cu2 less the top-plate parasitic, top-plate clear |
 
 `spice/sar_dac1.spice` and `spice/sar_dac2.spice` are written by the scripts in `spice/generators/`.
 
