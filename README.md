@@ -61,7 +61,7 @@ The following table gives the figures of the converter. Each names the run that 
 | SNDR, -1 dBFS near Nyquist (model) | at least 66 dB | not built | | | pending |
 | Model codes against the transistors | at most 2 LSB | not built | | | pending |
 
-The power row binds at tt only; the ss and ff figures in parentheses come from the same runs. The levels run converts nine samples in 192 us of simulated time and took 8.4 CPU minutes at tt, 9.3 at ss and 8.6 at ff, with one ngspice thread (`time signoff sim signoff/fretta.toml levels --corner C --samples 0`, with four other simulations running alongside, model loading included). The whole `.ci/run` took 32 minutes on 8 cores.
+The power row binds at tt only; the ss and ff figures in parentheses come from the same runs. The levels run converts nine samples in 192 us of simulated time and took 8.4 CPU minutes at tt, 9.3 at ss and 8.6 at ff, with one ngspice thread (`time signoff sim signoff/fretta.toml levels --corner C --samples 0`, with four other simulations running alongside, model loading included). The whole `.ci/run` took 29 minutes on 8 cores.
 
 In the same CI run the residue amplifier draws 20.1 uA at tt (36 uW, residue bench). Of the 116 uV of noise at tt and 85 C, stage-1 sampling gives 70 uV, the residue amplifier 79 uV, the stage-2 comparator 47 uV and stage-2 sampling 12 uV (noise bench). The estimate leaves out the stage-1 comparator, whose noise the redundancy absorbs, and the noise of the references. The comparator bench (offset, decision time, power) is not run by `signoff`, because no row names it. At tt it reads an offset of -0.05 mV at 0.1 mV resolution, a decision time of 3.96 ns at 1 mV overdrive and 0.59 uW at 1 MHz (`signoff sim signoff/fretta.toml comparator --corner tt`, schematic).
 
