@@ -5,6 +5,7 @@
 
 .include spice/bootstrap_switch.spice
 .include spice/sar_dac1.spice
+.include spice/residue_phases.spice
 .include spice/residue_amp.spice
 .include spice/comparator.spice
 .include spice/sar_dac2.spice

@@ -4,6 +4,7 @@ Residue amplifier output noise, amplification phase
 * ----------------------------------------------------------------------------
 
 .include spice/sar_dac1.spice
+.include spice/residue_phases.spice
 .include spice/residue_amp.spice
 .include spice/comparator.spice
 .include spice/sar_dac2.spice
@@ -60,7 +61,10 @@ rmid    mid_s    mid     50
 xdac1   top1p top1n low low low low low low low high high high high
 +       vrefp vrefn vdd 0 sar_dac1
 xcomp1  top1p top1n low cmp1p cmp1n vdd 0 comparator
-xamp    top1pa top1n resp resn vcm ibias amp rst rst_n cmfb1 cmfb2 vdd 0 residue_amp
+xphases amp rst rst_n cmfb1 cmfb2 ampi ampb rsti rstib pre preb
++       phia phiab phib phibb vdd 0 residue_phases
+xamp    top1pa top1n resp resn vcm ibias ampi ampb rsti rstib pre preb
++       phia phiab phib phibb vdd 0 residue_amp
 
 * Input for .noise and the gain: a 0 V source in series with the P top plate
 * stands for a residue on the stage-1 array

@@ -5,6 +5,7 @@ Residue amplifier in the conversion timing: settling, gain and start-up
 
 .include spice/bootstrap_switch.spice
 .include spice/sar_dac1.spice
+.include spice/residue_phases.spice
 .include spice/residue_amp.spice
 .include spice/comparator.spice
 .include spice/sar_dac2.spice
@@ -282,7 +283,10 @@ xswn    vinn top1n track vdd 0 bootstrap_switch
 xdac1   top1p top1n ctrl1_10 ctrl1_9 ctrl1_8 ctrl1_7 low low low ctrl1_3
 +       high high high vrefp vrefn vdd 0 sar_dac1
 xcomp1  top1p top1n low cmp1p cmp1n vdd 0 comparator
-xamp    top1p top1n resp resn vcm ibias amp rst rst_n cmfb1 cmfb2 vdda 0 residue_amp
+xphases amp rst rst_n cmfb1 cmfb2 ampi ampb rsti rstib pre preb
++       phia phiab phib phibb vdda 0 residue_phases
+xamp    top1p top1n resp resn vcm ibias ampi ampb rsti rstib pre preb
++       phia phiab phib phibb vdda 0 residue_amp
 xdac2   resp resn top2p top2n sample clear ctrl2_6 low low low low low low
 +       vrefp vrefn vcm vdd 0 sar_dac2
 xcomp2  top2p top2n low cmp2p cmp2n vdd 0 comparator

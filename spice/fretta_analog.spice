@@ -20,7 +20,10 @@ xdac1 top1p top1n
 xcomp1 top1p top1n clk1 comp1 comp1b vdd vss comparator
 
 * Residue amplifier
-xamp top1p top1n resp resn vcm ibias amp rst rst_n cmfb1 cmfb2 vdd vss residue_amp
+xphases amp rst rst_n cmfb1 cmfb2 ampi ampb rsti rstib pre preb
++       phia phiab phib phibb vdd vss residue_phases
+xamp top1p top1n resp resn vcm ibias ampi ampb rsti rstib pre preb
++    phia phiab phib phibb vdd vss residue_amp
 
 * Stage 2
 xdac2 resp resn top2p top2n sample clear
