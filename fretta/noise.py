@@ -14,13 +14,13 @@ import subprocess
 import sys
 
 from fretta.results import ResultError
+from fretta.spicerun import logical_lines, run_deck
 
 BOLTZMANN = 1.380649e-23
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 AMPLIFIER_DECK = "benches/noise_ota.sp"
 COMPARATOR_DECK = "benches/noise_comparator.sp"
-_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 def sampling_noise(capacitance, kelvin):
@@ -33,16 +33,6 @@ def sampling_noise(capacitance, kelvin):
 def quadrature(terms):
     """Root sum of squares of the contributors."""
     return math.sqrt(sum(value * value for value in terms.values()))
-
-
-def _logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
 
 
 def mim_constants(header_text):
@@ -68,7 +58,7 @@ def _corner_value(text, name):
 def plate_capacitance(netlist_text, cell, node, area_per_um2, edge_um):
     """Sum of the MIM capacitors of a cell that touch one of its nodes."""
     inside, total, found = False, 0.0, False
-    for line in _logical_lines(netlist_text):
+    for line in logical_lines(netlist_text):
         words = line.split()
         if not words:
             continue
@@ -96,45 +86,6 @@ def plate_capacitance(netlist_text, cell, node, area_per_um2, edge_um):
     if total <= 0:
         raise ResultError(f"no MIM capacitor of {cell} touches {node}")
     return total
-
-
-def deck_text(body, header, netlist):
-    """A bench deck with the tool's header and cells in place of its own."""
-    lines = body.splitlines()
-    kept = [line for line in lines[1:]
-            if not re.match(r"\s*\.include\s+spice/", line, re.IGNORECASE)]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + kept) + "\n"
-
-
-# ngspice reads this from the run folder. One thread a run, and the kit's
-# compatibility mode, as the sign-off tool's own runs have.
-SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-
-
-def run_deck(name, body_path, header, netlist, folder, wanted):
-    """Run one noise deck and return the figures it prints."""
-    init = pathlib.Path(folder) / ".spiceinit"
-    if not init.exists():
-        init.write_text(SPICE_INIT)
-    deck = pathlib.Path(folder) / f"{name}.sp"
-    deck.write_text(deck_text(pathlib.Path(body_path).read_text(), header, netlist))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                            capture_output=True, text=True, timeout=1200)
-    (pathlib.Path(folder) / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ResultError(f"{name}: ngspice exited with {result.returncode}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = _FIGURE.match(line)
-        if match and match.group(1) in wanted:
-            value = float(match.group(2))
-            if not math.isfinite(value) or value <= 0:
-                raise ResultError(f"{name}: {match.group(1)} = {match.group(2)}")
-            figures[match.group(1)] = value
-    missing = [item for item in wanted if item not in figures]
-    if missing:
-        raise ResultError(f"{name}: missing {', '.join(missing)}")
-    return figures
 
 
 def estimate(kelvin, stage1_farad, stage2_farad, amplifier, comparator):

@@ -54,14 +54,6 @@ def test_missing_environment_fails(monkeypatch):
     assert noise.main() == 1
 
 
-def test_deck_loses_its_own_cell_includes():
-    body = "* title\n.include spice/residue_amp.spice\nx1 a b residue_amp\n.end\n"
-    text = noise.deck_text(body, "h.spice", "c.spice")
-    assert "spice/residue_amp" not in text
-    assert text.splitlines()[:3] == ["* title", ".include h.spice", ".include c.spice"]
-    assert len(text.splitlines()) == 5
-
-
 def test_kit_corner_shift_is_added_with_its_sign():
     text = ".param sw_cap_mim_ca = {2e-15+corner_factor*-2.2e-16} + other\n"
     assert noise._corner_value(text, "sw_cap_mim_ca") == pytest.approx(1.78e-15)

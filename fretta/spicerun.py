@@ -1,0 +1,70 @@
+# ----------------------------------------------------------------------------
+# spicerun.py : run project decks on the sign-off netlist
+# ----------------------------------------------------------------------------
+
+import math
+import pathlib
+import re
+import subprocess
+
+from fretta.results import ResultError
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+# ngspice reads this from the run folder. One thread a run, and the kit's
+# compatibility mode, as the sign-off tool's own runs have.
+SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+
+def logical_lines(text):
+    """SPICE lines with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def deck_text(body, header, netlist, control=""):
+    """A bench deck with the tool's header and cells in place of its own."""
+    lines = body.splitlines()
+    kept = [line for line in lines[1:]
+            if not re.match(r"\s*\.include\s+spice/", line, re.IGNORECASE)]
+    if control:
+        ends = [index for index, line in enumerate(kept)
+                if line.strip().lower() == ".end"]
+        if not ends:
+            raise ResultError("the deck has no .end line")
+        kept[ends[-1]:ends[-1]] = control.splitlines()
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + kept) + "\n"
+
+
+def run_deck(name, body_path, header, netlist, folder, wanted, control=""):
+    """Run one deck and return the positive figures named in wanted."""
+    init = pathlib.Path(folder) / ".spiceinit"
+    if not init.exists():
+        init.write_text(SPICE_INIT)
+    deck = pathlib.Path(folder) / f"{name}.sp"
+    deck.write_text(deck_text(pathlib.Path(body_path).read_text(), header, netlist,
+                              control))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
+                            capture_output=True, text=True, timeout=1200)
+    (pathlib.Path(folder) / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ResultError(f"{name}: ngspice exited with {result.returncode}")
+    if "simulation(s) aborted" in result.stdout + result.stderr:
+        raise ResultError(f"{name}: ngspice aborted the analysis")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = _FIGURE.match(line)
+        if match and match.group(1) in wanted:
+            value = float(match.group(2))
+            if not math.isfinite(value) or value <= 0:
+                raise ResultError(f"{name}: {match.group(1)} = {match.group(2)}")
+            figures[match.group(1)] = value
+    missing = [item for item in wanted if item not in figures]
+    if missing:
+        raise ResultError(f"{name}: missing {', '.join(missing)}")
+    return figures
