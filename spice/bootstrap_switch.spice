@@ -46,17 +46,19 @@ Xctrl_follow  ctrl    gate    cbot    cbot  sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 Xinput_bot    vin     gate    cbot    cbot  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate discharge
-* At the sampling edge cbot is grounded at once, which takes the gate down
-* by v(vin) through the boost capacitor and opens the switch. The cascode
-* path then empties the gate. In track off_mid is pulled to vdd and the
-* cascode's body is its own source in an isolated p-well, so no terminal
-* pair of either device exceeds v(vin). The lower device is weak and
-* off_mid carries a unit capacitor, so off_mid falls no faster than the
-* gate and the cascode keeps its drain within 1.75 V of its source at ss
-* (a 2 um lower device let it reach 2.18 V). With the body on vss the drain
-* saw 3.24 V to the body (switch_stress at ff).
-Xoff_cascode  gate    vdd     off_mid off_mid sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xoff          off_mid trackb  vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The cascode holds the lower device under vdd, and both are wide so the
+* gate falls in a fraction of a ns. A slow fall made the sampling instant
+* follow the input: with a weak lower device the held top plates bent
+* +-1.8 LSB from a straight line (stage1_hold at ff), and letting the
+* bottom plate's grounding open the switch bent them the other way. In
+* track off_mid is pulled to vdd. The cascode is a wide low-threshold
+* device with its body on its own source in an isolated p-well, so while
+* it empties the gate off_mid stays high and its drain stays within 1.9 V
+* of every terminal (a standard 2 um device reached 2.05 V at ss, and
+* 3.24 V drain to body with the body on vss, switch_stress). The unit
+* capacitor keeps off_mid from falling ahead of the gate.
+Xoff_cascode  gate    vdd     off_mid off_mid sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xoff          off_mid trackb  vss     vss   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff_cap      off_mid vss     sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 Xoff_pull     off_mid trackb  vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
