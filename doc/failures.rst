@@ -111,6 +111,14 @@ scratch deck that is not kept.
    The comparator bench limits the step to 0.2 ns, and the hysteresis reads
    0.001 mV.
 
+4.6 Sampling noise read from the top-plate voltage
+   Integrating .noise of the top-plate voltage to 100 GHz gave 201 uV for
+   stage 1, because the bottom-plate drivers make fast noise on the plates
+   that is never stored. The estimate now integrates the noise of the
+   charge that the switch delivers, whose variance is kT C for the plate's
+   whole capacitance, parasitics included. With 10 points a decade the
+   integral read an RC network's capacitance 11 % low, so the deck uses 50.
+
 5 Comparator and input switch
 -----------------------------
 
@@ -138,5 +146,43 @@ scratch deck that is not kept.
 5.5 Gate over-stress at the start of tracking
    When tracking starts with the plate at 0.9 V and the input at 1.45 V, the
    switch gate sees about 0.3 V more than vdd for under 1 ns. A weaker gate
-   drive removed the peak but under-drove the gate, so the first cut keeps
-   the stronger drive and the peak stands open.
+   drive removed the peak but under-drove the gate, so the first cut kept
+   the stronger drive. The bench written for it (``switch_stress``, every
+   terminal pair of every device over whole track and hold cycles with
+   full-scale steps) read 3.24 V at ff, worse than the peak, as 5.6 to 5.8
+   explain. After those fixes it reads 1.92 V at ff, 1.83 V at tt and 1.89 V
+   at ss against the 1.95 V of the kit's 1.8 V devices (schematic,
+   ``signoff sim`` of ``switch_stress`` at each corner).
+
+5.6 Gate to body of 3.24 V
+   The nfets driven by the boosted gate (the sampling switch, the bottom
+   plate's input device and the ctrl follower) had their bodies on vss, so
+   their gate-to-body voltage reached v(vin) + vdd. They now sit in a p-well
+   of their own over deep n-well, tied to the boost capacitor's bottom plate.
+   The cascode of the gate discharge saw the same 3.24 V from drain to body
+   and now has its body on its source, with that node pulled to vdd in
+   track. Left floating, the node rose to 2.08 V.
+
+5.7 Bottom plate pulled below ground
+   At the start of tracking the gate draws its charge from the boost
+   capacitor, which pulled its bottom plate 0.25 V below ground and put
+   2.14 V across the ctrl start device. A delayed copy of trackb now holds
+   that plate at vss through a 4 um device until the gate is up. Holding it
+   late at the sampling edge as well left the top plate 2.26 V above the
+   discharged gate, so the late hold acts only at the start of tracking.
+
+5.8 Sampling made input-dependent by a slow gate discharge
+   Slowing the gate discharge with a weak lower device relieved the cascode
+   at ss, but the held top plates then bent +-1.8 LSB from a straight line
+   at ff (``stage1_hold``, schematic), and letting the bottom plate's
+   grounding open the switch bent them the other way. The discharge is fast
+   again, through a 4 um low-threshold cascode on a 2 um device, and a unit
+   capacitor on the node between them keeps that node from falling ahead of
+   the gate. The held plates are straight within 0.02 LSB and the plates
+   after the DAC step within 0.16 LSB at ff, as with the first-cut switch.
+
+5.9 Kit junction diode stopped the transient
+   The kit's p-well to deep n-well diode, placed for the isolated wells,
+   stopped the switch transient at the first track edge (timestep too
+   small). The junctions are reverse biased throughout, so each is carried
+   as a linear capacitor of its zero-bias value from that diode model.
