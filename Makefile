@@ -9,9 +9,13 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL_OUT  := build/rtl/fretta_sar.vvp
 
-.PHONY: all setup rtl sim test pytest signoff pending clean
+MAGIC    ?= magic
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT   := build/layout/residue_amp.gds
 
-all: rtl
+.PHONY: all setup rtl layout sim test pytest signoff pending clean
+
+all: rtl layout
 
 # Python packages that the measurement scripts import
 setup:
@@ -24,17 +28,27 @@ $(RTL_OUT): rtl/fretta_sar.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
+# Drawn residue amplifier core
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/residue_amp.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/residue_amp.tcl \
+	    < /dev/null > build/layout/residue_amp.log 2>&1
+	@test -s $@ || { tail -20 build/layout/residue_amp.log; exit 1; }
+
 # Main job: the whole ADC at the typical corner
-sim: setup rtl
+sim: setup rtl layout
 	$(SIGNOFF) sim signoff/fretta.toml levels --corner tt
 
 # Tests, then every sign-off configuration
-test: setup rtl pytest signoff
+test: setup rtl layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \

@@ -1,0 +1,737 @@
+# ----------------------------------------------------------------------------
+# residue_amp.tcl : residue amplifier core from the kit's generators
+# ----------------------------------------------------------------------------
+
+# Run from the project root by make layout, which writes
+# build/layout/residue_amp.gds and nothing else.
+
+# ----------------------------------------------------------------------------
+# Sizes, as in spice/residue_amp.spice
+# ----------------------------------------------------------------------------
+
+set pair_w      16      ;# Xin_p, Xin_n
+set pair_l      1
+set load_w      4       ;# Xload_p, Xload_n, Xload_diode
+set load_l      2
+set out_w       2       ;# Xout_p, Xout_n, each finger (m fingers)
+set out_l       1
+set out_m       3
+set mirror_w    1       ;# every nfet mirror unit
+set mirror_l    4
+set cu          3.8     ;# Cf, sense capacitor
+set cr          2.6     ;# CMFB refresh capacitor
+set cc          13.6    ;# Miller capacitor
+set rz_l        35      ;# nulling resistor, res_high_po 0.35 um
+
+# The input pair is drawn as blocks of A A B B B B A A, four fingers a side
+# each, so its centroid is common whatever the number of blocks. Fingers
+# stay at most 4 um wide.
+set pair_blocks [expr {max(1, int(ceil($pair_w / 16.0)))}]
+set pair_fw     [expr {$pair_w / (4.0 * $pair_blocks)}]
+
+if {$out_m != 3} {
+    error "output stage pattern P N N P P N is drawn for m = 3, not $out_m"
+}
+
+set out_gds build/layout/residue_amp.gds
+
+# ----------------------------------------------------------------------------
+# Drawing helpers (microns)
+# ----------------------------------------------------------------------------
+
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    rect $layer $x1 [expr {$y - $width/2}] $x2 [expr {$y + $width/2}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    rect $layer [expr {$x - $width/2}] $y1 [expr {$x + $width/2}] $y2
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# m1 runs vertical and m2 horizontal at via1, so each metal gets its
+# end enclosure along its own direction
+proc via1 {x y} {
+    square via1 $x $y 0.13
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m2 [expr {$x - 0.18}] [expr {$y - 0.15}] [expr {$x + 0.18}] [expr {$y + 0.15}]
+}
+
+proc via2 {x y} {
+    square via2 $x $y 0.14
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.15}] [expr {$x + 0.19}] [expr {$y + 0.15}]
+    square m3 $x $y 0.25
+}
+
+proc via3 {x y} {
+    square via3 $x $y 0.16
+    square m3 $x $y 0.25
+    square m4 $x $y 0.21
+}
+
+proc mcon {x y} {
+    square mcon $x $y 0.085
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+}
+
+proc pin {name layer x y} {
+    box [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
+    label $name FreeSans 0.3um 0 0 0 c $layer
+    port make
+}
+
+# ----------------------------------------------------------------------------
+# Device placement
+# ----------------------------------------------------------------------------
+
+# The generator draws each device in a cell of its own. The cell is
+# measured and then placed, because the generator rounds the device's
+# offset from the cell origin.
+proc generate {device params} {
+    set key "$device $params"
+    if {![info exists ::generated($key)]} {
+        box 0um 0um 0um 0um
+        magic::gencell sky130::sky130_fd_pr__$device generated {*}$params
+        set ::generated($key) [instance list celldef generated]
+    }
+    return $::generated($key)
+}
+
+proc measure {cell layer} {
+    pushstack $cell
+    select top cell
+    select area $layer
+    set bbox [select bbox]
+    select clear
+    popstack
+    return $bbox
+}
+
+proc place {cell name x y} {
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+    if {[instance list celldef generated] ne ""} {
+        select cell generated
+        delete
+    }
+}
+
+# Transistor strip, placed by the lower left corner of its diffusion.
+# Gate contacts are on one side only (top or bottom).
+proc mos {name device xleft ybot w l nf side} {
+    set pmos [string match *pfet* $device]
+    set diff [expr {$pmos ? "pdiff" : "ndiff"}]
+    set gate_to_pad [expr {$pmos ? 0.32 : 0.275}]
+    set sides [expr {$side eq "top" ? {topc 1 botc 0} : {topc 0 botc 1}}]
+    set cell [generate $device [list w $w l $l nf $nf guard 0 {*}$sides]]
+    lassign [measure $cell $diff] dx1 dy1 dx2 dy2
+    place $cell $name [expr {$xleft - $dx1}] [expr {$ybot - $dy1}]
+    set ytop [expr {$ybot + $dy2 - $dy1}]
+    set ypad [expr {$side eq "top" ? $ytop + $gate_to_pad : $ybot - $gate_to_pad}]
+    return [dict create xleft $xleft pitch [expr {$l + 0.29}] nf $nf \
+        ybot $ybot ytop $ytop ypad $ypad side $side xright [expr {$xleft + $dx2 - $dx1}]]
+}
+
+proc gate_x {m i} {
+    expr {[dict get $m xleft] + 0.145 + (0.5 + $i)*[dict get $m pitch]}
+}
+
+proc contact_x {m j} {
+    expr {[dict get $m xleft] + 0.145 + $j*[dict get $m pitch]}
+}
+
+# MIM capacitor placed by the centre of its top plate
+proc mim {name side cx cy} {
+    set cell [generate cap_mim_m3_1 [list w $side l $side]]
+    lassign [measure $cell mimcap] x1 y1 x2 y2
+    place $cell $name [expr {$cx - ($x1 + $x2)/2}] [expr {$cy - ($y1 + $y2)/2}]
+}
+
+# ----------------------------------------------------------------------------
+# Channels: one m2 track per net, filled in from the vias put on it
+# ----------------------------------------------------------------------------
+
+proc channel {name tracks} {
+    foreach {net y} $tracks {
+        set ::track($name,$net) $y
+    }
+}
+
+proc track_y {channel net} {
+    if {![info exists ::track($channel,$net)]} {
+        error "channel $channel has no track for $net"
+    }
+    return $::track($channel,$net)
+}
+
+proc reach {channel net x} {
+    lappend ::reach($channel,$net) $x
+}
+
+# m1 from a device terminal at (x, yfrom) to the net's track
+proc drop {channel net x yfrom {width 0.23}} {
+    set y [track_y $channel $net]
+    vwire m1 $x $yfrom $y $width
+    via1 $x $y
+    reach $channel $net $x
+}
+
+# m3 trunk joining the net's tracks in several channels
+proc trunk {net x ybot ytop channels} {
+    vwire m3 $x $ybot $ytop 0.4
+    foreach channel $channels {
+        via2 $x [track_y $channel $net]
+        reach $channel $net $x
+    }
+}
+
+proc draw_tracks {} {
+    foreach key [array names ::reach] {
+        lassign [split $key ,] channel net
+        set xs [lsort -real $::reach($key)]
+        hwire m2 $::track($key) [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
+    }
+}
+
+# Bridge the gate pads of fingers first..last of a strip
+proc bridge {m first last} {
+    set y [dict get $m ypad]
+    rect m1 [gate_x $m $first] [expr {$y - 0.115}] [gate_x $m $last] [expr {$y + 0.115}]
+}
+
+# Dummy finger i: its gate pad joins contact j, so gate, drain and source
+# are one net and LVS drops it
+proc tie_dummy {m i j} {
+    set xg [gate_x $m $i]
+    set xc [contact_x $m $j]
+    if {[dict get $m side] eq "top"} {
+        set y1 [expr {[dict get $m ytop] - 0.2}]
+        set y2 [expr {[dict get $m ypad] + 0.115}]
+    } else {
+        set y1 [expr {[dict get $m ypad] - 0.115}]
+        set y2 [expr {[dict get $m ybot] + 0.2}]
+    }
+    if {$xg > $xc} {
+        rect m1 [expr {$xc - 0.115}] $y1 [expr {$xc + 0.415}] $y2
+    } else {
+        rect m1 [expr {$xc - 0.415}] $y1 [expr {$xc + 0.115}] $y2
+    }
+}
+
+# Gate pad of finger i to a track
+proc gate_to {m i channel net} {
+    set x [gate_x $m $i]
+    if {[dict get $m side] eq "top"} {
+        drop $channel $net $x [expr {[dict get $m ypad] - 0.1}]
+    } else {
+        drop $channel $net $x [expr {[dict get $m ypad] + 0.1}]
+    }
+}
+
+# Contact j of a strip to a track, leaving from the side away from the gates
+proc sd_to {m j channel net} {
+    set x [contact_x $m $j]
+    if {[dict get $m side] eq "top"} {
+        drop $channel $net $x [expr {[dict get $m ybot] + 0.1}]
+    } else {
+        drop $channel $net $x [expr {[dict get $m ytop] - 0.1}]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Floor plan
+# ----------------------------------------------------------------------------
+
+load residue_amp
+units microns
+snap internal
+
+set width       180.0
+set mirror_x    90.0    ;# centre of the mirror row
+set row_m       5.4     ;# diffusion bottoms
+set row_n       14.0
+set row_p       31.2
+set sw_pitch    3.0     ;# switch columns
+
+# Channel below the mirror row
+channel c0 {vss 1.0 xload 2.0 outn 2.6 outp 3.2 tail 3.8}
+
+# Between the mirror row and the input row
+channel c1 {ibias 7.6 ctrl 8.2 phib 8.8 phia 9.4 pre 10.0 rsti 10.6 ampi 11.2
+            tail 11.8 v1n 12.4 v1p 13.0}
+
+# Between the input row and the pfet row
+channel c2 {sump 20.0 sumn 20.6 inp 21.2 inn 21.8 vcm 22.4 outp 23.0 outn 23.6
+            crop 24.2 cron 24.8 crcp 25.4 crcn 26.0 ctrl 26.6 ibias 27.2
+            v1p 27.8 v1n 28.4 vdd 29.0}
+
+# Above the pfet row
+channel c3 {vdd 35.2 xload 35.8 v1p 36.4 v1n 37.0 ampb 37.6 rstib 38.2
+            preb 38.8 phiab 39.4 phibb 40.0}
+
+# ----------------------------------------------------------------------------
+# Guard rings and supplies
+# ----------------------------------------------------------------------------
+
+# p-tap ring around the mirror and input rows
+box [um 2.5] [um 4.6] [um 177.5] [um 19.2]
+units internal
+sky130::subconn_guard_draw
+units microns
+foreach x {2.5 177.5} {
+    vwire m1 $x 1.0 18.8 0.29
+    for {set y 5.0} {$y < 18.6} {set y [expr {$y + 1.0}]} { mcon $x $y }
+    via1 $x 1.0
+}
+hwire m2 1.0 0.3 179.7 0.8
+
+# n-tap ring and n-well around the pfet row
+box [um 2.5] [um 30.4] [um 80.5] [um 34.4]
+units internal
+sky130::nwell_draw
+units microns
+foreach x {2.5 80.5} {
+    vwire m1 $x 29.0 35.2 0.29
+    for {set y 31.0} {$y < 34.0} {set y [expr {$y + 1.0}]} { mcon $x $y }
+    via1 $x 29.0
+    via1 $x 35.2
+    reach c2 vdd $x
+    reach c3 vdd $x
+}
+
+# ----------------------------------------------------------------------------
+# Mirror row: every nfet mirror unit in one strip
+# ----------------------------------------------------------------------------
+
+# Units pair up around a shared drain. The order of the pairs is symmetric
+# about the bias diode at the centre, so each group has its centroid there:
+# X load_fix, P sink_p, N sink_n, T tail, B bias, C load_fix with load_cmfb
+# (cmfb unit outermost). A shorted dummy closes each end.
+set mirror_pairs {X P N T P N T P N B N P T N P T N P C}
+set mirror_nf [expr {2*[llength $mirror_pairs] + 2}]
+set mirror_count [dict create X 0 P 0 N 0 T 0 B 0 C 0]
+foreach pair $mirror_pairs {
+    dict incr mirror_count $pair 2
+}
+foreach {group units} {P 12 N 12 T 8 B 2 X 2 C 2} {
+    if {[dict get $mirror_count $group] != $units} {
+        error "mirror group $group has [dict get $mirror_count $group] units, not $units"
+    }
+}
+
+set mirror_span [expr {($mirror_nf - 1)*($mirror_l + 0.29) + $mirror_l + 0.58}]
+set mm [mos xmirror nfet_01v8 [expr {$mirror_x - $mirror_span/2}] $row_m \
+        $mirror_w $mirror_l $mirror_nf top]
+
+# dummies and sources
+tie_dummy $mm 0 0
+tie_dummy $mm [expr {$mirror_nf - 1}] $mirror_nf
+foreach j [list 0 $mirror_nf] {
+    sd_to $mm $j c0 vss
+}
+for {set j 1} {$j < $mirror_nf} {incr j 2} {
+    sd_to $mm $j c0 vss
+}
+
+# drains
+set drain_net {X xload P outp N outn T tail C xload}
+for {set k 0} {$k < [llength $mirror_pairs]} {incr k} {
+    set pair [lindex $mirror_pairs $k]
+    set j [expr {2*$k + 2}]
+    if {$pair eq "B"} {
+        # bias diode: drain straight up into the gate strip
+        set x [contact_x $mm $j]
+        rect m1 [expr {$x - 0.115}] [expr {[dict get $mm ytop] - 0.1}] \
+                [expr {$x + 0.115}] [expr {[dict get $mm ypad]}]
+    } else {
+        sd_to $mm $j c0 [dict get $drain_net $pair]
+    }
+}
+
+# gates: one ibias strip, the cmfb unit on ctrl
+set cmfb_finger [expr {$mirror_nf - 2}]
+bridge $mm 1 [expr {$cmfb_finger - 1}]
+drop c1 ibias 57.2 [expr {[dict get $mm ypad]}]
+gate_to $mm $cmfb_finger c1 ctrl
+
+# ----------------------------------------------------------------------------
+# Input row
+# ----------------------------------------------------------------------------
+
+# switch columns A: nfet halves of S1, precharge and Cf reset
+# name, nfet size, left net, right net, nfet gate, pfet gate, pfet size
+set columns_a {
+    s1_p   {1 0.15}    inp  sump ampi ampb  {2 0.35}
+    pre_sp {0.42 0.15} vcm  sump pre  preb  {0.84 0.35}
+    cfr_p  {0.42 0.15} outn sump rsti rstib {0.84 0.35}
+    cfr_n  {0.42 0.15} sumn outp rsti rstib {0.84 0.35}
+    pre_sn {0.42 0.15} sumn vcm  pre  preb  {0.84 0.35}
+    s1_n   {1 0.15}    sumn inn  ampi ampb  {2 0.35}
+}
+
+# CMFB transmission gates
+set columns_b {
+    cra_op {0.42 0.15} outp crop phia phiab {0.84 0.35}
+    crb_op {0.42 0.15} crop vcm  phib phibb {0.84 0.35}
+    crb_on {0.42 0.15} vcm  cron phib phibb {0.84 0.35}
+    cra_on {0.42 0.15} cron outn phia phiab {0.84 0.35}
+}
+
+proc tgate_columns {columns x0} {
+    set x $x0
+    foreach {name nsize left right ngate pgate psize} $columns {
+        lassign $nsize w l
+        set n [mos x${name}_n nfet_01v8_lvt [expr {$x - $l/2 - 0.29}] $::row_n $w $l 1 bottom]
+        gate_to $n 0 c1 $ngate
+        sd_to $n 0 c2 $left
+        sd_to $n 1 c2 $right
+        lassign $psize w l
+        set p [mos x${name}_p pfet_01v8_lvt [expr {$x - $l/2 - 0.29}] $::row_p $w $l 1 top]
+        gate_to $p 0 c3 $pgate
+        sd_to $p 0 c2 $left
+        sd_to $p 1 c2 $right
+        set x [expr {$x + $::sw_pitch}]
+    }
+}
+
+tgate_columns $columns_a 6.0
+tgate_columns $columns_b 68.0
+
+# CMFB nfet-only switches on the ctrl side. They sit under the diode,
+# whose drops stop at the vdd track above theirs.
+set x 41.5
+foreach {name left right gate} {
+    cra_cp crcp ctrl  phia
+    crb_cp crcp ibias phib
+    crb_cn ibias crcn phib
+    cra_cn ctrl crcn  phia
+} {
+    set n [mos x$name nfet_01v8 [expr {$x - 0.365}] $row_n 0.42 0.15 1 bottom]
+    gate_to $n 0 c1 $gate
+    sd_to $n 0 c2 $left
+    sd_to $n 1 c2 $right
+    set x [expr {$x + $sw_pitch}]
+}
+
+# input pair: shorted dummy, blocks of A A B B B B A A, shorted dummy
+set pair_nf [expr {8*$pair_blocks + 2}]
+set pair_span [expr {($pair_nf - 1)*($pair_l + 0.29) + $pair_l + 0.58}]
+set mp [mos xpair nfet_01v8_lvt [expr {33.0 - $pair_span/2}] $row_n \
+        $pair_fw $pair_l $pair_nf top]
+tie_dummy $mp 0 0
+tie_dummy $mp [expr {$pair_nf - 1}] $pair_nf
+sd_to $mp 0 c1 tail
+sd_to $mp $pair_nf c1 tail
+for {set b 0} {$b < $pair_blocks} {incr b} {
+    set j [expr {8*$b + 1}]
+    foreach {offset net} {0 tail 1 v1p 2 tail 3 v1n 4 tail 5 v1n 6 tail 7 v1p} {
+        sd_to $mp [expr {$j + $offset}] c1 $net
+    }
+}
+sd_to $mp [expr {$pair_nf - 1}] c1 tail
+
+# gate groups: A on sump, B on sumn
+bridge $mp 1 2
+gate_to $mp 1 c2 sump
+for {set b 0} {$b < $pair_blocks} {incr b} {
+    set f [expr {8*$b + 3}]
+    bridge $mp $f [expr {$f + 3}]
+    gate_to $mp [expr {$f + 1}] c2 sumn
+    set last [expr {$b == $pair_blocks - 1 ? $f + 5 : $f + 7}]
+    bridge $mp [expr {$f + 4}] $last
+    gate_to $mp [expr {$f + 5}] c2 sump
+}
+
+# ----------------------------------------------------------------------------
+# pfet row: stage-1 loads, diode, output stage
+# ----------------------------------------------------------------------------
+
+set load_fw [expr {$load_w / 2.0}]
+set load_span [expr {$load_l + 0.58}]
+set x 25.0
+
+# separate shorted dummy, loads A B B A, separate shorted dummy
+proc pdummy {name x w l} {
+    set d [mos $name pfet_01v8_lvt $x $::row_p $w $l 1 top]
+    gate_to $d 0 c3 vdd
+    sd_to $d 0 c2 vdd
+    sd_to $d 1 c2 vdd
+    return [dict get $d xright]
+}
+set x [expr {[pdummy xload_dummy_l $x $load_fw $load_l] + 0.6}]
+set ml [mos xloads pfet_01v8_lvt $x $row_p $load_fw $load_l 4 top]
+foreach {j net} {0 v1p 1 vdd 2 v1n 3 vdd 4 v1p} {
+    sd_to $ml $j c2 $net
+}
+bridge $ml 0 3
+gate_to $ml 1 c3 xload
+set x [expr {[dict get $ml xright] + 0.6}]
+set x [expr {[pdummy xload_dummy_r $x $load_fw $load_l] + 1.0}]
+
+# diode: dummy C C dummy, drain up into its gate strip
+set md [mos xdiode pfet_01v8_lvt $x $row_p $load_fw $load_l 4 top]
+tie_dummy $md 0 0
+tie_dummy $md 3 4
+foreach j {0 1 3 4} {
+    sd_to $md $j c2 vdd
+}
+bridge $md 1 2
+set xd [contact_x $md 2]
+rect m1 [expr {$xd - 0.115}] [expr {[dict get $md ytop] - 0.1}] \
+        [expr {$xd + 0.115}] [dict get $md ypad]
+gate_to $md 1 c3 xload
+set x [expr {[dict get $md xright] + 1.0}]
+
+# output stage: dummy P N N P P N dummy
+set mo [mos xout pfet_01v8_lvt $x $row_p $out_w $out_l 8 top]
+tie_dummy $mo 0 0
+tie_dummy $mo 7 8
+foreach {j net} {0 outp 1 outp 2 vdd 3 outn 4 vdd 5 outp 6 vdd 7 outn 8 outn} {
+    sd_to $mo $j c2 $net
+}
+gate_to $mo 1 c3 v1p
+bridge $mo 2 3
+gate_to $mo 2 c3 v1n
+bridge $mo 4 5
+gate_to $mo 4 c3 v1p
+gate_to $mo 6 c3 v1n
+
+# ----------------------------------------------------------------------------
+# Cf array: 4 x 4 common centroid inside a ring of dummies
+# ----------------------------------------------------------------------------
+
+# Unit plates, about the top-plate centre (cx, cy): bottom m3 reaches
+# 2.1 left and 3.56 right (contact strip), top m4 1.705 each way. Magic
+# keeps m3 that is not a bottom plate 1.34 um from every MIM edge (capm.11),
+# which sets the column pitch.
+set cf_x0    29.0       ;# top-plate centre of the lower left dummy
+set cf_y0    44.0
+set cf_px    7.7
+set cf_py    5.6
+set cf_pattern {
+    {P N N P}
+    {N P P N}
+    {N P P N}
+    {P N N P}
+}
+
+proc cf_x {i} { expr {$::cf_x0 + $i*$::cf_px} }
+proc cf_y {j} { expr {$::cf_y0 + $j*$::cf_py} }
+proc cf_vchannel {k} { expr {[cf_x $k] + 3.56 + 0.6} }    ;# m3, right of column k
+proc cf_hchannel {k} { expr {[cf_y $k] + 2.1 + 0.7} }     ;# m4, above row k
+
+for {set i 0} {$i < 6} {incr i} {
+    for {set j 0} {$j < 6} {incr j} {
+        set cx [cf_x $i]
+        set cy [cf_y $j]
+        if {$i == 0 || $i == 5 || $j == 0 || $j == 5} {
+            mim xcf_dummy_${i}_${j} $cu $cx $cy
+            # top plate to its own bottom-plate strip
+            rect m4 [expr {$cx + 1.0}] [expr {$cy - 0.4}] [expr {$cx + 3.3}] [expr {$cy + 0.4}]
+            if {$j == 0} { vwire m4 $cx [expr {$cy - 2.8}] $cy 0.8 }
+            if {$j == 5} { vwire m4 $cx $cy [expr {$cy + 2.8}] 0.8 }
+            if {$i == 0} { hwire m3 $cy [expr {$cx - 3.74}] $cx 0.8 }
+            if {$i == 5} { hwire m3 $cy $cx [expr {$cx + 4.36}] 0.8 }
+            continue
+        }
+        set r [expr {$j - 1}]
+        set c [expr {$i - 1}]
+        set side [lindex $cf_pattern $r $c]
+        mim xcf_${side}_${r}_${c} $cu $cx $cy
+        # top plate: P to the even m4 channels (sump), N to the odd (sumn)
+        set up [expr {($side eq "P") == ($r % 2 == 1)}]
+        if {$up} {
+            vwire m4 $cx $cy [cf_hchannel $j] 1.2
+        } else {
+            vwire m4 $cx [cf_hchannel [expr {$j - 1}]] $cy 1.2
+        }
+        # bottom plate: P (outn) to the even m3 channels, N (outp) to the odd
+        set right [expr {($side eq "P") == ($c % 2 == 1)}]
+        if {$right} {
+            hwire m3 $cy $cx [cf_vchannel $i] 1.0
+        } else {
+            hwire m3 $cy [cf_vchannel [expr {$i - 1}]] $cx 1.0
+        }
+    }
+}
+
+# dummy ring: m4 above and below, m3 left and right, joined at the corners
+hwire m4 [expr {[cf_y 0] - 2.8}] [expr {[cf_x 0] - 0.4}] [expr {[cf_x 5] + 0.4}] 0.8
+hwire m4 [expr {[cf_y 5] + 2.8}] [expr {[cf_x 0] - 0.4}] [expr {[cf_x 5] + 0.4}] 0.8
+set cf_left  [expr {[cf_x 0] - 3.74}]
+set cf_right [expr {[cf_x 5] + 4.36}]
+vwire m3 $cf_left  [expr {[cf_y 0] - 0.4}] [expr {[cf_y 5] + 0.4}] 0.8
+vwire m3 $cf_right [expr {[cf_y 0] - 0.4}] [expr {[cf_y 5] + 0.4}] 0.8
+
+# m4 channels: sump (even) out to the left, sumn (odd) out to the right
+set sump_x [expr {$cf_left - 1.0}]
+set sumn_x [expr {$cf_right + 1.0}]
+for {set k 0} {$k <= 4} {incr k} {
+    set y [cf_hchannel $k]
+    if {$k % 2 == 0} {
+        hwire m4 $y [expr {$sump_x - 0.2}] [expr {[cf_x 4] + 0.6}] 0.4
+    } else {
+        hwire m4 $y [expr {[cf_x 1] - 0.6}] [expr {$sumn_x + 0.2}] 0.4
+    }
+}
+set collector_bottom [expr {[cf_y 0] - 4.1}]
+vwire m4 $sump_x $collector_bottom [expr {[cf_hchannel 4] + 0.2}] 0.4
+vwire m4 $sumn_x $collector_bottom [expr {[cf_hchannel 3] + 0.2}] 0.4
+
+# m3 channels: outn (even) down to the bottom collector, outp (odd) up
+set outn_y [expr {[cf_y 0] - 3.5}]
+set outp_y [expr {[cf_y 5] + 3.5}]
+for {set k 0} {$k <= 4} {incr k} {
+    set x [cf_vchannel $k]
+    if {$k % 2 == 0} {
+        vwire m3 $x $outn_y [expr {[cf_y 4] + 0.5}] 0.4
+    } else {
+        vwire m3 $x [expr {[cf_y 1] - 0.5}] $outp_y 0.4
+    }
+}
+hwire m3 $outn_y [expr {[cf_vchannel 0] - 0.2}] [expr {[cf_vchannel 4] + 0.2}] 0.4
+set outp_x [expr {$sumn_x + 1.0}]
+hwire m3 $outp_y [expr {[cf_vchannel 1] - 0.2}] [expr {$outp_x + 0.2}] 0.4
+
+# ----------------------------------------------------------------------------
+# Miller capacitors, nulling resistors, CMFB capacitors
+# ----------------------------------------------------------------------------
+
+set cc_y 50.0
+set ccp_x [expr {$outp_x + 0.2 + 1.44 + $cc/2}]
+set ccn_x [expr {$ccp_x + $cc + 4.0}]
+mim xcc_p $cc $ccp_x $cc_y
+mim xcc_n $cc $ccn_x $cc_y
+hwire m3 $cc_y $outp_x [expr {$ccp_x - $cc/2}] 1.0
+set outn_cc_x [expr {$ccn_x - $cc/2 - 1.44 - 0.2}]
+hwire m3 $cc_y $outn_cc_x [expr {$ccn_x - $cc/2}] 1.0
+
+# nulling resistors stand upright, their lower ends on the c3 tracks
+set rz_y 56.0
+set rzn_x [expr {$ccn_x + $cc/2 + 1.66 + 2.2}]
+set rzp_x [expr {$rzn_x + 3.0}]
+set rz_cell [generate res_high_po_0p35 [list l $rz_l]]
+lassign [measure $rz_cell xpolycontact] rx1 ry1 rx2 ry2
+place $rz_cell xrz_n $rzn_x $rz_y
+place $rz_cell xrz_p $rzp_x $rz_y
+set rz_low  [expr {$rz_y + $ry1 + 0.4}]
+set rz_high [expr {$rz_y + $ry2 - 0.4}]
+drop c3 v1n $rzn_x $rz_low 0.26
+drop c3 v1p $rzp_x $rz_low 0.26
+
+# upper ends to the Miller capacitor top plates on m4
+foreach {x y cap_x} [list $rzn_x [expr {$rz_high - 0.8}] $ccn_x $rzp_x $rz_high $ccp_x] {
+    via1 $x $y
+    via2 $x $y
+    via3 $x $y
+    hwire m4 $y $cap_x [expr {$x + 0.21}] 0.42
+    vwire m4 $cap_x [expr {$cc_y + $cc/2 - 1.0}] $y 0.8
+}
+
+# sense and refresh capacitors: top plates and bottom plates go down to c2
+set cap_y 45.0
+set x [expr {$rzp_x + 4.5}]
+foreach {name side top bottom} [list cs_p $cu outp ctrl cs_n $cu outn ctrl \
+                                     cr_p $cr crop crcp cr_n $cr cron crcn] {
+    set cx [expr {$x + $side/2 + 0.2}]
+    mim x$name $side $cx $cap_y
+    set low [expr {$cap_y - $side/2 - 1.75}]
+    # top plate down on m4, then m3
+    vwire m4 $cx $low [expr {$cap_y - 0.5}] 0.6
+    via3 $cx $low
+    trunk $top $cx 21.0 $low {c2}
+    # bottom plate down on m3
+    set bx [expr {$cx - $side/2 + 0.2}]
+    trunk $bottom $bx 21.0 [expr {$cap_y - $side/2}] {c2}
+    set x [expr {$cx + $side/2 + 1.66 + 1.8}]
+}
+
+# ----------------------------------------------------------------------------
+# Trunks between channels
+# ----------------------------------------------------------------------------
+
+trunk tail  24.0  3.6 12.0 {c0 c1}
+trunk xload 41.0  1.8 36.0 {c0 c3}
+trunk ibias 56.5  7.4 27.4 {c1 c2}
+trunk v1p   42.2 12.8 36.6 {c1 c2 c3}
+trunk v1n   43.2 12.2 37.2 {c1 c2 c3}
+
+# outn: Cf bottom collector at the middle m3 channel, Cc_n bottom plate
+set outn_x [cf_vchannel 2]
+trunk outn $outn_x 2.4 $outn_y {c0 c2}
+trunk outn $outn_cc_x 23.4 [expr {$cc_y + 0.5}] {c2}
+
+# outp: Cf top collector, Cc_p bottom plate
+trunk outp $outp_x 3.0 [expr {$outp_y + 0.2}] {c0 c2}
+
+# summing nodes from the m4 collectors
+foreach {net x} [list sump $sump_x sumn $sumn_x] {
+    via3 $x [expr {$collector_bottom + 0.2}]
+    trunk $net $x 19.8 [expr {$collector_bottom + 0.4}] {c2}
+}
+
+# ctrl from the cmfb mirror unit to the CMFB switches
+set ctrl_x [lindex [lsort -real $::reach(c2,ctrl)] end]
+trunk ctrl $ctrl_x 8.0 27.0 {c1}
+
+# Cf dummies to vdd
+via2 $cf_left [track_y c3 vdd]
+vwire m3 $cf_left [track_y c3 vdd] [cf_y 0] 0.8
+reach c3 vdd $cf_left
+
+# ----------------------------------------------------------------------------
+# Ports and probed nets
+# ----------------------------------------------------------------------------
+
+foreach {net channel} {
+    vss c0  ibias c1  ampi c1  rsti c1  pre c1  phia c1  phib c1
+    inp c2  inn c2  vcm c2  vdd c2
+    ampb c3  rstib c3  preb c3  phiab c3  phibb c3
+} {
+    reach $channel $net 0.5
+}
+foreach net {outp outn} {
+    reach c0 $net [expr {$width - 0.5}]
+}
+
+draw_tracks
+
+foreach {net channel x} [list \
+    vss c0 0.5  ibias c1 0.5  ampi c1 0.5  rsti c1 0.5  pre c1 0.5  phia c1 0.5 \
+    phib c1 0.5  inp c2 0.5  inn c2 0.5  vcm c2 0.5  vdd c2 0.5 \
+    ampb c3 0.5  rstib c3 0.5  preb c3 0.5  phiab c3 0.5  phibb c3 0.5 \
+    outp c0 [expr {$width - 0.5}]  outn c0 [expr {$width - 0.5}]] {
+    pin $net m2 $x [track_y $channel $net]
+}
+
+# inner nets that the benches probe
+foreach {net channel} {sump c2 sumn c2 ctrl c2 v1p c2 v1n c2} {
+    set x [lindex [lsort -real $::reach($channel,$net)] 0]
+    pin $net m2 [expr {$x + 0.1}] [track_y $channel $net]
+}
+
+# ----------------------------------------------------------------------------
+# Check and write
+# ----------------------------------------------------------------------------
+
+select top cell
+drc catchup
+drc check
+drc catchup
+puts "residue_amp: [lindex [box values] 2] x [lindex [box values] 3] um"
+foreach {why boxes} [drc listall why] {
+    puts "DRC [llength $boxes] x $why at [lrange [lindex $boxes 0] 0 1]"
+}
+file mkdir [file dirname $out_gds]
+gds write $out_gds
+quit -noprompt
