@@ -134,17 +134,4 @@ Xpre_sp_p   sump   preb   vcm    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 
 Xpre_sn_n   sumn   pre    vcm    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpre_sn_p   sumn   preb   vcm    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ----------------------------------------------------------------------------
-* Wire loads (estimate)
-* ----------------------------------------------------------------------------
-
-cw_sump      sump   vss    5f
-cw_sumn      sumn   vss    5f
-cw_outp      outp   vss    10f
-cw_outn      outn   vss    10f
-cw_v1p       v1p    vss    2f
-cw_v1n       v1n    vss    2f
-cw_xload     xload  vss    2f
-cw_ctrl      ctrl   vss    2f
-
 .ends residue_amp
