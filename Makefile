@@ -12,8 +12,10 @@ RTL_OUT  := build/rtl/fretta_sar.vvp
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT   := build/layout/residue_amp.gds
+PICTURE  := doc/residue_amp_layout.png
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all setup rtl layout sim test pytest signoff pending clean
+.PHONY: all setup rtl layout picture sim test pytest signoff pending clean
 
 all: rtl layout
 
@@ -37,6 +39,12 @@ $(LAYOUT): layout/residue_amp.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/residue_amp.tcl \
 	    < /dev/null > build/layout/residue_amp.log 2>&1
 	@test -s $@ || { tail -20 build/layout/residue_amp.log; exit 1; }
+
+# Picture of the drawn core for the documents (committed)
+picture: $(PICTURE)
+
+$(PICTURE): $(LAYOUT) layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py $(LAYOUT) $@
 
 # Main job: the whole ADC at the typical corner
 sim: setup rtl layout
