@@ -150,9 +150,10 @@ proc contact_x {m j} {
     expr {[dict get $m xleft] + 0.145 + $j*[dict get $m pitch]}
 }
 
-# MIM capacitor placed by the centre of its top plate
-proc mim {name side cx cy} {
-    set cell [generate cap_mim_m3_1 [list w $side l $side]]
+# MIM capacitor placed by the centre of its top plate; coverage is the
+# share of the plate that its m4 contact covers
+proc mim {name side cx cy {coverage 100}} {
+    set cell [generate cap_mim_m3_1 [list w $side l $side ccov $coverage]]
     lassign [measure $cell mimcap] x1 y1 x2 y2
     place $cell $name [expr {$cx - ($x1 + $x2)/2}] [expr {$cy - ($y1 + $y2)/2}]
 }
@@ -186,13 +187,18 @@ proc drop {channel net x yfrom {width 0.23}} {
     reach $channel $net $x
 }
 
-# m3 trunk joining the net's tracks in several channels
-proc trunk {net x ybot ytop channels} {
-    vwire m3 $x $ybot $ytop 0.4
+# m3 trunk joining the net's tracks in several channels, and reaching
+# up or down to any further ends
+proc trunk {net x channels {ends {}}} {
+    set ys $ends
     foreach channel $channels {
-        via2 $x [track_y $channel $net]
+        set y [track_y $channel $net]
+        via2 $x $y
         reach $channel $net $x
+        lappend ys $y
     }
+    set ys [lsort -real $ys]
+    vwire m3 $x [expr {[lindex $ys 0] - 0.25}] [expr {[lindex $ys end] + 0.25}] 0.4
 }
 
 proc draw_tracks {} {
@@ -263,21 +269,24 @@ set row_n       14.0
 set row_p       31.2
 set sw_pitch    3.0     ;# switch columns
 
+# Each differential pair of nets is kept apart by other tracks, so that
+# the wiring adds little capacitance between the two sides.
+
 # Channel below the mirror row
-channel c0 {vss 1.0 xload 2.0 outn 2.6 outp 3.2 tail 3.8}
+channel c0 {vss 1.0 outn 2.0 xload 2.6 tail 3.2 outp 3.8}
 
 # Between the mirror row and the input row
-channel c1 {ibias 7.6 ctrl 8.2 phib 8.8 phia 9.4 pre 10.0 rsti 10.6 ampi 11.2
-            tail 11.8 v1n 12.4 v1p 13.0}
+channel c1 {ibias 7.6 ctrl 8.2 phib 8.8 phia 9.4 pre 10.0 rsti 10.6 v1n 11.2
+            tail 11.8 v1p 12.4 ampi 13.0}
 
 # Between the input row and the pfet row
-channel c2 {sump 20.0 sumn 20.6 inp 21.2 inn 21.8 vcm 22.4 outp 23.0 outn 23.6
-            crop 24.2 cron 24.8 crcp 25.4 crcn 26.0 ctrl 26.6 ibias 27.2
-            v1p 27.8 v1n 28.4 vdd 29.0}
+channel c2 {sump 20.0 inp 20.6 inn 21.2 sumn 21.8 vcm 22.4 outp 23.0 crop 23.6
+            crcp 24.2 ctrl 24.8 crcn 25.4 cron 26.0 outn 26.6 ibias 27.2
+            v1p 27.8 vdd 28.4 v1n 29.0}
 
 # Above the pfet row
-channel c3 {vdd 35.2 xload 35.8 v1p 36.4 v1n 37.0 ampb 37.6 rstib 38.2
-            preb 38.8 phiab 39.4 phibb 40.0}
+channel c3 {vdd 35.2 v1p 35.8 xload 36.4 ampb 37.0 rstib 37.6 preb 38.2
+            phiab 38.8 v1n 39.4 phibb 40.0}
 
 # ----------------------------------------------------------------------------
 # Guard rings and supplies
@@ -288,23 +297,26 @@ box [um 2.5] [um 4.6] [um 177.5] [um 19.2]
 units internal
 sky130::subconn_guard_draw
 units microns
+set vss_y [track_y c0 vss]
 foreach x {2.5 177.5} {
-    vwire m1 $x 1.0 18.8 0.29
+    vwire m1 $x $vss_y 18.8 0.29
     for {set y 5.0} {$y < 18.6} {set y [expr {$y + 1.0}]} { mcon $x $y }
-    via1 $x 1.0
+    via1 $x $vss_y
 }
-hwire m2 1.0 0.3 179.7 0.8
+hwire m2 $vss_y 0.3 179.7 0.8
 
 # n-tap ring and n-well around the pfet row
 box [um 2.5] [um 30.4] [um 80.5] [um 34.4]
 units internal
 sky130::nwell_draw
 units microns
+set vdd_low [track_y c2 vdd]
+set vdd_high [track_y c3 vdd]
 foreach x {2.5 80.5} {
-    vwire m1 $x 29.0 35.2 0.29
+    vwire m1 $x $vdd_low $vdd_high 0.29
     for {set y 31.0} {$y < 34.0} {set y [expr {$y + 1.0}]} { mcon $x $y }
-    via1 $x 29.0
-    via1 $x 35.2
+    via1 $x $vdd_low
+    via1 $x $vdd_high
     reach c2 vdd $x
     reach c3 vdd $x
 }
@@ -407,9 +419,9 @@ proc tgate_columns {columns x0} {
 tgate_columns $columns_a 6.0
 tgate_columns $columns_b 68.0
 
-# CMFB nfet-only switches on the ctrl side. They sit under the diode,
-# whose drops stop at the vdd track above theirs.
-set x 41.5
+# CMFB nfet-only switches, right of the pfet row, so that no pfet drop
+# comes down over their rising drops
+set x 81.5
 foreach {name left right gate} {
     cra_cp crcp ctrl  phia
     crb_cp crcp ibias phib
@@ -426,8 +438,12 @@ foreach {name left right gate} {
 # input pair: shorted dummy, blocks of A A B B B B A A, shorted dummy
 set pair_nf [expr {8*$pair_blocks + 2}]
 set pair_span [expr {($pair_nf - 1)*($pair_l + 0.29) + $pair_l + 0.58}]
-set mp [mos xpair nfet_01v8_lvt [expr {33.0 - $pair_span/2}] $row_n \
-        $pair_fw $pair_l $pair_nf top]
+# The pair grows to the right, under the pfet row, whose drops all end
+# above the summing-node tracks. It must stay clear of the CMFB columns.
+if {25.5 + $pair_span > 66.0} {
+    error "input pair of $pair_span um no longer fits between the switch columns"
+}
+set mp [mos xpair nfet_01v8_lvt 25.5 $row_n $pair_fw $pair_l $pair_nf top]
 tie_dummy $mp 0 0
 tie_dummy $mp [expr {$pair_nf - 1}] $pair_nf
 sd_to $mp 0 c1 tail
@@ -518,6 +534,11 @@ set cf_x0    29.0       ;# top-plate centre of the lower left dummy
 set cf_y0    44.0
 set cf_px    7.7
 set cf_py    5.6
+# The Cf units contact their top plates over 20 % of the width. The m4
+# then stays clear of the bottom plate's rim, which takes the top-to-bottom
+# fringe that extraction adds to a unit from 1.59 fF to 0.73 fF (scratch
+# extraction of one unit).
+set cf_coverage 20
 set cf_pattern {
     {P N N P}
     {N P P N}
@@ -535,9 +556,9 @@ for {set i 0} {$i < 6} {incr i} {
         set cx [cf_x $i]
         set cy [cf_y $j]
         if {$i == 0 || $i == 5 || $j == 0 || $j == 5} {
-            mim xcf_dummy_${i}_${j} $cu $cx $cy
+            mim xcf_dummy_${i}_${j} $cu $cx $cy $cf_coverage
             # top plate to its own bottom-plate strip
-            rect m4 [expr {$cx + 1.0}] [expr {$cy - 0.4}] [expr {$cx + 3.3}] [expr {$cy + 0.4}]
+            rect m4 $cx [expr {$cy - 0.4}] [expr {$cx + 3.3}] [expr {$cy + 0.4}]
             if {$j == 0} { vwire m4 $cx [expr {$cy - 2.8}] $cy 0.8 }
             if {$j == 5} { vwire m4 $cx $cy [expr {$cy + 2.8}] 0.8 }
             if {$i == 0} { hwire m3 $cy [expr {$cx - 3.74}] $cx 0.8 }
@@ -547,20 +568,20 @@ for {set i 0} {$i < 6} {incr i} {
         set r [expr {$j - 1}]
         set c [expr {$i - 1}]
         set side [lindex $cf_pattern $r $c]
-        mim xcf_${side}_${r}_${c} $cu $cx $cy
+        mim xcf_${side}_${r}_${c} $cu $cx $cy $cf_coverage
         # top plate: P to the even m4 channels (sump), N to the odd (sumn)
         set up [expr {($side eq "P") == ($r % 2 == 1)}]
         if {$up} {
-            vwire m4 $cx $cy [cf_hchannel $j] 1.2
+            vwire m4 $cx $cy [cf_hchannel $j] 0.5
         } else {
-            vwire m4 $cx [cf_hchannel [expr {$j - 1}]] $cy 1.2
+            vwire m4 $cx [cf_hchannel [expr {$j - 1}]] $cy 0.5
         }
         # bottom plate: P (outn) to the even m3 channels, N (outp) to the odd
         set right [expr {($side eq "P") == ($c % 2 == 1)}]
         if {$right} {
-            hwire m3 $cy $cx [cf_vchannel $i] 1.0
+            hwire m3 $cy $cx [cf_vchannel $i] 0.5
         } else {
-            hwire m3 $cy [cf_vchannel [expr {$i - 1}]] $cx 1.0
+            hwire m3 $cy [cf_vchannel [expr {$i - 1}]] $cx 0.5
         }
     }
 }
@@ -600,7 +621,7 @@ for {set k 0} {$k <= 4} {incr k} {
     }
 }
 hwire m3 $outn_y [expr {[cf_vchannel 0] - 0.2}] [expr {[cf_vchannel 4] + 0.2}] 0.4
-set outp_x [expr {$sumn_x + 1.0}]
+set outp_x [expr {$sumn_x + 2.0}]
 hwire m3 $outp_y [expr {[cf_vchannel 1] - 0.2}] [expr {$outp_x + 0.2}] 0.4
 
 # ----------------------------------------------------------------------------
@@ -649,10 +670,10 @@ foreach {name side top bottom} [list cs_p $cu outp ctrl cs_n $cu outn ctrl \
     # top plate down on m4, then m3
     vwire m4 $cx $low [expr {$cap_y - 0.5}] 0.6
     via3 $cx $low
-    trunk $top $cx 21.0 $low {c2}
+    trunk $top $cx {c2} $low
     # bottom plate down on m3
     set bx [expr {$cx - $side/2 + 0.2}]
-    trunk $bottom $bx 21.0 [expr {$cap_y - $side/2}] {c2}
+    trunk $bottom $bx {c2} [expr {$cap_y - $side/2}]
     set x [expr {$cx + $side/2 + 1.66 + 1.8}]
 }
 
@@ -660,29 +681,29 @@ foreach {name side top bottom} [list cs_p $cu outp ctrl cs_n $cu outn ctrl \
 # Trunks between channels
 # ----------------------------------------------------------------------------
 
-trunk tail  24.0  3.6 12.0 {c0 c1}
-trunk xload 41.0  1.8 36.0 {c0 c3}
-trunk ibias 56.5  7.4 27.4 {c1 c2}
-trunk v1p   42.2 12.8 36.6 {c1 c2 c3}
-trunk v1n   43.2 12.2 37.2 {c1 c2 c3}
+trunk tail  24.0 {c0 c1}
+trunk xload 41.0 {c0 c3}
+trunk ibias 56.5 {c1 c2}
+trunk v1p   42.2 {c1 c2 c3}
+trunk v1n   43.2 {c1 c2 c3}
 
 # outn: Cf bottom collector at the middle m3 channel, Cc_n bottom plate
 set outn_x [cf_vchannel 2]
-trunk outn $outn_x 2.4 $outn_y {c0 c2}
-trunk outn $outn_cc_x 23.4 [expr {$cc_y + 0.5}] {c2}
+trunk outn $outn_x {c0 c2} $outn_y
+trunk outn $outn_cc_x {c2} $cc_y
 
 # outp: Cf top collector, Cc_p bottom plate
-trunk outp $outp_x 3.0 [expr {$outp_y + 0.2}] {c0 c2}
+trunk outp $outp_x {c0 c2} $outp_y
 
 # summing nodes from the m4 collectors
 foreach {net x} [list sump $sump_x sumn $sumn_x] {
     via3 $x [expr {$collector_bottom + 0.2}]
-    trunk $net $x 19.8 [expr {$collector_bottom + 0.4}] {c2}
+    trunk $net $x {c2} [expr {$collector_bottom + 0.2}]
 }
 
 # ctrl from the cmfb mirror unit to the CMFB switches
 set ctrl_x [lindex [lsort -real $::reach(c2,ctrl)] end]
-trunk ctrl $ctrl_x 8.0 27.0 {c1}
+trunk ctrl $ctrl_x {c1 c2}
 
 # Cf dummies to vdd
 via2 $cf_left [track_y c3 vdd]
