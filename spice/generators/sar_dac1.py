@@ -10,6 +10,7 @@ nmin = "w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 pmin = "w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
 cu = "sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8"
 chalf = "sky130_fd_pr__cap_mim_m3_1 w=3.8 l=1.825"
+FRINGE = 0.73
 units = {j: 8 for j in range(7)}
 units.update({7: 1, 8: 2, 9: 4})
 L = []
@@ -87,6 +88,16 @@ for side in "pn":
     for j in range(11):
         c = 1 if j == 10 else 2 * units[j]
         w(f"cw_bot{side}{j}{' ' * (7 - len(str(j)))}bot{side}{j}{' ' * (5 - len(str(j)))}vss       {c}f")
+w("")
+w("* Top plate to bottom plate beside each unit's MIM: its met4 contact over")
+w("* the met3 plate, 0.73 fF a unit as extracted from the drawn Cf units of")
+w("* residue_amp. The array is drawn from the same unit, so C1 and Cf keep")
+w("* their ratio (without it the extracted Cf read 3.2 % large, residue bench).")
+for side in "pn":
+    for j in range(11):
+        c = FRINGE / 2 if j == 10 else FRINGE * units[j]
+        w(f"cw_fr{side}{j}{' ' * (8 - len(str(j)))}top{side}     bot{side}{j}{' ' * (5 - len(str(j)))}{c:.3g}f")
+    w(f"cw_fr{side}_dummy  top{side}     vss      {FRINGE:.3g}f")
 w("")
 w(".ends sar_dac1")
 OUTPUT = pathlib.Path(__file__).resolve().parents[1] / "sar_dac1.spice"

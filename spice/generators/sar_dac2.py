@@ -7,7 +7,7 @@ import pathlib
 OUTPUT = pathlib.Path(__file__).resolve().parents[1] / "sar_dac2.spice"
 
 # Cx as whole and quarter units, bridge side in um, S2 widths in um
-cx_units, cx_quarters, cb_w = 23, 1, "3.817"
+cx_units, cx_quarters, cb_w = 23, 2, "3.817"
 s2n, s2p = 1.0, 2.0
 
 def fet(name, d, g, s, kind, w, l=0.15, flavour=""):
@@ -88,10 +88,14 @@ L += ["",
       "* the comparator attached and held in reset (residue bench, tt, 27 C). Of",
       "* this, 8 fF is wiring (cw_top), a few fF the S2 and clear junctions and",
       "* overlaps, and the rest the comparator input gate in its reset phase.",
-      f"* Cx = 24 Cu2 - Cp2 is built as {cx_units} units and {cx_quarters} quarter unit (1.825 um square,",
-      "* 7.8 fF). Cp2 does not follow the MIM corners, so the stage-2 steps move by",
-      "* 0.8 % from the cap-high to the cap-low corner. The quarter unit centres the",
-      "* inter-stage gain error between them (residue bench at ss and ff).",
+      f"* Cx = 24 Cu2 - Cp2 is built as {cx_units} units and {cx_quarters} quarter units (1.825 um square,",
+      "* 7.8 fF each). Cp2 does not follow the MIM corners, so the stage-2 steps",
+      "* move by 0.8 % from the cap-high to the cap-low corner. One quarter unit",
+      "* centred the inter-stage gain error between them on the schematic. The",
+      "* drawn residue amplifier's Cf wiring adds about 1 % to Cf beyond the unit",
+      "* fringe that sar_dac1 carries, and the second quarter unit recentres the",
+      "* error: 0.14 % at tt, 0.41 % at ss, 0.09 % at ff (residue bench, extracted",
+      "* core).",
       "*",
       "* The bridge node parasitic Cps was about 3.1 fF on the 15 fF array (wiring",
       "* and the clear switch junction), where the sub-array steps came out 1.2 %",
