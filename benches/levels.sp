@@ -36,17 +36,26 @@
 * Supplies and references
 * ----------------------------------------------------------------------------
 
-vvdd   vdd     0 pwl(0 0 10u {vdd})
-vvrefp vrefp_s 0 1.45
-vvrefn vrefn_s 0 0.35
-vvcm   vcm_s   0 0.9
-rrefp  vrefp_s vrefp 50
-rrefn  vrefn_s vrefn 50
-rvcm   vcm_s   vcm   50
+* One supply a block, each with the same ramp, so that each block's power
+* can be read
+vswitch vdd_switch 0 pwl(0 0 10u {vdd})
+vdac1   vdd_dac1   0 pwl(0 0 10u {vdd})
+vcomp   vdd_comp   0 pwl(0 0 10u {vdd})
+vphases vdd_phases 0 pwl(0 0 10u {vdd})
+vamp    vdd_amp    0 pwl(0 0 10u {vdd})
+vdac2   vdd_dac2   0 pwl(0 0 10u {vdd})
+vibias  vdd_ibias  0 pwl(0 0 10u {vdd})
+
+vvrefp  vrefp_s    0 1.45
+vvrefn  vrefn_s    0 0.35
+vvcm    vcm_s      0 0.9
+rrefp   vrefp_s    vrefp 50
+rrefn   vrefn_s    vrefn 50
+rvcm    vcm_s      vcm   50
 
 * Bias generator output: 1 uA that follows the supply ramp
-ibias  vdd ibias pwl(0 0 10u 1u)
-rbias  vdd ibias 100meg
+ibias   vdd_ibias  ibias pwl(0 0 10u 1u)
+rbias   vdd_ibias  ibias 100meg
 
 * ----------------------------------------------------------------------------
 * Clock and reset
@@ -99,15 +108,17 @@ xadc vinp vinn track
 + ctrl1_10 ctrl1_9 ctrl1_8 ctrl1_7 ctrl1_6 ctrl1_5 ctrl1_4 ctrl1_3 ctrl1_2 ctrl1_1 ctrl1_0
 + clk1 comp1 amp rst rst_n cmfb1 cmfb2 sample clear
 + ctrl2_6 ctrl2_5 ctrl2_4 ctrl2_3 ctrl2_2 ctrl2_1 ctrl2_0
-+ clk2 comp2 vrefp vrefn vcm ibias vdd 0 fretta_analog
++ clk2 comp2 vrefp vrefn vcm ibias
++ vdd_switch vdd_dac1 vdd_comp vdd_phases vdd_amp vdd_dac2 0 fretta_analog
 
 * ----------------------------------------------------------------------------
 * Run and measure
 * ----------------------------------------------------------------------------
 
 .save v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4)
-+ v(dout3) v(dout2) v(dout1) v(dout0) v(valid) v(vdd)
-+ vvdd#branch vvrefp#branch vvrefn#branch vvcm#branch
++ v(dout3) v(dout2) v(dout1) v(dout0) v(valid) v(vdd_amp)
++ vswitch#branch vdac1#branch vcomp#branch vphases#branch vamp#branch
++ vdac2#branch vibias#branch vvrefp#branch vvrefn#branch vvcm#branch
 * The 100 ns figure only caps the largest step, since the clock and control
 * edges are breakpoints. At tt it gave the same codes as a 5 ns cap, with the
 * power within 0.01 uW, in a third less time.
@@ -129,7 +140,7 @@ let levels[5] = -0.60140
 let levels[6] =  0.63298
 let levels[7] = -0.36312
 let levels[8] =  0.39274
-let vdd_now = v(vdd)[length(v(vdd))-1]
+let vdd_now = v(vdd_amp)[length(v(vdd_amp))-1]
 echo "vdd = $&vdd_now" > levels.txt
 echo "conversions = 9" >> levels.txt
 let k = 0
@@ -159,18 +170,36 @@ end
 let t_from = 23e-6
 let t_to = 183e-6
 let window = t_to - t_from
-meas tran q_vdd integ i(vvdd) from=23u to=183u
-meas tran q_vrefp integ i(vvrefp) from=23u to=183u
-meas tran q_vrefn integ i(vvrefn) from=23u to=183u
-meas tran q_vcm integ i(vvcm) from=23u to=183u
+meas tran q_switch integ i(vswitch) from=23u to=183u
+meas tran q_dac1   integ i(vdac1)   from=23u to=183u
+meas tran q_comp   integ i(vcomp)   from=23u to=183u
+meas tran q_phases integ i(vphases) from=23u to=183u
+meas tran q_amp    integ i(vamp)    from=23u to=183u
+meas tran q_dac2   integ i(vdac2)   from=23u to=183u
+meas tran q_ibias  integ i(vibias)  from=23u to=183u
+meas tran q_vrefp  integ i(vvrefp)  from=23u to=183u
+meas tran q_vrefn  integ i(vvrefn)  from=23u to=183u
+meas tran q_vcm    integ i(vvcm)    from=23u to=183u
 echo "window_s = $&window" >> levels.txt
-echo "charge_vdd = $&q_vdd" >> levels.txt
-echo "volts_vdd = $&vdd_now" >> levels.txt
+echo "charge_switch = $&q_switch" >> levels.txt
+echo "charge_dac1 = $&q_dac1" >> levels.txt
+echo "charge_comp = $&q_comp" >> levels.txt
+echo "charge_phases = $&q_phases" >> levels.txt
+echo "charge_amp = $&q_amp" >> levels.txt
+echo "charge_dac2 = $&q_dac2" >> levels.txt
+echo "charge_ibias = $&q_ibias" >> levels.txt
 echo "charge_vrefp = $&q_vrefp" >> levels.txt
-echo "volts_vrefp = 1.45" >> levels.txt
 echo "charge_vrefn = $&q_vrefn" >> levels.txt
-echo "volts_vrefn = 0.35" >> levels.txt
 echo "charge_vcm = $&q_vcm" >> levels.txt
+echo "volts_switch = $&vdd_now" >> levels.txt
+echo "volts_dac1 = $&vdd_now" >> levels.txt
+echo "volts_comp = $&vdd_now" >> levels.txt
+echo "volts_phases = $&vdd_now" >> levels.txt
+echo "volts_amp = $&vdd_now" >> levels.txt
+echo "volts_dac2 = $&vdd_now" >> levels.txt
+echo "volts_ibias = $&vdd_now" >> levels.txt
+echo "volts_vrefp = 1.45" >> levels.txt
+echo "volts_vrefn = 0.35" >> levels.txt
 echo "volts_vcm = 0.9" >> levels.txt
 .endc
 

@@ -16,6 +16,11 @@ FULL_SCALE_CODES = 2 ** BITS
 LOGIC_LOW = 0.2
 LOGIC_HIGH = 0.8
 
+# Sources whose power makes up the total: one supply a block, the
+# references and the bias generator
+SOURCES = ("switch", "dac1", "comp", "phases", "amp", "dac2",
+           "vrefp", "vrefn", "vcm", "ibias")
+
 
 def code_from_bits(volts, vdd):
     """Output code from the dout bit voltages, most significant first."""
@@ -53,8 +58,8 @@ def worst(errors):
     return float(np.max(np.abs(errors)))
 
 
-def power(charges, volts, window):
-    """Average power drawn from the sources, in watts.
+def power_by_source(charges, volts, window):
+    """Average power drawn from each source, in watts, by name.
 
     charges: integral of each source's ngspice branch current over the
     window, which is negative for a source that delivers current.
@@ -63,7 +68,23 @@ def power(charges, volts, window):
         raise ResultError(f"power window must be positive, got {window}")
     if set(charges) != set(volts):
         raise ResultError("every source needs both its charge and its voltage")
-    return -sum(volts[name] * charges[name] for name in charges) / window
+    return {name: -volts[name] * charges[name] / window for name in charges}
+
+
+def power(charges, volts, window):
+    """Average power drawn from all the sources together, in watts."""
+    return sum(power_by_source(charges, volts, window).values())
+
+
+def source_charges(values):
+    """Charges and voltages of the sources in SOURCES, read by name."""
+    found = [name[len("charge_"):] for name in values if name.startswith("charge_")]
+    unknown = sorted(set(found) - set(SOURCES))
+    if unknown:
+        raise ResultError(f"charge of an unknown source: {', '.join(unknown)}")
+    charges = {name: scalar(values, f"charge_{name}") for name in SOURCES}
+    volts = {name: scalar(values, f"volts_{name}") for name in SOURCES}
+    return charges, volts
 
 
 def evaluate(values):
@@ -89,19 +110,17 @@ def evaluate(values):
 
     errors, slope = endpoint_fit(vin[1:], codes[1:])
 
-    sources = [name[len("charge_"):] for name in values if name.startswith("charge_")]
-    if not sources:
-        raise ResultError("no source charges in the results")
-    charges = {name: scalar(values, f"charge_{name}") for name in sources}
-    volts = {name: scalar(values, f"volts_{name}") for name in sources}
-    watts = power(charges, volts, scalar(values, "window_s"))
+    charges, volts = source_charges(values)
+    watts = power_by_source(charges, volts, scalar(values, "window_s"))
 
     figures = {
         "inl_lsb": worst(errors),
         "startup_error_lsb": float(startup),
-        "power_uw": watts * 1e6,
+        "power_uw": sum(watts.values()) * 1e6,
         "fullscale_vpp": FULL_SCALE_CODES / slope,
     }
+    for name in SOURCES:
+        figures[f"power_{name}_uw"] = watts[name] * 1e6
     for index, code in enumerate(codes):
         figures[f"code_{index}"] = float(code)
     return figures

@@ -30,8 +30,57 @@ def test_bent_code_and_startup_are_found():
 
 
 def test_power_counts_every_source_with_its_sign():
-    # 1.8 V x 4 nC + 1.45 V x 0.1 nC - 0.35 V x 0.1 nC over 160 us
-    assert figures("levels_linear.txt")["power_uw"] == pytest.approx(45.6875, rel=1e-9)
+    # 1.8 V x 3.66 nC + 1.45 V x 0.1 nC - 0.35 V x 0.1 nC over 160 us
+    assert figures("levels_linear.txt")["power_uw"] == pytest.approx(41.8625, rel=1e-9)
+
+
+def test_power_of_each_block():
+    result = figures("levels_linear.txt")
+    assert result["power_amp_uw"] == pytest.approx(33.75, rel=1e-9)
+    assert result["power_ibias_uw"] == pytest.approx(1.8, rel=1e-9)
+    assert result["power_vrefn_uw"] == pytest.approx(-0.21875, rel=1e-9)
+    assert result["power_vcm_uw"] == 0
+
+
+def test_power_by_block_adds_up_to_the_total():
+    result = figures("levels_linear.txt")
+    parts = [result[f"power_{name}_uw"] for name in levels.SOURCES]
+    assert sum(parts) == pytest.approx(result["power_uw"], rel=1e-12)
+
+
+def edited(tmp_path, replace):
+    text = (CASES / "levels_linear.txt").read_text()
+    for old, new in replace.items():
+        assert old in text
+        text = text.replace(old, new)
+    (tmp_path / "levels.txt").write_text(text)
+    return levels.evaluate(read_results(tmp_path / "levels.txt"))
+
+
+def test_power_follows_the_source_name_in_either_order(tmp_path):
+    one = edited(tmp_path, {"charge_amp = -3e-09": "charge_amp = -2e-10",
+                            "charge_dac1 = -2e-10": "charge_dac1 = -3e-09"})
+    assert one["power_amp_uw"] == pytest.approx(2.25)
+    assert one["power_dac1_uw"] == pytest.approx(33.75)
+    other = edited(tmp_path, {"charge_comp = -5e-11": "charge_comp = -3e-09",
+                              "charge_amp = -3e-09": "charge_amp = -5e-11"})
+    assert other["power_comp_uw"] == pytest.approx(33.75)
+    assert other["power_amp_uw"] == pytest.approx(0.5625)
+
+
+def test_missing_block_charge_fails(tmp_path):
+    with pytest.raises(ResultError, match="charge_comp"):
+        edited(tmp_path, {"charge_comp = -5e-11\n": ""})
+
+
+def test_block_without_its_voltage_fails(tmp_path):
+    with pytest.raises(ResultError, match="volts_amp"):
+        edited(tmp_path, {"volts_amp = 1.8\n": ""})
+
+
+def test_charge_of_an_unknown_source_fails(tmp_path):
+    with pytest.raises(ResultError, match="vdd"):
+        edited(tmp_path, {"window_s": "charge_vdd = -4e-9\nvolts_vdd = 1.8\nwindow_s"})
 
 
 def test_power_of_a_sinking_source_is_negative():
