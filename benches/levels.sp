@@ -122,9 +122,17 @@ xadc vinp vinn track
 * The 100 ns figure only caps the largest step, since the clock and control
 * edges are breakpoints. At tt it gave the same codes as a 5 ns cap, with the
 * power within 0.01 uW, in a third less time.
+* ngspice cuts trtol from 7 to 1 when XSPICE devices are present, which
+* nearly doubled the time points here. xtrtol keeps the analog default, and
+* KLU factors the matrix in half the time. With both, the codes at tt and ff
+* equal those with trtol = 1 and the default solver, and the power moved by
+* 0.1 uW or less (levels sim, schematic). A looser xtrtol of 30 moved four
+* codes at tt by one.
+.option xtrtol=7 klu
 .tran 100n 192u
 
 .control
+esave none
 run
 
 * Conversions and their inputs
