@@ -17,12 +17,19 @@
 * ----------------------------------------------------------------------------
 * The end levels sit within 0.6 % of full scale, so that a converter whose
 * range falls short of 2 Vpp saturates there and fails the endpoint fit.
+* L4 and L5 sit half an LSB either side of 0 V, where stage 1 decides
+* between D1 = 31 and 32 whatever the span. Their residues sit at the edge
+* of the half-LSB1 range, and a stage-1 offset beyond 0.25 mV either way
+* takes one of them past it, so the redundancy is exercised at every corner.
+* At the 2.136 Vpp span that this run measures at tt (schematic), L1, L2,
+* L3, L6, L7 and L8 fall at D1 = 2, 13, 21, 43, 50 and 61, with stage-1
+* residues of -18, +31, -24, +17, +30 and +22 LSB.
 
 .param level1 = -0.993994
 .param level2 = -0.60140
 .param level3 = -0.36312
-.param level4 = -0.09456
-.param level5 =  0.12614
+.param level4 = -0.000244
+.param level5 =  0.000244
 .param level6 =  0.39274
 .param level7 =  0.63298
 .param level8 =  0.996240
@@ -139,11 +146,11 @@ run
 let read_first = 31.5e-6
 let frame = 20e-6
 let levels = vector(9)
-let levels[0] = -0.09456
-let levels[1] = -0.09456
+let levels[0] = -0.000244
+let levels[1] = -0.000244
 let levels[2] = -0.993994
 let levels[3] =  0.996240
-let levels[4] =  0.12614
+let levels[4] =  0.000244
 let levels[5] = -0.60140
 let levels[6] =  0.63298
 let levels[7] = -0.36312

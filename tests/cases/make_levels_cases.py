@@ -8,8 +8,9 @@ LSB = 2.0 / 4096
 VDD = 1.8
 HERE = pathlib.Path(__file__).parent
 
-# Codes on an exact line, start-up conversion first
-LINEAR = [1856, 1856, 12, 4088, 2306, 816, 3344, 1304, 2852]
+# Codes on an exact line, start-up conversion first. L4 and L5 sit either
+# side of mid-scale, as in the bench.
+LINEAR = [2047, 2047, 12, 4088, 2049, 816, 3344, 1304, 2852]
 
 # Charge of each source over the window, and its voltage
 SUPPLIES = {"switch": -0.1e-9, "dac1": -0.2e-9, "comp": -0.05e-9, "phases": -0.05e-9,
