@@ -8,8 +8,14 @@ LSB = 2.0 / 4096
 VDD = 1.8
 HERE = pathlib.Path(__file__).parent
 
-# Codes on an exact line, start-up conversion first
-LINEAR = [1856, 1856, 12, 4088, 2306, 816, 3344, 1304, 2852]
+# Codes on an exact line, start-up conversion first. L4 and L5 sit either
+# side of mid-scale, as in the bench.
+LINEAR = [2047, 2047, 12, 4088, 2049, 816, 3344, 1304, 2852]
+
+# Charge of each source over the window, and its voltage
+SUPPLIES = {"switch": -0.1e-9, "dac1": -0.2e-9, "comp": -0.05e-9, "phases": -0.05e-9,
+            "amp": -3.0e-9, "dac2": -0.1e-9, "ibias": -0.16e-9}
+REFERENCES = {"vrefp": (-1e-10, 1.45), "vrefn": (1e-10, 0.35), "vcm": (0.0, 0.9)}
 
 
 def write(name, codes, startup_code=None, extra=""):
@@ -22,9 +28,11 @@ def write(name, codes, startup_code=None, extra=""):
         bits = " ".join(f"{VDD if (shown >> bit) & 1 else 0.0:.3f}" for bit in range(11, -1, -1))
         lines.append(f"valid_{index} = {VDD}")
         lines.append(f"bits_{index} = {bits}")
-    lines += ["window_s = 160e-6", "charge_vdd = -4e-9", "volts_vdd = 1.8",
-              "charge_vrefp = -1e-10", "volts_vrefp = 1.45",
-              "charge_vrefn = 1e-10", "volts_vrefn = 0.35"]
+    lines.append("window_s = 160e-6")
+    for source, charge in SUPPLIES.items():
+        lines += [f"charge_{source} = {charge:g}", f"volts_{source} = {VDD}"]
+    for source, (charge, volts) in REFERENCES.items():
+        lines += [f"charge_{source} = {charge:g}", f"volts_{source} = {volts}"]
     (HERE / name).write_text("\n".join(lines) + "\n" + extra)
 
 
