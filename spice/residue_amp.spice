@@ -18,30 +18,39 @@ Xsink_p     outp   ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as
 Xsink_n     outn   ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12
 
 * Load bias: a fixed 1.5 uA plus 0.5 uA from the CMFB device set the pfet
-* diode, which the stage-1 loads copy 1:1. The CMFB device carries one unit
-* current when ctrl sits at v(ibias), which is where the refresh capacitors
-* put it, so the outputs rest at vcm.
+* diode, which the stage-1 loads copy 1:1, so the diode is sized as the
+* loads. The CMFB device carries one unit current when ctrl sits at
+* v(ibias), which is where the refresh capacitors put it, so the outputs
+* rest at vcm.
 Xload_fix   xload  ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
 Xload_cmfb  xload  ctrl   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_diode xload  xload  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload_diode xload  xload  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ----------------------------------------------------------------------------
 * OTA
 * ----------------------------------------------------------------------------
 
 * input pair
-* lvt for headroom above the tail at 0.85 V common mode. w/l = 16 keeps the
-* pair in weak inversion, 47 uS at 2 uA (tt .op), and 16 um2 gives about
-* 1.3 mV offset sigma (estimate). A larger pair loads the reset-phase loop
-* through the shorted Cf and cost 20 degrees of margin (ota_loop, tt).
-Xin_p       v1p    sump   tail   vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xin_n       v1n    sumn   tail   vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* lvt for headroom above the tail at 0.85 V common mode, and w/l near 16
+* keeps the pair in weak inversion, 48 uS at 2 uA (tt .op). 61 um2 a side
+* for offset: at 16/1 the amplifier read 3.07 mV sigma at the stage-2 input
+* (mismatch, 30 samples, tt, schematic), half of it from this pair. The
+* shorted Cf puts the pair's gate capacitance on the output in the reset
+* phase, so a larger pair costs that loop its margin: 48/2 left 57 degrees
+* and 48/3 35 degrees (ota_loop, tt, 85 C, schematic). l = 1.9 keeps the
+* pair inside its drawn column.
+Xin_p       v1p    sump   tail   vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=1.9 ad=9.28 as=9.28 pd=64.58 ps=64.58
+Xin_n       v1n    sumn   tail   vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=1.9 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * stage-1 loads, 2 uA each
 * lvt because the standard pfet needs 1.08 V at this current, which left the
-* input pair in triode; l = 2 for gain
-Xload_p     v1p    xload  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xload_n     v1n    xload  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pair in triode. At 4/2 the loads gave as much offset as the pair,
+* and their share falls as 1/l at a fixed current, so l = 6. A longer load
+* drops the pole of the xload node into the common-mode loop. w = 3 keeps
+* them saturated at ff and 85 C, where 2/6 went into triode and left 64 dB
+* of gain (ota_ac, schematic).
+Xload_p     v1p    xload  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xload_n     v1n    xload  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * output stage, 6 uA each at the loads' current density
 * gm 55 uS (tt .op) puts the second pole above the reset-phase crossover
@@ -49,14 +58,17 @@ Xout_p      outp   v1p    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.5
 Xout_n      outn   v1n    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
 
 * Miller compensation
-* Cc = 0.38 pF sets the gain-bandwidth near 20 MHz and the output noise near
-* 0.6 mV rms (noise_ota, tt). Rz is about 36 kohm, twice 1/gm of the output
-* stage, so its zero sits near the reset-phase crossover of 25 MHz (ota_loop
-* gave 67 degrees at 21 kohm and 94 at 36 kohm, tt).
+* Cc is 16.1 um square, 1.4 times the area that went with the first pair,
+* to hold the reset-phase margin against the larger pair: 15.2 um left 58.6
+* degrees at ff and 85 C (ota_loop, schematic). The reset-phase crossover is
+* 13 to 23 MHz and the amplification loop's 1.0 to 1.6 MHz (ota_loop, every
+* corner, schematic). Rz is about 36 kohm, twice 1/gm of the output stage
+* (ota_loop gave 67 degrees at 21 kohm and 94 at 36 kohm with the first
+* pair, tt).
 xrz_p        v1p    zp     vss    sky130_fd_pr__res_high_po w=0.35 l=35
 xrz_n        v1n    zn     vss    sky130_fd_pr__res_high_po w=0.35 l=35
-xcc_p        zp     outp   sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
-xcc_n        zn     outn   sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
+xcc_p        zp     outp   sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
+xcc_n        zn     outn   sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 
 * ----------------------------------------------------------------------------
 * S1, Cf and Cf reset
