@@ -10,7 +10,10 @@ Fretta design review
 
 Findings R1 to R10 come from the review of the plan against the
 specification before any circuit was designed, worked by hand. R11 and R12
-come from a second reading of the plan, and both held for it. The table
+come from a second reading of the plan, and both held for it. R13 to R24
+come from the review of the first transistor circuit and of the changed
+plan (R20 and R23 belong to the logic and the model, which are not built
+yet). The table
 gives each finding with its failing case, severity, the fix that was taken
 into the design, and the run or test that now covers it. Parts of a cover
 that are not built yet stay open in ``signoff/pending``.
@@ -132,3 +135,82 @@ that are not built yet stay open in ``signoff/pending``.
        the end levels move to -0.99399 V and +0.99624 V.
      - ``levels`` rows, and the project row ``fullscale`` on
        ``levels.fullscale_vpp`` (span of the endpoint line, at least 2 Vpp).
+   * - R13
+     - At ff the eight codes bowed 0.7 to 1.6 LSB below the endpoint line,
+       with the top level stretched (3967 against 3958 at tt).
+     - moderate
+     - ``stage1_hold`` showed the stage-1 sample, DAC step and hold straight
+       within 0.16 LSB at ff with the first-cut and the new input switch
+       alike, and no droop over the hold. With the extracted core, the
+       stage-1 unit fringe and the recentred Cx the levels read 0.50 LSB at
+       ff (section 6 of the failure notes).
+     - ``levels`` rows at every corner; ``stage1_hold`` bench (run by hand).
+   * - R14
+     - Matching was shown only on the whole converter at tt with five
+       samples. The amplifier's offset estimate was over its share.
+     - moderate
+     - Mismatch bench with 30 fixed-seed samples, comparator offset and
+       amplifier offset at the stage-2 input by 3 sigma within 4.5 mV and
+       3.75 mV. The amplifier's input pair grew to 32/1.9 and its loads to
+       3/6, and the Miller capacitor to hold the reset-phase margin.
+     - Project rows ``comparator_offset`` and ``amp_offset`` on the
+       ``mismatch`` bench; ``ota_pm`` and ``cm_pm``.
+   * - R15
+     - The input switch's gate rose above vdd at the start of tracking,
+       50,000 times a second, and no row bound device voltages.
+     - serious
+     - Boosted-gate devices in an isolated p-well on the boost capacitor's
+       bottom plate, that plate held at vss until the gate is up, and a
+       wide low-threshold cascode for the gate discharge.
+     - Project row ``switch_stress``: every terminal pair of every MOSFET
+       of ``bootstrap_switch`` within 1.95 V, the limit of the kit's 1.8 V
+       devices (SKY130 PDK documentation, Device Details, 1.8V NMOS FET and
+       1.8V PMOS FET, operating voltages where SPICE models are valid), at
+       every corner. Planted fault ``fault_circuit``.
+   * - R16
+     - The residue bench counted the 1 uA bias twice.
+     - minor
+     - Term dropped. The levels bench feeds every block from its own supply
+       and prints the power of each, which add up to ``power_uw``.
+     - ``residue`` bench; ``power_*_uw`` figures of ``levels``.
+   * - R17
+     - The noise command computed kT/C from MIM sizes parsed out of the
+       kit's files.
+     - minor
+     - The sampling noise now comes from .noise of the charge that each
+       tracking network takes on, which holds every parasitic.
+     - ``noise`` row; ``tests/test_noise.py``.
+   * - R18
+     - The residue bench's controls were 300 lines of typed PWL.
+     - minor
+     - Periodic phases are pulse sources and only the codes are short PWL.
+     - ``residue`` bench.
+   * - R19
+     - CI took 280 CPU minutes, too long for a 2-core machine.
+     - serious
+     - The residue bench runs in under a CPU minute. The levels run was cut
+       from about 11 to 5.2 to 6.2 CPU minutes, short of its 5-minute aim
+       after three recorded attempts. The whole ``.ci/run`` is measured on a
+       clean clone.
+     - CPU time of ``.ci/run`` in the README; the levels aim stands open in
+       ``signoff/pending``.
+   * - R21
+     - A slow ramp for 30 mismatch samples would have cost 60 to 90 CPU
+       minutes and often held no crossing.
+     - serious
+     - Offsets found by bisection inside one run over +-10 mV.
+     - ``mismatch`` bench, CPU time a sample in the README.
+   * - R22
+     - The level table was computed for a 2.0 V span, so L4 and L5 missed the
+       stage-1 thresholds at the measured span.
+     - moderate
+     - L4 and L5 sit at -0.000244 V and +0.000244 V, where the decision
+       between D1 = 31 and 32 falls whatever the span.
+     - ``levels`` rows at every corner.
+   * - R24
+     - Under a layout fault only nets labelled in the top cell are probed,
+       so the amplifier benches' probes would float.
+     - minor
+     - sump, sumn, ctrl, v1p and v1n are labelled on metal in the top cell
+       of ``residue_amp``.
+     - ``layout_cf_swap`` fault, caught by ``lvs``.

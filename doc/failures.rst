@@ -186,3 +186,48 @@ scratch deck that is not kept.
    stopped the switch transient at the first track edge (timestep too
    small). The junctions are reverse biased throughout, so each is carried
    as a linear capacitor of its zero-bias value from that diode model.
+
+6 Whole converter
+-----------------
+
+6.1 Eight-level line bowed at ff
+   At ff the codes from -0.99 V to +1.0 V fell 0.7 to 1.6 LSB below the
+   endpoint line over the upper half (1.58 LSB, levels at ff, schematic core,
+   first-cut switch and DACs). The ``stage1_hold`` bench samples each level,
+   steps the stage-1 array to its code and holds for 6.5 us. It found the
+   held plates straight within 0.02 LSB and the stepped plates within
+   0.16 LSB at ff, with under 3 uV of droop, for the first-cut and the new
+   switch alike, so neither the plate junctions, nor leakage over the hold,
+   nor the switch's charge bends stage 1. The rest of the path was not
+   taken apart one block at a time. With the drawn core, the stage-1 unit
+   fringe and Cx recentred (6.2), the levels read 0.50 LSB at ff and 0.52
+   LSB at tt, and 0.48 LSB at ff with the first-cut switch (levels with
+   ``--samples 0``, extracted core with its first input pair). With the core drawn but the fringe and
+   Cx left as they were, ff read 1.36 LSB, most of it the 3-code gap
+   between L4 and L5 that the inter-stage gain error leaves.
+
+6.2 Inter-stage gain error of 3.2 % with the drawn core
+   Magic extracts 0.73 fF from each Cf unit's met4 contact to its met3
+   plate and a few fF of wiring between each summing node and its output,
+   which the schematic stage-1 units lacked, so Cf read 3.2 % large against
+   C1 (residue at tt, extracted core). The stage-1 array, which is to be
+   drawn from the same unit, now carries the unit fringe as an estimated
+   load, which left 0.91 %, and Cx gained a quarter unit for the wiring:
+   0.14 % at tt, 0.41 % at ss and 0.09 % at ff.
+
+6.3 Levels run over its CPU aim
+   A levels run took about 11 CPU minutes. The XSPICE bridges make ngspice
+   tighten its truncation tolerance to 1, which cost about 40 % more time
+   points. Three attempts were recorded: a truncation tolerance of 7 (411 s
+   at tt, codes unchanged), the same with KLU (315 to 372 s, codes unchanged
+   at tt and ff), and a tolerance of 30 (3.6 minutes, rejected because four
+   codes at tt and two at ff moved by one). The second is kept, and the
+   5-minute aim stands open. A relative tolerance of 1e-3 was also tried on
+   a 52 us window and not adopted, because its Newton tolerance of about
+   0.9 mV exceeds one LSB.
+
+6.4 Residue settling taken from two samples
+   The first residue bench took the 1 us output and the settled output from
+   conversions 60 to 70 us apart, so a few uV of difference in the sampled
+   residue entered the settling figure. Both now come from one sample, with
+   S2 opening after 1 us and again after 10 us.
