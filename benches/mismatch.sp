@@ -51,7 +51,7 @@ rinn    inn_s    vinn   10k
 * The CMFB is clocked only in the cycle before the first amplification,
 * where the logic releases it with the Cf reset. Clocking it in every cycle
 * as the logic does cost a fifth more time and moved the amplifier figure
-* by under 0.01 mV and the comparator figure by up to 0.25 mV (samples 1 to
+* by under 0.01 mV and the comparator figure by up to 0.23 mV (samples 1 to
 * 4 at tt, schematic). The output common mode it leaves is printed.
 
 .param frame1 = 10u
