@@ -7,6 +7,11 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
+# The crossed corners run outside CI, once after a change to a block, and
+# their results are recorded in doc/corners.rst
+CROSSINGS := signoff/crossings.toml
+CONFIGS  := $(filter-out $(CROSSINGS),$(CONFIGS))
+
 RTL_OUT  := build/rtl/fretta_sar.vvp
 
 MAGIC    ?= magic
@@ -15,7 +20,7 @@ LAYOUT   := build/layout/residue_amp.gds
 PICTURE  := doc/residue_amp_layout.png
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all setup rtl layout picture sim test pytest signoff pending clean
+.PHONY: all setup rtl layout picture sim test pytest signoff crossings pending clean
 
 all: rtl layout
 
@@ -64,6 +69,9 @@ signoff: rtl layout
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
+
+crossings: rtl layout
+	$(SIGNOFF) run $(CROSSINGS)
 
 pending:
 	@echo "== signoff/pending (open items)"

@@ -262,4 +262,5 @@ so ``signoff/crossings.toml`` holds the crossings with the rows of section
 A bench run of each kind costs, in CPU seconds with one ngspice thread:
 comparator 146 to 184, ota_ac 43 to 61, ota_loop 51 to 75, residue 36 to
 62 and switch_stress 8 to 11, so the whole configuration takes about 45
-CPU minutes.
+CPU minutes. It is run by ``make crossings``, outside CI, which runs every
+other configuration in ``signoff/``.
