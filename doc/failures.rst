@@ -83,6 +83,28 @@ scratch deck that is not kept.
    reset loop. The pair went back to 16/1, and the nulling resistor went from
    21 kohm (67 degrees) to 36 kohm.
 
+3.7 Amplifier offset three times its share
+   The mismatch bench read 3.07 mV sigma at the stage-2 input, referred to
+   the converter input (3 sigma -8.7/+9.8 mV against +-3.75 mV, 30 samples,
+   tt, schematic). The hand estimate had used the standard nfet's matching
+   coefficient, where the low-threshold nfet's is 1.6 times and the pfet's
+   3.2 times as large, and the 4/2 loads gave as much offset as the pair.
+   The pair went to 32/1.9 and the loads and their diode to 3/6, which gave
+   1.43 mV sigma on the same draws. The row is still missed (see 3.8).
+
+3.8 Larger pair against the reset-phase margin
+   The shorted Cf puts the pair's gate capacitance on the output in the
+   reset phase. Three attempts to reach the offset row failed on that loop
+   (ota_loop, tt, 85 C, schematic): a 48/3 pair with 2/6 loads left 34.9
+   degrees, the same with Rz at 62 kohm 34.8 degrees or with the output
+   stage doubled 38.8 degrees, and a 48/2 pair with a 15.2 um Miller
+   capacitor 56.7 degrees. The 32/1.9 pair with a 16.1 um Miller capacitor
+   keeps 64.8 degrees at ff and 85 C, where 15.2 um left 58.6.
+
+3.9 Loads in triode at ff
+   Loads of 2/6 went into triode at ff and 85 C and left 64.2 dB of gain
+   (ota_ac, schematic). At 3/6 the gain is 67.7 dB there.
+
 4 Benches
 ---------
 
@@ -118,6 +140,12 @@ scratch deck that is not kept.
    charge that the switch delivers, whose variance is kT C for the plate's
    whole capacitance, parasitics included. With 10 points a decade the
    integral read an RC network's capacitance 11 % low, so the deck uses 50.
+
+4.7 Comparator decisions from the trapezoidal rule
+   In the mismatch bench the default integration put the comparator's
+   threshold 0.08 mV off a run with a 0.5 ns step cap, and 2.2 mV off with
+   a looser truncation tolerance. The bench integrates with Gear, which
+   agrees with the capped run within one 0.078 mV bisection step.
 
 5 Comparator and input switch
 -----------------------------
@@ -187,6 +215,14 @@ scratch deck that is not kept.
    small). The junctions are reverse biased throughout, so each is carried
    as a linear capacitor of its zero-bias value from that diode model.
 
+5.10 Stage-1 comparator offset over its share
+   The mismatch bench reads 2.36 mV sigma for the stage-1 comparator at its
+   top-plate loading (3 sigma -7.2/+6.9 mV against +-4.5 mV, 30 samples,
+   tt, schematic). The 8/1 pair accounts for about 1.7 mV and the latch and
+   reset devices for the rest. No resize has been tried yet. The same cell
+   serves stage 2, where a larger pair grows the top-plate parasitic that
+   Cx is trimmed against.
+
 6 Whole converter
 -----------------
 
@@ -231,3 +267,31 @@ scratch deck that is not kept.
    conversions 60 to 70 us apart, so a few uV of difference in the sampled
    residue entered the settling figure. Both now come from one sample, with
    S2 opening after 1 us and again after 10 us.
+
+7 Residue amplifier layout
+--------------------------
+
+7.1 ctrl shorted to outp
+   The CMFB switches first sat under the output stage, and their drops into
+   the channel between the rows overlapped the pfet drops to outp, which LVS
+   found. The switches moved to the right of the pfet row.
+
+7.2 n-well tied to v1n
+   After the tracks were reordered, the well ring's connection still used a
+   fixed height that had become the v1n track. The ring now takes its height
+   from the track table.
+
+7.3 415 Magic errors beside the MIM units
+   Magic keeps any met3 that is not a bottom plate 1.34 um from every MIM
+   edge, a stricter form of KLayout's rule. The Cf column pitch went from
+   7.06 to 7.7 um.
+
+7.4 Parasitic feedback and output coupling
+   The first extraction gave 17 to 20 fF from each summing node to its
+   output (7 % of Cf) and 30 fF between the outputs, and the reset-phase
+   margin fell to 65.8 degrees (ota_loop at tt, extracted). The Cf units now
+   contact their top plates over a fifth of their width, which cut the
+   extracted top-to-bottom capacitance of a unit from 1.59 to 0.73 fF, the
+   two sides' tracks are kept apart and the top-plate stubs are narrower.
+   The excess on Cf fell to 8.1 and 8.8 fF and the output coupling to
+   10.2 fF, with 70.9 degrees in the reset phase.
