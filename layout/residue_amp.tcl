@@ -9,10 +9,10 @@
 # Sizes, as in spice/residue_amp.spice
 # ----------------------------------------------------------------------------
 
-set pair_w      16      ;# Xin_p, Xin_n
-set pair_l      1
-set load_w      4       ;# Xload_p, Xload_n, Xload_diode
-set load_l      2
+set pair_w      32      ;# Xin_p, Xin_n
+set pair_l      1.9
+set load_w      3       ;# Xload_p, Xload_n, Xload_diode
+set load_l      6
 set out_w       2       ;# Xout_p, Xout_n, each finger (m fingers)
 set out_l       1
 set out_m       3
@@ -20,7 +20,7 @@ set mirror_w    1       ;# every nfet mirror unit
 set mirror_l    4
 set cu          3.8     ;# Cf, sense capacitor
 set cr          2.6     ;# CMFB refresh capacitor
-set cc          13.6    ;# Miller capacitor
+set cc          16.1    ;# Miller capacitor
 set rz_l        35      ;# nulling resistor, res_high_po 0.35 um
 
 # The input pair is drawn as blocks of A A B B B B A A, four fingers a side
@@ -269,6 +269,16 @@ set row_n       14.0
 set row_p       31.2
 set sw_pitch    3.0     ;# switch columns
 
+# The pfet row holds, from x = 25, a load dummy, the loads, a load dummy,
+# the diode strip and the output stage. The CMFB columns follow 5 um after
+# it, and the n-well ends between them and the nfet-only switches.
+proc strip_span {nf l} { expr {$nf*($l + 0.29) + 0.29} }
+set pfet_x0     25.0
+set pfet_end    [expr {$pfet_x0 + 2*($load_l + 0.58) + 2*[strip_span 4 $load_l] + 3.2 \
+                       + [strip_span 8 $out_l]}]
+set cmfb_x      [expr {ceil($pfet_end) + 5.0}]
+set nwell_right [expr {$cmfb_x + 4*$sw_pitch + 0.5}]
+
 # Each differential pair of nets is kept apart by other tracks, so that
 # the wiring adds little capacitance between the two sides.
 
@@ -306,13 +316,13 @@ foreach x {2.5 177.5} {
 hwire m2 $vss_y 0.3 179.7 0.8
 
 # n-tap ring and n-well around the pfet row
-box [um 2.5] [um 30.4] [um 80.5] [um 34.4]
+box [um 2.5] [um 30.4] [um $nwell_right] [um 34.4]
 units internal
 sky130::nwell_draw
 units microns
 set vdd_low [track_y c2 vdd]
 set vdd_high [track_y c3 vdd]
-foreach x {2.5 80.5} {
+foreach x [list 2.5 $nwell_right] {
     vwire m1 $x $vdd_low $vdd_high 0.29
     for {set y 31.0} {$y < 34.0} {set y [expr {$y + 1.0}]} { mcon $x $y }
     via1 $x $vdd_low
@@ -417,11 +427,11 @@ proc tgate_columns {columns x0} {
 }
 
 tgate_columns $columns_a 6.0
-tgate_columns $columns_b 68.0
+tgate_columns $columns_b $cmfb_x
 
 # CMFB nfet-only switches, right of the pfet row, so that no pfet drop
 # comes down over their rising drops
-set x 81.5
+set x [expr {$nwell_right + 1.0}]
 foreach {name left right gate} {
     cra_cp crcp ctrl  phia
     crb_cp crcp ibias phib
@@ -440,7 +450,7 @@ set pair_nf [expr {8*$pair_blocks + 2}]
 set pair_span [expr {($pair_nf - 1)*($pair_l + 0.29) + $pair_l + 0.58}]
 # The pair grows to the right, under the pfet row, whose drops all end
 # above the summing-node tracks. It must stay clear of the CMFB columns.
-if {25.5 + $pair_span > 66.0} {
+if {25.5 + $pair_span > $cmfb_x - 2.0} {
     error "input pair of $pair_span um no longer fits between the switch columns"
 }
 set mp [mos xpair nfet_01v8_lvt 25.5 $row_n $pair_fw $pair_l $pair_nf top]
@@ -474,7 +484,7 @@ for {set b 0} {$b < $pair_blocks} {incr b} {
 
 set load_fw [expr {$load_w / 2.0}]
 set load_span [expr {$load_l + 0.58}]
-set x 25.0
+set x $pfet_x0
 
 # separate shorted dummy, loads A B B A, separate shorted dummy
 proc pdummy {name x w l} {
@@ -521,6 +531,9 @@ gate_to $mo 2 c3 v1n
 bridge $mo 4 5
 gate_to $mo 4 c3 v1p
 gate_to $mo 6 c3 v1n
+if {abs([dict get $mo xright] - $pfet_end) > 0.01} {
+    error "pfet row ends at [dict get $mo xright], not at the planned $pfet_end"
+}
 
 # ----------------------------------------------------------------------------
 # Cf array: 4 x 4 common centroid inside a ring of dummies
