@@ -25,8 +25,11 @@ set rz_l        35      ;# nulling resistor, res_high_po 0.35 um
 
 # The input pair is drawn as blocks of A A B B B B A A, four fingers a side
 # each, so its centroid is common whatever the number of blocks. Fingers
-# stay at most 4 um wide.
-set pair_blocks [expr {max(1, int(ceil($pair_w / 16.0)))}]
+# stay at most 8 um wide, which the rows are spaced for. One block of 8 um
+# fingers took 2.7 fF off sump against two blocks of 4 um, in gate contacts
+# and track (scratch extraction).
+set pair_fw_max 8.0
+set pair_blocks [expr {max(1, int(ceil($pair_w / (4*$pair_fw_max))))}]
 set pair_fw     [expr {$pair_w / (4.0 * $pair_blocks)}]
 
 if {$out_m != 3} {
@@ -168,6 +171,14 @@ proc channel {name tracks} {
     }
 }
 
+proc stack {name y0 nets} {
+    set tracks {}
+    foreach net $nets {
+        lappend tracks $net [expr {$y0 + [llength $tracks]/2*$::pitch}]
+    }
+    channel $name $tracks
+}
+
 proc track_y {channel net} {
     if {![info exists ::track($channel,$net)]} {
         error "channel $channel has no track for $net"
@@ -264,20 +275,38 @@ snap internal
 
 set width       180.0
 set mirror_x    90.0    ;# centre of the mirror row
+set sw_pitch    3.0     ;# switch columns
+set pitch       0.6     ;# m2 tracks
+
+# Rows from the bottom: mirror row, c1, input row, c2, pfet row, c3, then
+# the capacitors. The pair's fingers and the switch nfets end at sw_top.
 set row_m       5.4     ;# diffusion bottoms
 set row_n       14.0
-set row_p       31.2
-set sw_pitch    3.0     ;# switch columns
+set sw_top      [expr {$row_n + $pair_fw_max}]
+set c2_y0       [expr {$sw_top + 2.0}]
+set row_p       [expr {$c2_y0 + 11.2}]
+set c3_y0       [expr {$row_p + 4.0}]
 
-# The pfet row holds, from x = 25, a load dummy, the loads, a load dummy,
-# the diode strip and the output stage. The CMFB columns follow 5 um after
-# it, and the n-well ends between them and the nfet-only switches.
+# Input row from the left: the sump switches, the input pair, the sumn
+# switches. Each switch set stands beside its summing node's trunk. The
+# pfet row holds a load dummy, the loads, a load dummy, the sumn switch
+# pfets, the diode strip and the output stage. The CMFB columns follow
+# 6.5 um after it, between the nulling resistors' drops, and the n-well ends
+# between them and the nfet-only switches.
 proc strip_span {nf l} { expr {$nf*($l + 0.29) + 0.29} }
+set sump_sw_x   16.0
+set pair_x0     24.5
 set pfet_x0     25.0
-set pfet_end    [expr {$pfet_x0 + 2*($load_l + 0.58) + 2*[strip_span 4 $load_l] + 3.2 \
-                       + [strip_span 8 $out_l]}]
-set cmfb_x      [expr {ceil($pfet_end) + 5.0}]
+set sumn_sw_x   [expr {$pfet_x0 + 2*($load_l + 0.58) + [strip_span 4 $load_l] + 2.7}]
+set diode_x     [expr {$sumn_sw_x + 2*$sw_pitch + 1.5}]
+set pfet_end    [expr {$diode_x + [strip_span 4 $load_l] + 1.0 + [strip_span 8 $out_l]}]
+set cmfb_x      [expr {ceil($pfet_end) + 6.5}]
 set nwell_right [expr {$cmfb_x + 4*$sw_pitch + 0.5}]
+
+# m3 trunks from c1 up, right of the input pair
+set xload_x     49.6
+set v1p_x       50.8
+set v1n_x       52.0
 
 # Each differential pair of nets is kept apart by other tracks, so that
 # the wiring adds little capacitance between the two sides.
@@ -289,34 +318,39 @@ channel c0 {vss 1.0 outn 2.0 xload 2.6 tail 3.2 outp 3.8}
 channel c1 {ibias 7.6 ctrl 8.2 phib 8.8 phia 9.4 pre 10.0 rsti 10.6 v1n 11.2
             tail 11.8 v1p 12.4 ampi 13.0}
 
-# Between the input row and the pfet row
-channel c2 {sump 20.0 inp 20.6 inn 21.2 sumn 21.8 vcm 22.4 outp 23.0 crop 23.6
-            crcp 24.2 ctrl 24.8 crcn 25.4 cron 26.0 outn 26.6 ibias 27.2
-            v1p 27.8 vdd 28.4 v1n 29.0}
+# Between the input row and the pfet row. The summing nodes sit low, and
+# their neighbours are tracks that end before the summing nodes begin
+# (crop to ctrl serve only the CMFB columns). With vcm beside sumn, as
+# before, sumn carried 4.2 fF more (scratch extraction). The two nets of
+# each Cf reset switch lie far apart, which keeps their drops short side by
+# side. The loads' nets are on top, because the loads' drops come down over
+# the pair.
+stack c2 $c2_y0 {sump crop crcp sumn ctrl crcn ibias inp outn cron vcm inn outp
+                 v1p vdd v1n}
 
 # Above the pfet row
-channel c3 {vdd 35.2 v1p 35.8 xload 36.4 ampb 37.0 rstib 37.6 preb 38.2
-            phiab 38.8 v1n 39.4 phibb 40.0}
+stack c3 $c3_y0 {vdd v1p xload ampb rstib preb phiab v1n phibb}
 
 # ----------------------------------------------------------------------------
 # Guard rings and supplies
 # ----------------------------------------------------------------------------
 
 # p-tap ring around the mirror and input rows
-box [um 2.5] [um 4.6] [um 177.5] [um 19.2]
+set ring_top [expr {$c2_y0 - 0.8}]
+box [um 2.5] [um 4.6] [um 177.5] [um $ring_top]
 units internal
 sky130::subconn_guard_draw
 units microns
 set vss_y [track_y c0 vss]
 foreach x {2.5 177.5} {
-    vwire m1 $x $vss_y 18.8 0.29
-    for {set y 5.0} {$y < 18.6} {set y [expr {$y + 1.0}]} { mcon $x $y }
+    vwire m1 $x $vss_y [expr {$ring_top - 0.4}] 0.29
+    for {set y 5.0} {$y < $ring_top - 0.6} {set y [expr {$y + 1.0}]} { mcon $x $y }
     via1 $x $vss_y
 }
 hwire m2 $vss_y 0.3 179.7 0.8
 
 # n-tap ring and n-well around the pfet row
-box [um 2.5] [um 30.4] [um $nwell_right] [um 34.4]
+box [um 2.5] [um [expr {$row_p - 0.8}]] [um $nwell_right] [um [expr {$row_p + 3.2}]]
 units internal
 sky130::nwell_draw
 units microns
@@ -324,7 +358,7 @@ set vdd_low [track_y c2 vdd]
 set vdd_high [track_y c3 vdd]
 foreach x [list 2.5 $nwell_right] {
     vwire m1 $x $vdd_low $vdd_high 0.29
-    for {set y 31.0} {$y < 34.0} {set y [expr {$y + 1.0}]} { mcon $x $y }
+    for {set y [expr {$row_p - 0.2}]} {$y < $row_p + 2.8} {set y [expr {$y + 1.0}]} { mcon $x $y }
     via1 $x $vdd_low
     via1 $x $vdd_high
     reach c2 vdd $x
@@ -390,15 +424,17 @@ gate_to $mm $cmfb_finger c1 ctrl
 # Input row
 # ----------------------------------------------------------------------------
 
-# switch columns A: nfet halves of S1, precharge and Cf reset
+# S1, precharge and Cf reset of each side
 # name, nfet size, left net, right net, nfet gate, pfet gate, pfet size
-set columns_a {
+set columns_sump {
     s1_p   {1 0.15}    inp  sump ampi ampb  {2 0.35}
     pre_sp {0.42 0.15} vcm  sump pre  preb  {0.84 0.35}
     cfr_p  {0.42 0.15} outn sump rsti rstib {0.84 0.35}
-    cfr_n  {0.42 0.15} sumn outp rsti rstib {0.84 0.35}
-    pre_sn {0.42 0.15} sumn vcm  pre  preb  {0.84 0.35}
+}
+set columns_sumn {
     s1_n   {1 0.15}    sumn inn  ampi ampb  {2 0.35}
+    pre_sn {0.42 0.15} sumn vcm  pre  preb  {0.84 0.35}
+    cfr_n  {0.42 0.15} sumn outp rsti rstib {0.84 0.35}
 }
 
 # CMFB transmission gates
@@ -409,11 +445,15 @@ set columns_b {
     cra_on {0.42 0.15} cron outn phia phiab {0.84 0.35}
 }
 
+# The nfets stand at the top of the input row, so that their drops to c2
+# are short. Against nfets at row_n this took 3.2 fF off each summing node
+# (scratch extraction).
 proc tgate_columns {columns x0} {
     set x $x0
     foreach {name nsize left right ngate pgate psize} $columns {
         lassign $nsize w l
-        set n [mos x${name}_n nfet_01v8_lvt [expr {$x - $l/2 - 0.29}] $::row_n $w $l 1 bottom]
+        set n [mos x${name}_n nfet_01v8_lvt [expr {$x - $l/2 - 0.29}] [expr {$::sw_top - $w}] \
+               $w $l 1 bottom]
         gate_to $n 0 c1 $ngate
         sd_to $n 0 c2 $left
         sd_to $n 1 c2 $right
@@ -426,7 +466,8 @@ proc tgate_columns {columns x0} {
     }
 }
 
-tgate_columns $columns_a 6.0
+tgate_columns $columns_sump $sump_sw_x
+tgate_columns $columns_sumn $sumn_sw_x
 tgate_columns $columns_b $cmfb_x
 
 # CMFB nfet-only switches, right of the pfet row, so that no pfet drop
@@ -438,44 +479,53 @@ foreach {name left right gate} {
     crb_cn ibias crcn phib
     cra_cn ctrl crcn  phia
 } {
-    set n [mos x$name nfet_01v8 [expr {$x - 0.365}] $row_n 0.42 0.15 1 bottom]
+    set n [mos x$name nfet_01v8 [expr {$x - 0.365}] [expr {$sw_top - 0.42}] 0.42 0.15 1 bottom]
     gate_to $n 0 c1 $gate
     sd_to $n 0 c2 $left
     sd_to $n 1 c2 $right
     set x [expr {$x + $sw_pitch}]
 }
 
-# input pair: shorted dummy, blocks of A A B B B B A A, shorted dummy
+# input pair: shorted dummy, blocks of A A B B B B A A, shorted dummy.
+# A is Xin_n and B is Xin_p, so sump reaches its single inner group with
+# one drop and the shorter track.
+set pair_a  {sumn v1n}
+set pair_b  {sump v1p}
 set pair_nf [expr {8*$pair_blocks + 2}]
 set pair_span [expr {($pair_nf - 1)*($pair_l + 0.29) + $pair_l + 0.58}]
 # The pair grows to the right, under the pfet row, whose drops all end
-# above the summing-node tracks. It must stay clear of the CMFB columns.
-if {25.5 + $pair_span > $cmfb_x - 2.0} {
+# above the summing-node tracks. It must stay clear of the sumn switches
+# and of the trunks from c1.
+if {$pair_x0 + $pair_span > min($sumn_sw_x, $xload_x) - 1.5} {
     error "input pair of $pair_span um no longer fits between the switch columns"
 }
-set mp [mos xpair nfet_01v8_lvt 25.5 $row_n $pair_fw $pair_l $pair_nf top]
+set mp [mos xpair nfet_01v8_lvt $pair_x0 $row_n $pair_fw $pair_l $pair_nf top]
 tie_dummy $mp 0 0
 tie_dummy $mp [expr {$pair_nf - 1}] $pair_nf
 sd_to $mp 0 c1 tail
 sd_to $mp $pair_nf c1 tail
-for {set b 0} {$b < $pair_blocks} {incr b} {
-    set j [expr {8*$b + 1}]
-    foreach {offset net} {0 tail 1 v1p 2 tail 3 v1n 4 tail 5 v1n 6 tail 7 v1p} {
+set drain_a [lindex $pair_a 1]
+set drain_b [lindex $pair_b 1]
+for {set block 0} {$block < $pair_blocks} {incr block} {
+    set j [expr {8*$block + 1}]
+    foreach {offset net} [list 0 tail 1 $drain_a 2 tail 3 $drain_b 4 tail 5 $drain_b 6 tail 7 $drain_a] {
         sd_to $mp [expr {$j + $offset}] c1 $net
     }
 }
 sd_to $mp [expr {$pair_nf - 1}] c1 tail
 
-# gate groups: A on sump, B on sumn
+# gate groups
+set gate_a [lindex $pair_a 0]
+set gate_b [lindex $pair_b 0]
 bridge $mp 1 2
-gate_to $mp 1 c2 sump
-for {set b 0} {$b < $pair_blocks} {incr b} {
-    set f [expr {8*$b + 3}]
+gate_to $mp 1 c2 $gate_a
+for {set block 0} {$block < $pair_blocks} {incr block} {
+    set f [expr {8*$block + 3}]
     bridge $mp $f [expr {$f + 3}]
-    gate_to $mp [expr {$f + 1}] c2 sumn
-    set last [expr {$b == $pair_blocks - 1 ? $f + 5 : $f + 7}]
+    gate_to $mp [expr {$f + 1}] c2 $gate_b
+    set last [expr {$block == $pair_blocks - 1 ? $f + 5 : $f + 7}]
     bridge $mp [expr {$f + 4}] $last
-    gate_to $mp [expr {$f + 5}] c2 sump
+    gate_to $mp [expr {$f + 5}] c2 $gate_a
 }
 
 # ----------------------------------------------------------------------------
@@ -502,10 +552,13 @@ foreach {j net} {0 v1p 1 vdd 2 v1n 3 vdd 4 v1p} {
 bridge $ml 0 3
 gate_to $ml 1 c3 xload
 set x [expr {[dict get $ml xright] + 0.6}]
-set x [expr {[pdummy xload_dummy_r $x $load_fw $load_l] + 1.0}]
+set x [pdummy xload_dummy_r $x $load_fw $load_l]
+if {$x > $sumn_sw_x - 1.5} {
+    error "loads end at $x, over the sumn switch pfets"
+}
 
 # diode: dummy C C dummy, drain up into its gate strip
-set md [mos xdiode pfet_01v8_lvt $x $row_p $load_fw $load_l 4 top]
+set md [mos xdiode pfet_01v8_lvt $diode_x $row_p $load_fw $load_l 4 top]
 tie_dummy $md 0 0
 tie_dummy $md 3 4
 foreach j {0 1 3 4} {
@@ -544,7 +597,7 @@ if {abs([dict get $mo xright] - $pfet_end) > 0.01} {
 # keeps m3 that is not a bottom plate 1.34 um from every MIM edge (capm.11),
 # which sets the column pitch.
 set cf_x0    29.0       ;# top-plate centre of the lower left dummy
-set cf_y0    44.0
+set cf_y0    [expr {$row_p + 12.8}]
 set cf_px    7.7
 set cf_py    5.6
 # The Cf units contact their top plates over 20 % of the width. The m4
@@ -584,18 +637,14 @@ for {set i 0} {$i < 6} {incr i} {
         mim xcf_${side}_${r}_${c} $cu $cx $cy $cf_coverage
         # top plate: P to the even m4 channels (sump), N to the odd (sumn)
         set up [expr {($side eq "P") == ($r % 2 == 1)}]
-        if {$up} {
-            vwire m4 $cx $cy [cf_hchannel $j] 0.5
-        } else {
-            vwire m4 $cx [cf_hchannel [expr {$j - 1}]] $cy 0.5
-        }
+        set k [expr {$up ? $j : $j - 1}]
+        vwire m4 $cx $cy [cf_hchannel $k] 0.5
+        lappend cf_stubs($k) $cx
         # bottom plate: P (outn) to the even m3 channels, N (outp) to the odd
         set right [expr {($side eq "P") == ($c % 2 == 1)}]
-        if {$right} {
-            hwire m3 $cy $cx [cf_vchannel $i] 0.5
-        } else {
-            hwire m3 $cy [cf_vchannel [expr {$i - 1}]] $cx 0.5
-        }
+        set k [expr {$right ? $i : $i - 1}]
+        hwire m3 $cy $cx [cf_vchannel $k] 0.5
+        lappend cf_arms($k) $cy
     }
 }
 
@@ -607,15 +656,19 @@ set cf_right [expr {[cf_x 5] + 4.36}]
 vwire m3 $cf_left  [expr {[cf_y 0] - 0.4}] [expr {[cf_y 5] + 0.4}] 0.8
 vwire m3 $cf_right [expr {[cf_y 0] - 0.4}] [expr {[cf_y 5] + 0.4}] 0.8
 
-# m4 channels: sump (even) out to the left, sumn (odd) out to the right
-set sump_x [expr {$cf_left - 1.0}]
-set sumn_x [expr {$cf_right + 1.0}]
+# m4 channels: sump (even) out to the left, sumn (odd) out to the right,
+# each only as far as its last unit. The collectors keep 2.5 um from the
+# ring's m3 sides, which took 0.7 fF off sump and 0.4 fF off sumn against
+# 1 um (scratch extraction).
+set sump_x [expr {$cf_left - 2.5}]
+set sumn_x [expr {$cf_right + 2.5}]
 for {set k 0} {$k <= 4} {incr k} {
     set y [cf_hchannel $k]
+    set xs [lsort -real $cf_stubs($k)]
     if {$k % 2 == 0} {
-        hwire m4 $y [expr {$sump_x - 0.2}] [expr {[cf_x 4] + 0.6}] 0.4
+        hwire m4 $y [expr {$sump_x - 0.2}] [expr {[lindex $xs end] + 0.6}] 0.4
     } else {
-        hwire m4 $y [expr {[cf_x 1] - 0.6}] [expr {$sumn_x + 0.2}] 0.4
+        hwire m4 $y [expr {[lindex $xs 0] - 0.6}] [expr {$sumn_x + 0.2}] 0.4
     }
 }
 set collector_bottom [expr {[cf_y 0] - 4.1}]
@@ -627,21 +680,22 @@ set outn_y [expr {[cf_y 0] - 3.5}]
 set outp_y [expr {[cf_y 5] + 3.5}]
 for {set k 0} {$k <= 4} {incr k} {
     set x [cf_vchannel $k]
+    set ys [lsort -real $cf_arms($k)]
     if {$k % 2 == 0} {
-        vwire m3 $x $outn_y [expr {[cf_y 4] + 0.5}] 0.4
+        vwire m3 $x $outn_y [expr {[lindex $ys end] + 0.5}] 0.4
     } else {
-        vwire m3 $x [expr {[cf_y 1] - 0.5}] $outp_y 0.4
+        vwire m3 $x [expr {[lindex $ys 0] - 0.5}] $outp_y 0.4
     }
 }
 hwire m3 $outn_y [expr {[cf_vchannel 0] - 0.2}] [expr {[cf_vchannel 4] + 0.2}] 0.4
-set outp_x [expr {$sumn_x + 2.0}]
+set outp_x [expr {$sumn_x + 3.0}]
 hwire m3 $outp_y [expr {[cf_vchannel 1] - 0.2}] [expr {$outp_x + 0.2}] 0.4
 
 # ----------------------------------------------------------------------------
 # Miller capacitors, nulling resistors, CMFB capacitors
 # ----------------------------------------------------------------------------
 
-set cc_y 50.0
+set cc_y [expr {$cf_y0 + 6.0}]
 set ccp_x [expr {$outp_x + 0.2 + 1.44 + $cc/2}]
 set ccn_x [expr {$ccp_x + $cc + 4.0}]
 mim xcc_p $cc $ccp_x $cc_y
@@ -651,9 +705,16 @@ set outn_cc_x [expr {$ccn_x - $cc/2 - 1.44 - 0.2}]
 hwire m3 $cc_y $outn_cc_x [expr {$ccn_x - $cc/2}] 1.0
 
 # nulling resistors stand upright, their lower ends on the c3 tracks
-set rz_y 56.0
+set rz_y [expr {$cf_y0 + 12.0}]
 set rzn_x [expr {$ccn_x + $cc/2 + 1.66 + 2.2}]
 set rzp_x [expr {$rzn_x + 3.0}]
+for {set k 0} {$k < 4} {incr k} {
+    foreach x [list $rzn_x $rzp_x] {
+        if {abs($cmfb_x + $k*$sw_pitch - $x) < 0.6} {
+            error "nulling resistor drop at $x meets a CMFB pfet gate drop"
+        }
+    }
+}
 set rz_cell [generate res_high_po_0p35 [list l $rz_l]]
 lassign [measure $rz_cell xpolycontact] rx1 ry1 rx2 ry2
 place $rz_cell xrz_n $rzn_x $rz_y
@@ -673,7 +734,7 @@ foreach {x y cap_x} [list $rzn_x [expr {$rz_high - 0.8}] $ccn_x $rzp_x $rz_high 
 }
 
 # sense and refresh capacitors: top plates and bottom plates go down to c2
-set cap_y 45.0
+set cap_y [expr {$cf_y0 + 1.0}]
 set x [expr {$rzp_x + 4.5}]
 foreach {name side top bottom} [list cs_p $cu outp ctrl cs_n $cu outn ctrl \
                                      cr_p $cr crop crcp cr_n $cr cron crcn] {
@@ -695,10 +756,10 @@ foreach {name side top bottom} [list cs_p $cu outp ctrl cs_n $cu outn ctrl \
 # ----------------------------------------------------------------------------
 
 trunk tail  24.0 {c0 c1}
-trunk xload 41.0 {c0 c3}
+trunk xload $xload_x {c0 c3}
 trunk ibias 56.5 {c1 c2}
-trunk v1p   42.2 {c1 c2 c3}
-trunk v1n   43.2 {c1 c2 c3}
+trunk v1p   $v1p_x {c1 c2 c3}
+trunk v1n   $v1n_x {c1 c2 c3}
 
 # outn: Cf bottom collector at the middle m3 channel, Cc_n bottom plate
 set outn_x [cf_vchannel 2]
