@@ -314,9 +314,9 @@ set v1n_x       52.0
 # Channel below the mirror row
 channel c0 {vss 1.0 outn 2.0 xload 2.6 tail 3.2 outp 3.8}
 
-# Between the mirror row and the input row
-channel c1 {ibias 7.6 ctrl 8.2 phib 8.8 phia 9.4 pre 10.0 rsti 10.6 v1n 11.2
-            tail 11.8 v1p 12.4 ampi 13.0}
+# Between the mirror row and the input row. The stage-1 outputs, here and
+# in c3, have quiet neighbours and no clock beside them.
+stack c1 7.6 {phib phia pre rsti ampi ibias v1n tail v1p ctrl}
 
 # Between the input row and the pfet row. The summing nodes sit low, and
 # their neighbours are tracks that end before the summing nodes begin
@@ -325,11 +325,11 @@ channel c1 {ibias 7.6 ctrl 8.2 phib 8.8 phia 9.4 pre 10.0 rsti 10.6 v1n 11.2
 # each Cf reset switch lie far apart, which keeps their drops short side by
 # side. The loads' nets are on top, because the loads' drops come down over
 # the pair.
-stack c2 $c2_y0 {sump crop crcp sumn ctrl crcn ibias inp outn cron vcm inn outp
+stack c2 $c2_y0 {sump crop crcp sumn ctrl crcn ibias inp outn inn vcm cron outp
                  v1p vdd v1n}
 
 # Above the pfet row
-stack c3 $c3_y0 {vdd v1p xload ampb rstib preb phiab v1n phibb}
+stack c3 $c3_y0 {v1p vdd v1n xload ampb rstib preb phiab phibb}
 
 # ----------------------------------------------------------------------------
 # Guard rings and supplies
