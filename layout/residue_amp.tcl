@@ -320,12 +320,14 @@ stack c1 7.6 {phib phia pre rsti ampi ibias v1n tail v1p ctrl}
 
 # Between the input row and the pfet row. The summing nodes sit low, and
 # their neighbours are tracks that end before the summing nodes begin
-# (crop to ctrl serve only the CMFB columns). With vcm beside sumn, as
-# before, sumn carried 4.2 fF more (scratch extraction). The two nets of
-# each Cf reset switch lie far apart, which keeps their drops short side by
-# side. The loads' nets are on top, because the loads' drops come down over
-# the pair.
-stack c2 $c2_y0 {sump crop crcp sumn ctrl crcn ibias inp outn inn vcm cron outp
+# (crop to ctrl serve only the CMFB columns) or inn. vcm beside sumn would
+# add 4.2 fF to it (scratch extraction). inp and inn join the summing nodes
+# while S1 is closed, so they are kept away from the outputs: inn beside
+# outn raised the inter-stage gain error from 0.25 % to 0.99 % (residue,
+# tt, extracted). The two nets of each Cf reset switch lie far apart, which
+# keeps their drops short side by side. The loads' nets are on top, because
+# the loads' drops come down over the pair.
+stack c2 $c2_y0 {sump crop inn sumn ctrl crcp ibias inp outn crcn vcm cron outp
                  v1p vdd v1n}
 
 # Above the pfet row
