@@ -295,3 +295,30 @@ scratch deck that is not kept.
    two sides' tracks are kept apart and the top-plate stubs are narrower.
    The excess on Cf fell to 8.1 and 8.8 fF and the output coupling to
    10.2 fF, with 70.9 degrees in the reset phase.
+
+7.5 Summing-node wiring grew with the larger pair
+   Drawn as two blocks of 4 um fingers in the first floor plan, the larger
+   pair put 52.7 and 51.8 fF of wiring on the summing nodes, against 42.9
+   and 44.1 fF before, from twice the gate contacts and longer tracks. The
+   pair is one block of 8 um fingers, its inner group on sump, and every
+   switch nfet sits at the top of the input row: 42.1 and 43.5 fF (signoff
+   extract).
+
+7.6 Gain error of 0.99 % from inn beside outn
+   A track reorder put inn beside outn (3.9 fF). inn joins sumn while S1 is
+   closed, so that coupling worked against Cf and the inter-stage gain error
+   read 0.99 % (residue at tt, extracted). inn moved beside sumn: 0.27 %.
+
+7.7 v1n between two CMFB clocks
+   After the CMFB columns moved right, v1n picked up 11.7 fF from phiab and
+   phibb. The tracks were reordered, leaving at most 0.73 fF to any clock.
+
+7.8 Reset-phase margin of 55.3 degrees at ff with the drawn core
+   The wiring on v1p, v1n and the outputs took the reset-phase margin at ff
+   and 85 C from 64.8 degrees on the schematic to 55.3 (ota_loop,
+   extracted). A larger Miller capacitor restored it but slowed the
+   amplification loop: 18 um read 0.29 LSB2 and 19.5 um 0.72 LSB2 of
+   settling error at ss and 85 C (residue, extracted). The nulling resistor
+   went from l = 35 to 45 um, standing higher in the layout so that its
+   lower end stays clear of the CMFB devices, and the Miller capacitor to
+   16.5 um: 65.1 degrees at ff and 0.12 LSB2 at ss.

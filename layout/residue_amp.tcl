@@ -20,8 +20,8 @@ set mirror_w    1       ;# every nfet mirror unit
 set mirror_l    4
 set cu          3.8     ;# Cf, sense capacitor
 set cr          2.6     ;# CMFB refresh capacitor
-set cc          16.1    ;# Miller capacitor
-set rz_l        35      ;# nulling resistor, res_high_po 0.35 um
+set cc          16.5    ;# Miller capacitor
+set rz_l        45      ;# nulling resistor, res_high_po 0.35 um
 
 # The input pair is drawn as blocks of A A B B B B A A, four fingers a side
 # each, so its centroid is common whatever the number of blocks. Fingers
@@ -706,8 +706,9 @@ hwire m3 $cc_y $outp_x [expr {$ccp_x - $cc/2}] 1.0
 set outn_cc_x [expr {$ccn_x - $cc/2 - 1.44 - 0.2}]
 hwire m3 $cc_y $outn_cc_x [expr {$ccn_x - $cc/2}] 1.0
 
-# nulling resistors stand upright, their lower ends on the c3 tracks
-set rz_y [expr {$cf_y0 + 12.0}]
+# nulling resistors stand upright, their lower ends on the c3 tracks and
+# their centres raised by half of any length beyond 35 um
+set rz_y [expr {$cf_y0 + 12.0 + ($rz_l - 35)/2.0}]
 set rzn_x [expr {$ccn_x + $cc/2 + 1.66 + 2.2}]
 set rzp_x [expr {$rzn_x + 3.0}]
 for {set k 0} {$k < 4} {incr k} {

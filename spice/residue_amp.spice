@@ -52,23 +52,25 @@ Xin_n       v1n    sumn   tail   vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=1.9 ad=
 Xload_p     v1p    xload  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xload_n     v1n    xload  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* output stage, 6 uA each at the loads' current density
+* output stage, 6 uA each, set by the sinks
 * gm 55 uS (tt .op) puts the second pole above the reset-phase crossover
 Xout_p      outp   v1p    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
 Xout_n      outn   v1n    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
 
 * Miller compensation
-* Cc is 16.1 um square, 1.4 times the area that went with the first pair,
-* to hold the reset-phase margin against the larger pair: 15.2 um left 58.6
-* degrees at ff and 85 C (ota_loop, schematic). The reset-phase crossover is
+* The drawn core's wiring on v1p, v1n and the outputs took the reset-phase
+* margin at ff to 55.3 degrees with Cc = 16.1 um and Rz = 36 kohm (ota_loop,
+* extracted). Cc barely grows, because the amplification loop has little
+* settling to spare at ss and 85 C (18 um read 0.29 LSB2 there, residue,
+* extracted). Rz grows to l = 45 (about 46 kohm) instead, with Cc at 16.5 um:
+* 65.1 degrees at ff, the worse of -40 and 85 C (ota_loop, extracted), where
+* l = 50 gave 61.8 at -40 C and l = 60 53.1. The reset-phase crossover is
 * 13 to 23 MHz and the amplification loop's 1.0 to 1.6 MHz (ota_loop, every
-* corner, schematic). Rz is about 36 kohm, twice 1/gm of the output stage
-* (ota_loop gave 67 degrees at 21 kohm and 94 at 36 kohm with the first
-* pair, tt).
-xrz_p        v1p    zp     vss    sky130_fd_pr__res_high_po w=0.35 l=35
-xrz_n        v1n    zn     vss    sky130_fd_pr__res_high_po w=0.35 l=35
-xcc_p        zp     outp   sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
-xcc_n        zn     outn   sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
+* corner, schematic, Cc = 16.1 um).
+xrz_p        v1p    zp     vss    sky130_fd_pr__res_high_po w=0.35 l=45
+xrz_n        v1n    zn     vss    sky130_fd_pr__res_high_po w=0.35 l=45
+xcc_p        zp     outp   sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
+xcc_n        zn     outn   sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 
 * ----------------------------------------------------------------------------
 * S1, Cf and Cf reset
