@@ -134,6 +134,12 @@ the schematic inter-stage gain error by -0.21 % and the settling error from
 0.010 to 0.003 LSB2 (``signoff sim signoff/fretta.toml residue --corner ff
 --schematic``).
 
+These runs predate the drawn core's redraw at the new sizes and the change
+of its nulling resistor (l = 35 to 45 um) and Miller capacitor (16.1 to
+16.5 um), which restored the reset-phase margin of the drawn core at ff.
+The crossings have not been run again since, so the amplifier's figures
+below belong to the earlier sizes.
+
 3 Results
 ---------
 
