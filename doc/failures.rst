@@ -319,6 +319,8 @@ scratch deck that is not kept.
    extracted). A larger Miller capacitor restored it but slowed the
    amplification loop: 18 um read 0.29 LSB2 and 19.5 um 0.72 LSB2 of
    settling error at ss and 85 C (residue, extracted). The nulling resistor
-   went from l = 35 to 45 um, standing higher in the layout so that its
+   went from l = 35 to 42 um, standing higher in the layout so that its
    lower end stays clear of the CMFB devices, and the Miller capacitor to
-   16.5 um: 65.1 degrees at ff and 0.12 LSB2 at ss.
+   16.5 um: 63.5 degrees at ff, 65.7 at ss and 0.11 LSB2 of settling at ss.
+   A first choice of l = 45 gave 65.1 degrees at ff but only 60.7 at ss and
+   -40 C, where the resistors run high (CI run).

@@ -21,7 +21,7 @@ set mirror_l    4
 set cu          3.8     ;# Cf, sense capacitor
 set cr          2.6     ;# CMFB refresh capacitor
 set cc          16.5    ;# Miller capacitor
-set rz_l        45      ;# nulling resistor, res_high_po 0.35 um
+set rz_l        42      ;# nulling resistor, res_high_po 0.35 um
 
 # The input pair is drawn as blocks of A A B B B B A A, four fingers a side
 # each, so its centroid is common whatever the number of blocks. Fingers

@@ -62,13 +62,12 @@ Xout_n      outn   v1n    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.5
 * margin at ff to 55.3 degrees with Cc = 16.1 um and Rz = 36 kohm (ota_loop,
 * extracted). Cc barely grows, because the amplification loop has little
 * settling to spare at ss and 85 C (18 um read 0.29 LSB2 there, residue,
-* extracted). Rz grows to l = 45 (about 46 kohm) instead, with Cc at 16.5 um:
-* 65.1 degrees at ff, the worse of -40 and 85 C (ota_loop, extracted), where
-* l = 50 gave 61.8 at -40 C and l = 60 53.1. The reset-phase crossover is
-* 13 to 23 MHz and the amplification loop's 1.0 to 1.6 MHz (ota_loop, every
-* corner, schematic, Cc = 16.1 um).
-xrz_p        v1p    zp     vss    sky130_fd_pr__res_high_po w=0.35 l=45
-xrz_n        v1n    zn     vss    sky130_fd_pr__res_high_po w=0.35 l=45
+* extracted). Rz grows to l = 42 (about 43 kohm) with Cc at 16.5 um, which
+* balances ff, where a larger Rz helps, against ss and -40 C, where the
+* resistors run high and it hurts: 63.5 degrees at ff, 65.7 at ss and 68.1
+* at tt (ota_loop, extracted). l = 45 left 60.7 degrees at ss and -40 C.
+xrz_p        v1p    zp     vss    sky130_fd_pr__res_high_po w=0.35 l=42
+xrz_n        v1n    zn     vss    sky130_fd_pr__res_high_po w=0.35 l=42
 xcc_p        zp     outp   sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 xcc_n        zn     outn   sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 
