@@ -142,8 +142,9 @@ that are not built yet stay open in ``signoff/pending``.
      - ``stage1_hold`` showed the stage-1 sample, DAC step and hold straight
        within 0.16 LSB at ff with the first-cut and the new input switch
        alike, and no droop over the hold. With the extracted core, the
-       stage-1 unit fringe and the recentred Cx the levels read 0.50 LSB at
-       ff (section 6 of the failure notes).
+       stage-1 unit fringe and the recentred Cx the levels read 0.78, 0.52
+       and 0.71 LSB at tt, ss and ff (CI run). The single cause of the first
+       bow was not isolated (section 6 of the failure notes).
      - ``levels`` rows at every corner; ``stage1_hold`` bench (run by hand).
    * - R14
      - Matching was shown only on the whole converter at tt with five
@@ -153,8 +154,9 @@ that are not built yet stay open in ``signoff/pending``.
        amplifier offset at the stage-2 input by 3 sigma within 4.5 mV and
        3.75 mV. The amplifier's input pair grew to 32/1.9 and its loads to
        3/6, and the Miller capacitor to hold the reset-phase margin.
-     - Project rows ``comparator_offset`` and ``amp_offset`` on the
-       ``mismatch`` bench; ``ota_pm`` and ``cm_pm``.
+     - Project rows ``comparator_offset`` and ``amplifier_offset`` on the
+       ``mismatch`` bench, both still missed and pending; ``ota_pm`` and
+       ``cm_pm``.
    * - R15
      - The input switch's gate rose above vdd at the start of tracking,
        50,000 times a second, and no row bound device voltages.

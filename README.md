@@ -16,15 +16,20 @@ Fretta is a 12-bit, 50 kS/s, fully differential two-stage pipelined SAR ADC on S
 
 The leaf blocks are hand-written SPICE subcircuits, one a file in `spice/`. `spice/fretta_analog.spice` wires them and `spice/fretta_logic.spice` runs `rtl/fretta_sar.sv` inside ngspice under d_cosim (Icarus) behind XSPICE bridges with 2 ns edges.
 
-| Cell | Content |
-|---|---|
-| bootstrap_switch | Bootstrapped nfet_01v8 input switch with a 0.4 pF MIM boost capacitor, one a side |
-| sar_dac1 | 64 Cu1 a side (7 unary segments of 8, binary 4 2 1, dummy) plus a half unit on its own line, Cu1 = 31 fF MIM |
-| residue_amp | S1, Cf = 8 Cu1 with reset, two-stage Miller OTA with NMOS input, switched-capacitor CMFB, power-on precharge |
-| comparator | NMOS-input StrongARM with NAND latch, used in both stages |
-| sar_dac2 | S2 transmission gates, 3 + 4 bit attenuation DAC with Cu2 = 31 fF (the stage-1 unit), Cx = 24 Cu2 less the top-plate parasitic, top-plate clear |
+| Cell | Content | View |
+|---|---|---|
+| bootstrap_switch | Bootstrapped nfet_01v8 input switch with a 0.4 pF MIM boost capacitor, one a side. The devices driven by the boosted gate sit in an isolated p-well on the boost capacitor's bottom plate, so no terminal pair of any device exceeds 1.95 V. | schematic |
+| sar_dac1 | 64 Cu1 a side (7 unary segments of 8, binary 4 2 1, dummy) plus a half unit on its own line, Cu1 = 31 fF MIM, with the unit fringe of the drawn Cf as an estimated load | schematic |
+| residue_phases | Receivers of the amplifier's phases from the logic, the Cf-reset gating, the precharge drive and the CMFB non-overlap gates | schematic |
+| residue_amp | S1, Cf = 8 Cu1 with reset, two-stage Miller OTA with NMOS input, switched-capacitor CMFB, power-on precharge | drawn, `layout/residue_amp.tcl` |
+| comparator | NMOS-input StrongARM with NAND latch, used in both stages | schematic |
+| sar_dac2 | S2 transmission gates, 3 + 4 bit attenuation DAC with Cu2 = 31 fF (the stage-1 unit), Cx = 24 Cu2 less the top-plate parasitic, top-plate clear | schematic |
 
-`spice/sar_dac1.spice` and `spice/sar_dac2.spice` are written by the scripts in `spice/generators/`.
+`spice/sar_dac1.spice` and `spice/sar_dac2.spice` are written by the scripts in `spice/generators/`. Each block has its own supply port in `spice/fretta_analog.spice`, so that the levels bench reads the power of each.
+
+The residue amplifier is drawn by a Magic Tcl script from the kit's device generators, with the 16 Cf units in a common-centroid array ringed by dummies, the input pair common-centroid, the loads and the output stage interleaved with dummies, and the mirror units in one row. Every bench that holds it simulates its extracted netlist. The picture below is made from the GDS by `make picture` (`layout/render.py`).
+
+![residue_amp layout](doc/residue_amp_layout.png)
 
 The following table lists the signals at the edge of the converter, as the testbenches drive them.
 
@@ -38,34 +43,65 @@ The following table lists the signals at the edge of the converter, as the testb
 | rst_n | Active low. While low, the input switches are open and the amplifier's summing nodes and CMFB capacitors are precharged. |
 | dout[11:0], valid | 64*D1 + D2 - 32, clipped to 0..4095, valid for the cycle that starts at rising edge 8 |
 
-The reference span is 1.1 V rather than 1 V. The stage-1 top-plate parasitics (switch junctions, comparator gates, wiring and the half unit) shrink every stage-1 step by about 3 % (the levels bench at tt measures a 2.136 Vpp span with the 1.1 V references, schematic), so a 1 V span would saturate the converter near +-0.97 V. Stage 2 takes its steps from the same references, so the two stages stay matched.
+The reference span is 1.1 V rather than 1 V. The stage-1 top-plate parasitics (switch junctions, comparator gates, wiring and the half unit) shrink every stage-1 step by about 3 % (the levels bench measures a 2.131 Vpp span at tt with the 1.1 V references, CI run), so a 1 V span would saturate the converter near +-0.97 V. Stage 2 takes its steps from the same references, so the two stages stay matched.
 
 ## 2 Results
 
-The following table gives the figures of the converter. Each names the run that made it, and all come from schematic simulations (transistors with junction areas and estimated wire loads, no extracted layout). "CI run" means `signoff run signoff/fretta.toml` as `make test` calls it, whose figures are in `build/signoff/fretta/report.json`.
+The following table gives the figures of the converter from the CI run, that is `signoff run signoff/fretta.toml` as `make test` calls it on a clean clone, whose figures are in `build/signoff/fretta/report.json` and `build/signoff/fretta/spec/values.csv`. In every bench that holds it the residue amplifier is its extracted layout, and every other block is its schematic (transistors with junction areas and estimated wire loads). The amplifier rows give the worse of -40 and 85 C at each corner.
 
-| Row | Limit | tt | ss | ff | Run |
+| Row | Limit | tt | ss | ff | Netlist, bench |
 |---|---|---|---|---|---|
-| Eight levels, largest error from the endpoint line | at most 2 LSB | 1.06 | 0.44 | 1.58 | CI run, levels |
-| Eight levels, 5 mismatch samples at tt | at most 2 LSB | worst 1.06 | | | CI run, levels |
-| First conversion after the supply ramp against the second | at most 2 LSB | 0 | 0 | 0 | CI run, levels |
-| Power while converting | at most 90 uW | 35.3 | (33.4) | (39.6) | CI run, levels |
-| Span of the endpoint line (project row) | at least 2 Vpp | 2.136 | 2.142 | 2.127 | CI run, levels |
-| Residue amplifier DC gain, worse of -40 and 85 C | at least 60 dB | 71.3 | 71.2 | 70.2 | CI run, ota_ac |
-| Phase margin, worse of amplification and reset, -40 and 85 C | at least 60 deg | 80.9 | 85.8 | 78.5 | CI run, ota_loop |
-| Common-mode phase margin, same conditions | at least 60 deg | 72.3 | 73.7 | 70.9 | CI run, ota_loop |
-| Residue settling error at the end of the 1 us phase, -40 and 85 C | at most 0.25 LSB2 | 0.0079 | 0.0029 | 0.0113 | CI run, residue |
-| Inter-stage gain error seen by stage 2 (project row) | at most 1 % | 0.14 | 0.31 | 0.61 | CI run, residue |
-| Input-referred noise at 85 C, estimate from .noise and kT/C | at most 200 uV | 116 | 107 | 126 | CI run, noise |
-| CPU time of one levels run, one ngspice thread | at most 10 min | 8.4 | 9.3 | 8.6 | levels sim, see below |
+| Eight levels, largest error from the endpoint line | at most 2 LSB | 0.78 | 0.52 | 0.71 | extracted core, levels |
+| Eight levels, 5 mismatch samples at tt | at most 2 LSB | worst 0.78 | | | extracted core, levels |
+| First conversion after the supply ramp against the second | at most 2 LSB | 1 | 1 | 1 | extracted core, levels |
+| Power while converting | at most 90 uW | 35.8 | (33.7) | (40.3) | extracted core, levels |
+| Span of the endpoint line (project row) | at least 2 Vpp | 2.131 | 2.137 | 2.122 | extracted core, levels |
+| Residue amplifier DC gain | at least 60 dB | 72.3 | 73.5 | 67.9 | extracted core, ota_ac |
+| Phase margin, worse of amplification and reset | at least 60 deg | 68.1 | 65.7 | 63.5 | extracted core, ota_loop |
+| Common-mode phase margin, same conditions | at least 60 deg | 73.4 | 74.9 | 72.7 | extracted core, ota_loop |
+| Residue settling error at the end of the 1 us phase | at most 0.25 LSB2 | 0.022 | 0.106 | 0.023 | extracted core, residue |
+| Inter-stage gain error seen by stage 2 (project row) | at most 1 % | 0.27 | 0.10 | 0.38 | extracted core, residue |
+| Input-referred noise at 85 C, estimate from .noise | at most 200 uV | 112.9 | 104.9 | 121.8 | extracted core, noise |
+| Largest voltage across an input-switch device (project row) | at most 1.95 V | 1.83 | 1.89 | 1.92 | schematic, switch_stress |
+| Stage-1 comparator offset, 3 sigma of 30 samples (project row) | within +-4.5 mV | -7.16 / +7.05 | | | schematic, mismatch (missed) |
+| Amplifier offset at the stage-2 input, 3 sigma of 30 samples (project row) | within +-3.75 mV | -3.63 / +3.82 | | | extracted core, mismatch (missed) |
 | SNDR, -1 dBFS near Nyquist (model) | at least 66 dB | not built | | | pending |
 | Model codes against the transistors | at most 2 LSB | not built | | | pending |
 
-The power row binds at tt only; the ss and ff figures in parentheses come from the same runs. The levels run converts nine samples in 192 us of simulated time and took 8.4 CPU minutes at tt, 9.3 at ss and 8.6 at ff, with one ngspice thread (`time signoff sim signoff/fretta.toml levels --corner C --samples 0`, with four other simulations running alongside, model loading included). The whole `.ci/run` took 29 minutes on 8 cores.
+The power row binds at tt only, and the ss and ff figures in parentheses come from the same runs. Both offset rows are missed and stand in `signoff/pending` with their figures, the amplifier's after three recorded attempts (section 3 of `doc/failures.rst`). The drawn core alone, between kit MIM capacitors equal to its source and load, passes `signoff run signoff/residue_amp.toml`: zero DRC errors in KLayout and Magic, an LVS match, and an open-loop gain of 67.9 dB at its worst (ff, 85 C) on the extracted netlist. The planted faults are caught: the input switch's body left on vss fails `switch_stress`, and a Cf unit drawn on the wrong side fails LVS.
 
-In the same CI run the residue amplifier draws 20.1 uA at tt (36 uW, residue bench). Of the 116 uV of noise at tt and 85 C, stage-1 sampling gives 70 uV, the residue amplifier 79 uV, the stage-2 comparator 47 uV and stage-2 sampling 12 uV (noise bench). The estimate leaves out the stage-1 comparator, whose noise the redundancy absorbs, and the noise of the references. The comparator bench (offset, decision time, power) is not run by `signoff`, because no row names it. At tt it reads an offset of -0.05 mV at 0.1 mV resolution, a decision time of 3.96 ns at 1 mV overdrive and 0.59 uW at 1 MHz (`signoff sim signoff/fretta.toml comparator --corner tt`, schematic).
+The following table gives the power at tt by supply, from the same levels run. The blocks add up to the power row. The logic runs in Icarus and draws nothing here.
 
-Rows not met, and parts of the specification not built yet, are listed in `signoff/pending`. The real-number model, the logic's self-checking bench and flow, the residue amplifier layout and the planted faults are not built yet, so the SNDR, model agreement and logic rows stand open.
+| Supply | uW |
+|---|---|
+| residue_amp | 32.83 |
+| ibias | 1.82 |
+| residue_phases | 0.51 |
+| comparators | 0.35 |
+| vrefp, vrefn, vcm | 0.17 |
+| sar_dac1, sar_dac2, bootstrap_switch | 0.07 |
+| Total | 35.75 |
+
+Of the 112.9 uV of noise at tt and 85 C, stage-1 sampling gives 76 uV, the residue amplifier 67 uV, the stage-2 comparator 48 uV and stage-2 sampling 14 uV (noise bench, CI run). The sampling terms come from the integrated .noise of the charge that each tracking network takes on, which holds every parasitic of the switches and plates. The kit's channel noise of a switch in triode makes that charge read low, so these terms read high. The estimate leaves out the stage-1 comparator, whose noise the redundancy absorbs, and the noise of the references.
+
+The crossed corners (ff hot at 1.71 V, ss hot at 1.89 V, sf and fs at both temperature ends, passives against transistors) were run once outside CI on each block's shortest bench, and every row held. `doc/corners.rst` gives the figures and says which amplifier sizes they belong to. The comparator and stage1_hold benches are not run by `signoff`, because no row names them. They serve the design work (the stage-1 sample, step and hold of section 6 of `doc/failures.rst`).
+
+### 2.1 CPU time
+
+The whole `.ci/run` took 81.2 CPU minutes (80.5 user and 0.7 system) and 10.6 minutes on 8 cores, on a clean clone with HOME empty, which is about 41 minutes on 2 cores. The following table gives the CPU time of one run of each bench with one ngspice thread, model loading included, as measured while designing with `time signoff sim signoff/fretta.toml BENCH --corner C`.
+
+| Bench | Runs in CI | CPU time a run |
+|---|---|---|
+| levels | 8 (tt, ss, ff, and 5 mismatch samples at tt) | 5.2 to 6.2 min |
+| residue | 9 (each corner at -40 C, 85 C and its own temperature) | 36 to 49 s |
+| ota_ac | 6 | 43 to 61 s |
+| ota_loop | 6 | 51 to 75 s |
+| noise | 3 | about 2 min |
+| mismatch | 30 samples at tt | 14 to 28 s |
+| switch_stress | 3, and 3 more for the planted fault | 6 to 11 s |
+| residue_amp.toml, whole | 1 | 76 to 96 s |
+
+The levels run aims at 5 CPU minutes and stands at 5.2 to 6.2 after three recorded attempts (section 6 of `doc/failures.rst`). A mismatch sample aims at 20 CPU seconds. It took 13.9 s on average with the schematic core and up to 27.6 s with the drawn core on a loaded machine.
 
 ## 3 Set-up and use
 
@@ -76,18 +112,23 @@ make sim
 make test
 ```
 
-Both install the Python packages of `requirements.txt` and build the logic first. `make sim` then runs `signoff sim signoff/fretta.toml levels --corner tt`. `make test` runs the pytest tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. Continuous integration runs `.ci/run`, which also installs the Debian packages and then calls `make test`.
+Both install the Python packages of `requirements.txt`, build the logic and draw the residue amplifier (`make layout`, which writes `build/layout/residue_amp.gds`) first. `make sim` then runs `signoff sim signoff/fretta.toml levels --corner tt`. `make test` runs the pytest tests, then `signoff run` on every configuration in `signoff/` but the crossed corners, and prints `signoff/pending`. Continuous integration runs `.ci/run`, which also installs the Debian packages and then calls `make test`. `make crossings` runs the crossed corners, about 45 CPU minutes, and `make picture` renders the layout picture. `signoff run` judges the GDS as it stands, so run `make layout` after a change to the layout script.
 
-The project needs these tools of the machine image: ngspice 45 with XSPICE and the Icarus co-simulation library (`ivlng.so`), Icarus Verilog 13, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff` judges every row of the specification at the typical, slow and fast corners. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+The project needs these tools of the machine image: ngspice 45 with XSPICE and the Icarus co-simulation library (`ivlng.so`), Icarus Verilog 13, Magic with the sky130A PDK under `$PDK_ROOT`, KLayout's Python module under `$PYTHON_EXE` (for the picture only), and `signoff`, the sign-off command. `signoff` judges every row of the specification at the typical, slow and fast corners. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 ## 4 Layout of the repository
 
 | Path | Content |
 |---|---|
-| spice/ | Leaf cells, the analog wiring and the logic wrapper |
+| spice/ | Leaf cells, the analog wiring and the logic wrapper, and the generators of the two DAC netlists |
+| layout/ | Magic Tcl script of the residue amplifier and the script that renders its picture |
 | rtl/ | SAR logic in SystemVerilog |
-| benches/ | ngspice testbenches: levels, ota_ac, ota_loop, residue, comparator and the noise decks |
-| fretta/ | Measurement scripts in Python (levels, noise) |
-| tests/ | pytest tests of the measurement scripts, with their cases |
-| signoff/ | Sign-off configuration, locked limits and the pending list |
-| doc/ | Design review table and design failures |
+| benches/ | ngspice testbenches: levels, ota_ac, ota_ac_core, ota_loop, residue, mismatch, switch_stress, stage1_hold, comparator and the noise decks |
+| fretta/ | Measurement scripts in Python (levels, noise, switch stress) and the helpers that run their decks |
+| tests/ | pytest tests of the measurement scripts with their cases, and the planted faults |
+| signoff/ | Sign-off configurations, locked limits and the pending list |
+| doc/ | Design review table, design failures, crossed corners and the layout picture |
+
+## 5 Open items
+
+The real-number model, the logic's self-checking bench and its OpenROAD flow are not built yet, so the SNDR, model agreement and logic rows stand open, with the planted faults that need them. The two offset rows and the levels run's CPU aim are missed. Every such item is listed in `signoff/pending`, which `make test` prints. `signoff run` names a configuration SIGNOFF OPEN when every failure is on that list, and only SIGNOFF PASS is signed off.
