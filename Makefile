@@ -20,7 +20,7 @@ LAYOUT   := build/layout/residue_amp.gds
 PICTURE  := doc/residue_amp_layout.png
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all setup rtl layout picture sim test pytest signoff crossings pending clean
+.PHONY: all setup rtl layout picture sim test pytest signoff crossings gain-mismatch pending clean
 
 all: rtl layout
 
@@ -72,6 +72,10 @@ signoff: rtl layout
 
 crossings: rtl layout
 	$(SIGNOFF) run $(CROSSINGS)
+
+# Inter-stage gain error under mismatch, recorded in doc/corners.rst
+gain-mismatch: rtl layout
+	$(SIGNOFF) sim signoff/fretta.toml residue --corner tt --samples 10
 
 pending:
 	@echo "== signoff/pending (open items)"

@@ -270,3 +270,37 @@ comparator 146 to 184, ota_ac 43 to 61, ota_loop 51 to 75, residue 36 to
 62 and switch_stress 8 to 11, so the whole configuration takes about 45
 CPU minutes. It is run by ``make crossings``, outside CI, which runs every
 other configuration in ``signoff/``.
+
+5 Inter-stage gain under mismatch
+---------------------------------
+
+The inter-stage gain error under device mismatch is a make target,
+``make gain-mismatch``, which runs the residue bench at tt with 10
+fixed-seed mismatch samples (``signoff sim signoff/fretta.toml residue
+--corner tt --samples 10``, about 8 CPU minutes) on the drawn core at its
+present sizes. The following table gives its result next to the nominal
+run of CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Nominal
+     - 10 samples, range
+     - Sigma
+   * - Inter-stage gain error (%)
+     - 0.27
+     - 0.23 to 0.35
+     - 0.040
+   * - Settling error at the end of the 1 us phase (LSB2)
+     - 0.022
+     - 0.004 to 0.038
+     - 0.011
+   * - Residue amplifier current (uA)
+     - 19.0
+     - 18.8 to 19.6
+     - 0.29
+
+The spread of the gain error is a tenth of its 1 % limit, and the settling
+error stays well inside its 0.25 LSB2 limit in every sample.
