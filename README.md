@@ -112,7 +112,7 @@ make sim
 make test
 ```
 
-Both install the Python packages of `requirements.txt`, build the logic and draw the residue amplifier (`make layout`, which writes `build/layout/residue_amp.gds`) first. `make sim` then runs `signoff sim signoff/fretta.toml levels --corner tt`. `make test` runs the pytest tests, then `signoff run` on every configuration in `signoff/` but the crossed corners, and prints `signoff/pending`. Continuous integration runs `.ci/run`, which also installs the Debian packages and then calls `make test`. `make crossings` runs the crossed corners, about 45 CPU minutes, and `make picture` renders the layout picture. `signoff run` judges the GDS as it stands, so run `make layout` after a change to the layout script.
+Both install the Python packages of `requirements.txt`, build the logic and draw the residue amplifier (`make layout`, which writes `build/layout/residue_amp.gds`) first. `make sim` then runs `signoff sim signoff/fretta.toml levels --corner tt`. `make test` runs the pytest tests, then `signoff run` on every configuration in `signoff/` but the crossed corners, and prints `signoff/pending`. Continuous integration runs `.ci/run`, which also installs the Debian packages and then calls `make test`. `make crossings` runs the crossed corners (about 45 CPU minutes), `make gain-mismatch` the inter-stage gain error under mismatch (about 8 CPU minutes, recorded in `doc/corners.rst`), and `make picture` renders the layout picture. `signoff run` judges the GDS as it stands, so run `make layout` after a change to the layout script.
 
 The project needs these tools of the machine image: ngspice 45 with XSPICE and the Icarus co-simulation library (`ivlng.so`), Icarus Verilog 13, Magic with the sky130A PDK under `$PDK_ROOT`, KLayout's Python module under `$PYTHON_EXE` (for the picture only), and `signoff`, the sign-off command. `signoff` judges every row of the specification at the typical, slow and fast corners. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
