@@ -71,11 +71,6 @@ def power_by_source(charges, volts, window):
     return {name: -volts[name] * charges[name] / window for name in charges}
 
 
-def power(charges, volts, window):
-    """Average power drawn from all the sources together, in watts."""
-    return sum(power_by_source(charges, volts, window).values())
-
-
 def source_charges(values):
     """Charges and voltages of the sources in SOURCES, read by name."""
     found = [name[len("charge_"):] for name in values if name.startswith("charge_")]

@@ -84,7 +84,7 @@ def test_charge_of_an_unknown_source_fails(tmp_path):
 
 
 def test_power_of_a_sinking_source_is_negative():
-    watts = levels.power({"vdd": 1e-9}, {"vdd": 1.0}, 1e-5)
+    watts = levels.power_by_source({"vdd": 1e-9}, {"vdd": 1.0}, 1e-5)["vdd"]
     assert watts == pytest.approx(-1e-4)
 
 
