@@ -17,10 +17,6 @@ DECK = "benches/switch_stress.sp"
 CELL = "bootstrap_switch"
 INSTANCE = "xswp"
 GROUND = "0"
-
-# The same instance as the deck's, with the bench nodes on its ports
-INSTANCE_NODES = {"vin": "vinp", "vout": "top1p", "track": "track",
-                  "vdd": "vdd", "vss": GROUND}
 TERMINALS = ("d", "g", "s", "b")
 
 
@@ -48,6 +44,18 @@ def subcircuit_mosfets(netlist_text, cell):
     if not devices:
         raise ResultError(f"cell {cell} holds no MOSFET")
     return ports, devices
+
+
+def instance_nodes(deck_text, instance, cell, ports):
+    """Bench nodes on the ports of one instance line of the deck, by port."""
+    for line in logical_lines(deck_text):
+        words = line.split()
+        if words and words[0].lower() == instance.lower():
+            if words[-1] != cell or len(words) != len(ports) + 2:
+                raise ResultError(f"{instance} in the deck is not a {cell} "
+                                  f"with {len(ports)} ports")
+            return dict(zip(ports, words[1:-1]))
+    raise ResultError(f"the deck holds no instance {instance}")
 
 
 def bench_node(node, ports, instance, port_nodes):
@@ -113,7 +121,8 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         ports, devices = subcircuit_mosfets(pathlib.Path(netlist).read_text(), CELL)
-        placed = [(name, [bench_node(node, ports, INSTANCE, INSTANCE_NODES)
+        port_nodes = instance_nodes(pathlib.Path(DECK).read_text(), INSTANCE, CELL, ports)
+        placed = [(name, [bench_node(node, ports, INSTANCE, port_nodes)
                           for node in nodes]) for name, nodes in devices]
         nodes = {node for _, terminals in placed for node in terminals}
         control = control_block(nodes, "stress.txt")

@@ -31,6 +31,23 @@ def test_mosfet_with_three_terminals_fails():
         stress.subcircuit_mosfets((CASES / "stress_cells.spice").read_text(), "broken")
 
 
+def test_instance_nodes_follow_the_port_order():
+    deck = "* title\nxsw  vinp top\n+ track vdd 0 bootstrap_switch\n.end\n"
+    nodes = stress.instance_nodes(deck, "xsw", "bootstrap_switch",
+                                  ["vin", "vout", "track", "vdd", "vss"])
+    assert nodes == {"vin": "vinp", "vout": "top", "track": "track",
+                     "vdd": "vdd", "vss": "0"}
+
+
+def test_missing_or_short_instance_fails():
+    ports = ["vin", "vout", "track", "vdd", "vss"]
+    with pytest.raises(ResultError):
+        stress.instance_nodes("* title\n.end\n", "xsw", "bootstrap_switch", ports)
+    with pytest.raises(ResultError):
+        stress.instance_nodes("* t\nxsw vinp top track vdd bootstrap_switch\n",
+                              "xsw", "bootstrap_switch", ports)
+
+
 def test_ports_map_to_bench_nodes_and_inner_nets_to_the_instance():
     ports = ["vin", "vss"]
     nodes = {"vin": "vinp", "vss": "0"}
