@@ -88,7 +88,7 @@ The crossed corners (ff hot at 1.71 V, ss hot at 1.89 V, sf and fs at both tempe
 
 ### 2.1 CPU time
 
-The whole `.ci/run` took 66.4 CPU minutes (65.8 user and 0.6 system) and 8.7 minutes on 8 cores, on a clean clone with HOME empty, which is about 33 minutes on 2 cores. An earlier CI run with the same circuits and benches took 81.2 CPU minutes while other work loaded the machine, so CPU time varies by about a fifth with load. The following table gives the CPU time of one run of each bench with one ngspice thread, model loading included, as measured while designing with `time signoff sim signoff/fretta.toml BENCH --corner C`.
+The whole `.ci/run` took 87.1 CPU minutes (86.3 user and 0.8 system) and 11.5 minutes on 8 cores, on a clean clone with HOME empty, which is about 44 minutes on 2 cores. Two earlier CI runs with the same circuits and benches took 66.4 and 81.2 CPU minutes, so CPU time varies by about a quarter from run to run. The following table gives the CPU time of one run of each bench with one ngspice thread, model loading included, as measured while designing with `time signoff sim signoff/fretta.toml BENCH --corner C`.
 
 | Bench | Runs in CI | CPU time a run |
 |---|---|---|
