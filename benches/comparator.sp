@@ -34,7 +34,7 @@ xplate_p inp     0        sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 xplate_n inn     0        sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 
 * device under test
-xdut    inp inn clk outp outn vdd 0 comparator
+xdut    inp inn clk outp outn vdd 0 comparator wpair=32 wlatch=4 llatch=1
 
 * bridge inputs
 cload_p outp     0        2f

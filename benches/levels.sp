@@ -21,9 +21,11 @@
 * between D1 = 31 and 32 whatever the span. Their residues sit at the edge
 * of the half-LSB1 range, and a stage-1 offset beyond 0.25 mV either way
 * takes one of them past it, so the redundancy is exercised at every corner.
-* At the 2.136 Vpp span that this run measures at tt (schematic), L1, L2,
-* L3, L6, L7 and L8 fall at D1 = 2, 13, 21, 43, 50 and 61, with stage-1
-* residues of -18, +31, -24, +17, +30 and +22 LSB.
+* At the 2.083 Vpp span that this run measures at tt (extracted core), L1,
+* L2, L3, L6, L7 and L8 read codes 93, 865, 1333, 2820, 3292 and 4006,
+* which put them at D1 = 1, 13, 20, 44, 51 and 62 with stage-1 residues of
+* -3, +1, +21, -28, -4 and +6 LSB (D1 = code div 64, residue = code - 64 D1
+* - 32).
 
 .param level1 = -0.993994
 .param level2 = -0.60140

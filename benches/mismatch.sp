@@ -101,7 +101,7 @@ xswp    vinp top1p track vdd 0 bootstrap_switch
 xswn    vinn top1n track vdd 0 bootstrap_switch
 xdac1   top1p top1n half low low low low low low high high high high
 +       vrefp vrefn vdd 0 sar_dac1
-xcomp1  top1p top1n clk1 cmp1p cmp1n vdd 0 comparator
+xcomp1  top1p top1n clk1 cmp1p cmp1n vdd 0 comparator wpair=32 wlatch=4 llatch=1
 xphases amp rst rst_n cmfb1 cmfb2 ampi ampb rsti rstib pre preb
 +       phia phiab phib phibb vdd 0 residue_phases
 xamp    top1p top1n resp resn vcm ibias ampi ampb rsti rstib pre preb

@@ -60,7 +60,7 @@ rmid    mid_s    mid     50
 
 xdac1   top1p top1n low low low low low low low high high high high
 +       vrefp vrefn vdd 0 sar_dac1
-xcomp1  top1p top1n low cmp1p cmp1n vdd 0 comparator
+xcomp1  top1p top1n low cmp1p cmp1n vdd 0 comparator wpair=32 wlatch=4 llatch=1
 xphases amp rst rst_n cmfb1 cmfb2 ampi ampb rsti rstib pre preb
 +       phia phiab phib phibb vdd 0 residue_phases
 xamp    top1pa top1n resp resn vcm ibias ampi ampb rsti rstib pre preb

@@ -79,7 +79,7 @@ xswp    vinp top1p_sw track vdd 0 bootstrap_switch
 xswn    vinn top1n_sw track vdd 0 bootstrap_switch
 xdac1   top1p top1n low low low low low low low high high high high
 +       vrefp vrefn vdd 0 sar_dac1
-xcomp1  top1p top1n low cmp1p cmp1n vdd 0 comparator
+xcomp1  top1p top1n low cmp1p cmp1n vdd 0 comparator wpair=32 wlatch=4 llatch=1
 
 xdac2   res2p res2n top2p top2n track low high low low low low low low
 +       vrefp vrefn vcm vdd 0 sar_dac2

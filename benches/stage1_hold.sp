@@ -73,7 +73,7 @@ xswp    vinp top1p track vdd 0 bootstrap_switch
 xswn    vinn top1n track vdd 0 bootstrap_switch
 xdac1   top1p top1n low bin4 bin2 bin1 seg6 seg5 seg4 seg3 seg2 seg1 seg0
 +       vrefp vrefn vdd 0 sar_dac1
-xcomp1  top1p top1n low cmp1p cmp1n vdd 0 comparator
+xcomp1  top1p top1n low cmp1p cmp1n vdd 0 comparator wpair=32 wlatch=4 llatch=1
 
 * ----------------------------------------------------------------------------
 * Run and measure

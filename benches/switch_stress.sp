@@ -49,7 +49,7 @@ xswp    vinp top1p track vdd 0 bootstrap_switch
 xswn    vinn top1n track vdd 0 bootstrap_switch
 xdac1   top1p top1n low low low low low low low high high high high
 +       vrefp vrefn vdd 0 sar_dac1
-xcomp1  top1p top1n low cmp1p cmp1n vdd 0 comparator
+xcomp1  top1p top1n low cmp1p cmp1n vdd 0 comparator wpair=32 wlatch=4 llatch=1
 
 .tran 20n 56u 0 20n
 .end

@@ -101,6 +101,15 @@ scratch deck that is not kept.
    capacitor 56.7 degrees. The 32/1.9 pair with a 16.1 um Miller capacitor
    keeps 64.8 degrees at ff and 85 C, where 15.2 um left 58.6.
 
+3.10 Amplifier offset figure moved by another block's sizes
+   The extracted core read 3 sigma -3.63/+3.82 mV (mismatch, CI run). With
+   the stage-1 comparator resized (5.10) and nothing in the amplifier
+   changed, the same seeds read -5.27/+4.59 mV, 1.64 mV sigma against 1.24
+   (mismatch, 30 samples, tt, extracted core). The draws that reach the
+   amplifier's devices therefore depend on the devices ahead of them in the
+   netlist, and a 30-sample figure of this row is uncertain by at least that
+   much. The row stays missed and pending.
+
 3.9 Loads in triode at ff
    Loads of 2/6 went into triode at ff and 85 C and left 64.2 dB of gain
    (ota_ac, schematic). At 3/6 the gain is 67.7 dB there.
@@ -216,12 +225,19 @@ scratch deck that is not kept.
    as a linear capacitor of its zero-bias value from that diode model.
 
 5.10 Stage-1 comparator offset over its share
-   The mismatch bench reads 2.36 mV sigma for the stage-1 comparator at its
+   The mismatch bench read 2.36 mV sigma for the stage-1 comparator at its
    top-plate loading (3 sigma -7.2/+6.9 mV against +-4.5 mV, 30 samples,
-   tt, schematic). The 8/1 pair accounts for about 1.7 mV and the latch and
-   reset devices for the rest. No resize has been tried yet. The same cell
-   serves stage 2, where a larger pair grows the top-plate parasitic that
-   Cx is trimmed against.
+   tt, schematic). The 8/1 pair accounts for about 1.7 mV and the latch for
+   most of the rest. The same cell serves stage 2, where a larger pair grows
+   the top-plate parasitic that Cx is trimmed against. The comparator now
+   takes its pair and latch sizes as parameters, with the stage-2 sizes as
+   defaults, and stage 1 passes a 32/1 pair and 4/1 latch devices. The
+   32/1 pair alone read 1.06 mV sigma (schematic core), and with the larger
+   latch 0.88 mV: 3 sigma -2.96/+2.31 mV (mismatch, 30 samples, tt,
+   extracted core). The
+   larger gates shrink the stage-1 steps, and the span at tt went from
+   2.131 to 2.083 Vpp (levels, tt, extracted core), still above the 2 Vpp
+   row.
 
 6 Whole converter
 -----------------

@@ -19,7 +19,7 @@ xswitchn vinn top1n track vdd_switch vss bootstrap_switch
 xdac1 top1p top1n
 + ctrl1_10 ctrl1_9 ctrl1_8 ctrl1_7 ctrl1_6 ctrl1_5 ctrl1_4 ctrl1_3 ctrl1_2 ctrl1_1 ctrl1_0
 + vrefp vrefn vdd_dac1 vss sar_dac1
-xcomp1 top1p top1n clk1 comp1 comp1b vdd_comp vss comparator
+xcomp1 top1p top1n clk1 comp1 comp1b vdd_comp vss comparator wpair=32 wlatch=4 llatch=1
 
 * Residue amplifier
 xphases amp rst rst_n cmfb1 cmfb2 ampi ampb rsti rstib pre preb

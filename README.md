@@ -22,7 +22,7 @@ The leaf blocks are hand-written SPICE subcircuits, one a file in `spice/`. `spi
 | sar_dac1 | 64 Cu1 a side (7 unary segments of 8, binary 4 2 1, dummy) plus a half unit on its own line, Cu1 = 31 fF MIM, with the unit fringe of the drawn Cf as an estimated load | schematic |
 | residue_phases | Receivers of the amplifier's phases from the logic, the Cf-reset gating, the precharge drive and the CMFB non-overlap gates | schematic |
 | residue_amp | S1, Cf = 8 Cu1 with reset, two-stage Miller OTA with NMOS input, switched-capacitor CMFB, power-on precharge | drawn, `layout/residue_amp.tcl` |
-| comparator | NMOS-input StrongARM with NAND latch, used in both stages | schematic |
+| comparator | NMOS-input StrongARM with NAND latch, used in both stages; stage 1 passes a larger pair and latch for its offset | schematic |
 | sar_dac2 | S2 transmission gates, 3 + 4 bit attenuation DAC with Cu2 = 31 fF (the stage-1 unit), Cx = 24 Cu2 less the top-plate parasitic, top-plate clear | schematic |
 
 `spice/sar_dac1.spice` and `spice/sar_dac2.spice` are written by the scripts in `spice/generators/`. Each block has its own supply port in `spice/fretta_analog.spice`, so that the levels bench reads the power of each.
