@@ -105,13 +105,13 @@ its clock.
      - ota_ac
      - open-loop DC gain (dB)
      - at least 60 dB
-     - schematic
+     - schematic, residue_amp extracted
    * - Residue amplifier
      - ota_loop
      - phase margin and common-mode phase margin, worse of the
        amplification and reset phases (deg)
      - at least 60 deg
-     - schematic
+     - schematic, residue_amp extracted
    * - Stage-2 DAC and S2
      - residue
      - inter-stage gain error (%), settling error at the end of the 1 us
@@ -124,94 +124,96 @@ its clock.
      - at most 1.95 V
      - schematic
 
-The residue bench takes the drawn residue_amp, because the stage-1 units
-carry the fringe capacitance of the drawn Cf units and the schematic
-amplifier does not, which puts about 4 % of inter-stage gain error on a
-schematic run. The drawn amplifier still has the input pair (16/1), loads
-(4/2) and Miller capacitor (13.6 um) from before the offset resize, so its
-settling figures belong to that amplifier. At ff and 85 C the resize moved
-the schematic inter-stage gain error by -0.21 % and the settling error from
-0.010 to 0.003 LSB2 (``signoff sim signoff/fretta.toml residue --corner ff
---schematic``).
-
-These runs predate the drawn core's redraw at the new sizes and the change
-of its nulling resistor (l = 35 to 45 um) and Miller capacitor (16.1 to
-16.5 um), which restored the reset-phase margin of the drawn core at ff.
-The crossings have not been run again since, so the amplifier's figures
-below belong to the earlier sizes.
+Every bench that holds the residue amplifier takes the drawn core, at its
+final sizes (32/1.9 input pair, 3/6 loads, 16.5 um Miller capacitor, nulling
+resistor l = 42 um). The stage-1 units carry the fringe capacitance of the
+drawn Cf units, so a schematic amplifier would put about 4 % of inter-stage
+gain error on the residue bench. The comparator bench takes the stage-1
+sizes (32/1 pair, 4/1 latch devices).
 
 3 Results
 ---------
 
-Every figure below comes from one run of ``signoff sim
-signoff/crossings.toml BENCH --corner CROSSING``, with ``--schematic`` for
-ota_ac and ota_loop, so that the amplifier is the resized schematic. All
-blocks are schematic except residue_amp in the residue bench, which is the
-extracted layout. The following table gives the comparator, the input
-switch and the stage-2 DAC.
+Every figure below comes from one run of ``make crossings`` (``signoff run
+signoff/crossings.toml``, SIGNOFF PASS, 7 of 7 rows) on the committed
+design. All blocks are schematic except residue_amp, which is the extracted
+layout. The following table gives the comparator, the input switch and the
+stage-2 DAC.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 16 16 16 16 16
+   :widths: 16 14 14 14 14 14 14
 
    * - Crossing
      - Decision time (ns)
      - Comparator offset (mV)
+     - Comparator hysteresis (mV)
      - Gain error (%)
      - Settling (LSB2)
      - Switch stress (V)
    * - ff_hot_low
-     - 3.49
-     - -0.05
-     - 0.005
-     - 0.013
+     - 5.05
+     - -0.30
+     - -0.50
+     - 0.278
+     - 0.020
      - 1.741
    * - ss_hot_high
-     - 5.25
-     - 0.00
-     - 0.321
-     - 0.006
+     - 6.72
+     - -0.15
+     - -0.20
+     - 0.054
+     - 0.068
      - 1.919
    * - sf_cold_low
-     - 3.23
+     - 4.31
+     - -0.05
      - 0.00
-     - 0.298
-     - 0.009
+     - 0.112
+     - 0.017
      - 1.788
    * - sf_hot_high
-     - 3.72
-     - 0.00
-     - 0.136
-     - 0.006
-     - 1.919
-   * - fs_cold_low
-     - 4.41
+     - 5.13
      - -0.05
-     - 0.130
+     - 0.00
+     - 0.245
+     - 0.023
+     - 1.918
+   * - fs_cold_low
+     - 5.51
+     - -0.20
+     - -0.30
+     - 0.269
      - 0.010
      - 1.876
    * - fs_hot_high
-     - 4.81
-     - -0.05
-     - 0.277
-     - 0.012
+     - 6.22
+     - -0.35
+     - -0.60
+     - 0.368
+     - 0.053
      - 1.922
    * - ss_rc_low
-     - 4.13
-     - 0.00
-     - 0.024
-     - 0.011
+     - 5.55
+     - -0.10
+     - -0.10
+     - 0.491
+     - 0.012
      - 1.848
    * - ff_rc_high
-     - 4.02
-     - 0.00
-     - 0.376
-     - 0.008
+     - 5.20
+     - -0.15
+     - -0.20
+     - 0.291
+     - 0.081
      - 1.918
 
-The comparator bench reads its offset to 0.1 mV, so 0.00 and -0.05 mean no
-offset that it can resolve. The following table gives the residue
-amplifier.
+The comparator bench reads its thresholds to 0.1 mV on a slow ramp. The
+stage-1 sizes show an offset of up to -0.35 mV without mismatch and a
+negative hysteresis of up to -0.6 mV (fs_hot_high), which the earlier 8/1
+pair did not show. Both are small against the 4.5 mV share of the
+comparator offset, and the hysteresis was not traced further. The following
+table gives the residue amplifier.
 
 .. list-table::
    :header-rows: 1
@@ -222,54 +224,54 @@ amplifier.
      - Phase margin (deg)
      - Common-mode phase margin (deg)
    * - ff_hot_low
-     - 67.0
-     - 64.6
-     - 64.6
+     - 67.2
+     - 63.4
+     - 72.5
    * - ss_hot_high
-     - 74.2
-     - 83.8
-     - 68.9
+     - 74.4
+     - 75.1
+     - 75.0
    * - sf_cold_low
-     - 73.2
-     - 80.4
-     - 70.3
+     - 73.3
+     - 67.9
+     - 77.2
    * - sf_hot_high
+     - 74.8
+     - 72.7
      - 74.6
-     - 78.4
-     - 67.8
    * - fs_cold_low
-     - 73.1
-     - 75.3
-     - 66.7
+     - 73.2
+     - 68.1
+     - 73.7
    * - fs_hot_high
-     - 63.0
-     - 72.2
-     - 67.4
+     - 62.7
+     - 70.3
+     - 74.6
    * - ss_rc_low
-     - 73.5
-     - 68.4
-     - 67.8
+     - 73.6
+     - 65.3
+     - 75.3
    * - ff_rc_high
-     - 67.7
-     - 84.3
-     - 68.7
+     - 67.9
+     - 74.1
+     - 75.0
 
 4 Margins
 ---------
 
 Every row holds at every crossing. The closest are the amplifier's gain at
-fs_hot_high (63.0 dB against 60 dB), its phase margins at ff_hot_low (64.6
-deg in the reset phase and 64.6 deg common mode against 60 deg, within
-0.3 deg of the locked ff corner) and the input switch's stress at the high
-supply (1.922 V against 1.95 V). No block needed a change for a crossing,
-so ``signoff/crossings.toml`` holds the crossings with the rows of section
-2 and no further case.
+fs_hot_high (62.7 dB against 60 dB), its phase margin at ff_hot_low
+(63.4 deg in the reset phase against 60 deg) and the input switch's
+stress at the high supply (1.922 V against 1.95 V). No block needed a
+change for a crossing, so ``signoff/crossings.toml`` holds the crossings
+with the rows of section 2 and no further case.
 
 A bench run of each kind costs, in CPU seconds with one ngspice thread:
 comparator 146 to 184, ota_ac 43 to 61, ota_loop 51 to 75, residue 36 to
 62 and switch_stress 8 to 11, so the whole configuration takes about 45
-CPU minutes. It is run by ``make crossings``, outside CI, which runs every
-other configuration in ``signoff/``.
+CPU minutes (figures from the earlier crossings run; the last run took
+7.5 minutes on 8 cores). It is run by ``make crossings``, outside CI, which
+runs every other configuration in ``signoff/``.
 
 5 Inter-stage gain under mismatch
 ---------------------------------
@@ -278,8 +280,10 @@ The inter-stage gain error under device mismatch is a make target,
 ``make gain-mismatch``, which runs the residue bench at tt with 10
 fixed-seed mismatch samples (``signoff sim signoff/fretta.toml residue
 --corner tt --samples 10``, about 8 CPU minutes) on the drawn core at its
-present sizes. The following table gives its result next to the nominal
-run of CI.
+final sizes, with the stage-1 comparator at its stage-1 sizes. The
+following table gives its result next to the nominal run of the same
+command. The nominal settling figure is the worse of -40 and 85 C, and the
+samples are at 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -290,17 +294,17 @@ run of CI.
      - 10 samples, range
      - Sigma
    * - Inter-stage gain error (%)
-     - 0.27
-     - 0.23 to 0.35
-     - 0.040
+     - 0.26
+     - 0.16 to 0.42
+     - 0.091
    * - Settling error at the end of the 1 us phase (LSB2)
-     - 0.022
-     - 0.004 to 0.038
-     - 0.011
+     - 0.023
+     - 0.008 to 0.027
+     - 0.006
    * - Residue amplifier current (uA)
      - 19.0
-     - 18.8 to 19.6
-     - 0.29
+     - 18.7 to 19.8
+     - 0.38
 
-The spread of the gain error is a tenth of its 1 % limit, and the settling
-error stays well inside its 0.25 LSB2 limit in every sample.
+The gain error stays under half of its 1 % limit in every sample, and the
+settling error well inside its 0.25 LSB2 limit.

@@ -84,7 +84,7 @@ The following table gives the power at tt by supply, from the same levels run. T
 
 Of the 112.9 uV of noise at tt and 85 C, stage-1 sampling gives 76 uV, the residue amplifier 67 uV, the stage-2 comparator 48 uV and stage-2 sampling 14 uV (noise bench, CI run). The sampling terms come from the integrated .noise of the charge that each tracking network takes on, which holds every parasitic of the switches and plates. The kit's channel noise of a switch in triode makes that charge read low, so these terms read high. The estimate leaves out the stage-1 comparator, whose noise the redundancy absorbs, and the noise of the references.
 
-The crossed corners (ff hot at 1.71 V, ss hot at 1.89 V, sf and fs at both temperature ends, passives against transistors) were run once outside CI on each block's shortest bench, and every row held. `doc/corners.rst` gives the figures and says which amplifier sizes they belong to. The comparator and stage1_hold benches are not run by `signoff`, because no row names them. They serve the design work (the stage-1 sample, step and hold of section 6 of `doc/failures.rst`).
+The crossed corners (ff hot at 1.71 V, ss hot at 1.89 V, sf and fs at both temperature ends, passives against transistors) were run outside CI on each block's shortest bench with the final sizes and the extracted residue amplifier (`make crossings`, SIGNOFF PASS), and every row held. `doc/corners.rst` gives the figures. The comparator and stage1_hold benches are not run by `signoff`, because no row names them. They serve the design work (the stage-1 sample, step and hold of section 6 of `doc/failures.rst`).
 
 ### 2.1 CPU time
 
@@ -97,11 +97,11 @@ The whole `.ci/run` took 87.1 CPU minutes (86.3 user and 0.8 system) and 11.5 mi
 | ota_ac | 6 | 43 to 61 s |
 | ota_loop | 6 | 51 to 75 s |
 | noise | 3 | about 2 min |
-| mismatch | 30 samples at tt | 14 to 28 s |
+| mismatch | 30 samples at tt | 16.5 to 18.2 s a sample |
 | switch_stress | 3, and 3 more for the planted fault | 6 to 11 s |
 | residue_amp.toml, whole | 1 | 76 to 96 s |
 
-The levels run aims at 5 CPU minutes and stands at 5.2 to 6.2 after three recorded attempts (section 6 of `doc/failures.rst`). A mismatch sample aims at 20 CPU seconds. It took 13.9 s on average with the schematic core and up to 27.6 s with the drawn core on a loaded machine.
+The levels run aims at 5 CPU minutes and stands at 5.2 to 6.2 after three recorded attempts (section 6 of `doc/failures.rst`). A mismatch sample aims at 20 CPU seconds. Three samples (3, 15 and 22 at tt, extracted core, stage-1 comparator at its stage-1 sizes) took 16.5 to 18.2 CPU s each, rerun alone with ngspice and the start-up file that `signoff` writes, of which about 7 s is the loading of the kit's models.
 
 ## 3 Set-up and use
 
