@@ -20,7 +20,7 @@ LAYOUT   := build/layout/residue_amp.gds
 PICTURE  := doc/residue_amp_layout.png
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all setup rtl layout picture sim test pytest signoff crossings gain-mismatch pending clean
+.PHONY: all setup rtl layout picture flow reset-test sim test pytest signoff crossings gain-mismatch pending clean
 
 all: rtl layout
 
@@ -44,6 +44,14 @@ $(LAYOUT): layout/residue_amp.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/residue_amp.tcl \
 	    < /dev/null > build/layout/residue_amp.log 2>&1
 	@test -s $@ || { tail -20 build/layout/residue_amp.log; exit 1; }
+
+# Logic through the OpenROAD flow, with slack, routing and power
+flow:
+	$(PYTHON) flow/run.py
+
+# Icarus reset test of the logic
+reset-test:
+	$(PYTHON) -m fretta.logic
 
 # Picture of the drawn core for the documents (committed)
 picture: $(PICTURE)
