@@ -18,6 +18,24 @@ scratch deck that is not kept.
    clock edges. Every output is now also forced by ``rst_n`` itself, which
    gives the reset state about 4 ns into the run.
 
+1.2 Clock-gate enables untimed
+   The gates that form clk1, clk2 and cmfb1 drive only output ports, so
+   OpenSTA inferred no clock-gating check on them and the paths from the
+   enable registers to the gates were not timed at all. The SDC now gives
+   each gate data checks from its clock pin to its other inputs, with
+   multicycles that put the setup check on the next rising edge and the
+   hold check on the launching falling edge. On the first routed layout the
+   hold check read -0.13 ns at the fast corner, because the clock tree had
+   put four delay buffers ahead of the gates' clock pins. With the checks in
+   the SDC the flow repairs them, and the flow bench reads +0.20 ns there.
+
+1.3 Clock tree half of the logic's power
+   With the kit's default buffer list the tree was built of 16x clock
+   buffers, which took 4.4 of 8.9 uW (report_power on the first routed
+   layout at tt, with rst_n and the comparator inputs toggling 0.5 a cycle).
+   The tree is now built of 2x and 4x clock buffers: 2.25 of 6.68 uW in the
+   same estimate. The flow bench now holds rst_n still, which gives 5.98 uW.
+
 2 Stage-2 DAC
 -------------
 
