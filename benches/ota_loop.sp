@@ -166,6 +166,10 @@ echo "tie_rsta_ctrl_v = $ctrl_rsta"
 echo "out_cm_amp_v = $target_amp"
 echo "out_cm_rst_v = $target_rst"
 
+* Frequency once, then each loop gain's magnitude and phase, with names
+set wr_singlescale
+set wr_vecnames
+
 * A margin that cannot be measured stays at -999
 set pm_amp = -999
 set pm_rst = -999
@@ -307,6 +311,10 @@ foreach phase 1 2 3
   meas ac cm_phu find cm_ph at=cm_fu
   let pm = 180 + dm_phu
   let cpm = 180 + cm_phu
+
+  * Loop gains for the datasheet plot
+  wrdata loop_gain_{$phase}.txt dm_mag dm_ph cm_mag cm_ph
+
   if $phase = 1
     set pm_amp = "$&pm"
     set cpm_amp = "$&cpm"

@@ -224,6 +224,28 @@ echo "settle_lsb = $&settle"
 echo "gain_error_pct = $&gain_error"
 echo "gain = $&gain"
 echo "startup_cm_v = $&startup_cm"
+
+* Stage-2 top plate and amplifier output over the first two amplifications
+* and the hold after them, for the datasheet plot: window 1 holds +LSB1
+* after -LSB1 and window 2 -LSB1 after +LSB1. Each window is copied into a
+* plot of its own because wrdata writes a vector against its whole scale.
+let out = v(resp) - v(resn)
+set transient = $curplot
+set wr_singlescale
+set wr_vecnames
+foreach window 1 2
+  let win_from = 24.8u + ($window - 1)*13u
+  let win_to = win_from + 1.7u
+  let win_first = mean(time lt win_from)*length(time)
+  let win_last = mean(time le win_to)*length(time) - 1
+  setplot new
+  let time = {$transient}.time[{$transient}.win_first,{$transient}.win_last]
+  let top2 = {$transient}.v2[{$transient}.win_first,{$transient}.win_last]
+  let out = {$transient}.out[{$transient}.win_first,{$transient}.win_last]
+  setscale time
+  wrdata residue_{$window}.txt top2 out
+  setplot $transient
+end
 .endc
 
 .end
