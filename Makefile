@@ -20,7 +20,7 @@ LAYOUT   := build/layout/residue_amp.gds
 PICTURE  := doc/residue_amp_layout.png
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all setup rtl layout picture sim test pytest signoff crossings gain-mismatch pending clean
+.PHONY: all setup rtl layout picture sim test pytest signoff crossings gain-mismatch datasheet pending clean
 
 all: rtl layout
 
@@ -76,6 +76,11 @@ crossings: rtl layout
 # Inter-stage gain error under mismatch, recorded in doc/corners.rst
 gain-mismatch: rtl layout
 	$(SIGNOFF) sim signoff/fretta.toml residue --corner tt --samples 10
+
+# Datasheet tables and plots from the last sign-off run (committed). Extra
+# arguments go in DATASHEET_ARGS, for example --plots-from FOLDER.
+datasheet: setup
+	$(PYTHON) -m fretta.datasheet $(DATASHEET_ARGS)
 
 pending:
 	@echo "== signoff/pending (open items)"

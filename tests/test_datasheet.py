@@ -1,0 +1,255 @@
+# ----------------------------------------------------------------------------
+# test_datasheet.py : tests of the datasheet's readers and measurements
+# ----------------------------------------------------------------------------
+
+import json
+import pathlib
+
+import numpy as np
+import pytest
+
+from fretta import datasheet
+from fretta.datasheet import DatasheetError
+from fretta.results import ResultError, read_results
+
+CASES = pathlib.Path(__file__).parent / "cases"
+DATASHEET = CASES / "datasheet"
+
+
+# ----------------------------------------------------------------------------
+# Transfer and settling
+# ----------------------------------------------------------------------------
+
+def test_transfer_finds_the_bent_level_with_its_sign():
+    # levels_bent.txt lifts the level at +0.49 mV by 3 codes off an exact line
+    vin, codes, errors, slope = datasheet.transfer(read_results(CASES / "levels_bent.txt"))
+    assert list(vin) == sorted(vin)
+    assert slope == pytest.approx(2048, rel=1e-6)
+    bent = int(np.argmin(np.abs(vin - 0.000488281)))
+    assert errors[bent] == pytest.approx(3, abs=1e-6)
+    assert np.delete(errors, bent) == pytest.approx(np.zeros(len(errors) - 1), abs=1e-6)
+
+
+def test_transfer_of_a_straight_line_has_no_error():
+    _, codes, errors, _ = datasheet.transfer(read_results(CASES / "levels_linear.txt"))
+    assert errors == pytest.approx(np.zeros(8), abs=1e-6)
+    assert codes[0] == 12 and codes[-1] == 4088
+
+
+def test_transfer_of_garbled_levels_fails():
+    with pytest.raises(ResultError, match="not a number"):
+        datasheet.transfer(read_results(CASES / "levels_garbled.txt"))
+
+
+def test_settling_error_in_stage_2_lsb():
+    lsb2 = 2 * 1.1 / 512
+    errors = datasheet.settling_error([0.100 - lsb2, 0.100 + 0.5 * lsb2, 0.100], 0.100)
+    assert errors == pytest.approx([1.0, 0.5, 0.0])
+
+
+# ----------------------------------------------------------------------------
+# Worst figure of a row
+# ----------------------------------------------------------------------------
+
+AT_LEAST = {"name": "ota_pm", "min": 60}
+AT_MOST = {"name": "settling", "max": 0.25}
+WITHIN = {"name": "comparator_offset", "min": -4.5, "max": 4.5}
+
+
+def entries(*values):
+    return [{"where": f"tt sample {index}", "value": value} for index, value in enumerate(values)]
+
+
+@pytest.mark.parametrize("values", [(63.5, 68.1), (68.1, 63.5)])
+def test_worst_of_a_lower_limit_is_the_least(values):
+    assert datasheet.worst(entries(*values), AT_LEAST)["value"] == 63.5
+
+
+@pytest.mark.parametrize("values", [(0.02, 0.11), (0.11, 0.02)])
+def test_worst_of_an_upper_limit_is_the_greatest(values):
+    assert datasheet.worst(entries(*values), AT_MOST)["value"] == 0.11
+
+
+@pytest.mark.parametrize("values", [(-4.0, 3.0), (3.0, -4.0)])
+def test_worst_of_a_window_is_nearest_either_bound(values):
+    assert datasheet.worst(entries(*values), WITHIN)["value"] == -4.0
+
+
+def test_margin_is_negative_past_the_limit():
+    assert datasheet.margin(58.0, AT_LEAST) == pytest.approx(-2.0)
+    assert datasheet.margin(0.30, AT_MOST) == pytest.approx(-0.05)
+    assert datasheet.margin(-5.0, WITHIN) == pytest.approx(-0.5)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(DatasheetError, match="ota_pm"):
+        datasheet.worst([], AT_LEAST)
+
+
+def test_row_without_a_limit_fails():
+    with pytest.raises(DatasheetError, match="no limit"):
+        datasheet.margin(1.0, {"name": "loose"})
+
+
+# ----------------------------------------------------------------------------
+# Reading the run
+# ----------------------------------------------------------------------------
+
+def test_values_are_read_with_their_places():
+    values = datasheet.read_values(DATASHEET / "values.csv")
+    assert len(values) == 5
+    assert values[1] == {"row": "ota_pm", "where": "tt temp=85", "value": 71.2945,
+                         "unit": "deg", "netlist": "schematic"}
+    assert datasheet.folder_name(values[1]["where"]) == "tt_temp_85"
+    assert datasheet.corner_of(values[1]["where"]) == "tt"
+
+
+@pytest.mark.parametrize("name, message", [("values_garbled.csv", "not a number"),
+                                           ("values_short.csv", "4 fields"),
+                                           ("levels_linear.txt", "header"),
+                                           ("no_such_values.csv", "cannot read")])
+def test_bad_values_fail(name, message):
+    folder = DATASHEET if name.startswith("values") or name.startswith("no_") else CASES
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_values(folder / name)
+
+
+def test_printed_figures_are_read_once(tmp_path):
+    figures = datasheet.printed_figures(DATASHEET)
+    assert datasheet.figure(figures, "pm_deg", DATASHEET) == pytest.approx(71.2945)
+    with pytest.raises(DatasheetError, match="2 values"):
+        datasheet.figure(figures, "dm_fu", DATASHEET)
+    with pytest.raises(DatasheetError, match="not printed"):
+        datasheet.figure(figures, "cm_pm_deg", DATASHEET)
+    with pytest.raises(DatasheetError, match="not a number"):
+        datasheet.figure(figures, "label", DATASHEET)
+    with pytest.raises(DatasheetError, match="no run.log"):
+        datasheet.printed_figures(tmp_path)
+
+
+def test_columns_are_read_by_name():
+    data = datasheet.read_columns(DATASHEET / "loop_gain.txt", ["frequency", "dm_mag", "cm_ph"])
+    assert data["frequency"] == pytest.approx([1e6, 1e7, 1e8])
+    assert data["dm_mag"] == pytest.approx([100, 10, 1])
+    assert data["cm_ph"] == pytest.approx([-90, -110, -150])
+
+
+@pytest.mark.parametrize("name, columns, message", [
+    ("loop_gain_garbled.txt", ["frequency", "cm_mag"], "not finite"),
+    ("loop_gain.txt", ["frequency", "gain"], "no column gain"),
+    ("no_such_file.txt", ["frequency"], "cannot read"),
+])
+def test_bad_columns_fail(name, columns, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_columns(DATASHEET / name, columns)
+
+
+def test_too_few_lines_fail():
+    with pytest.raises(DatasheetError, match="fewer than 16"):
+        datasheet.read_columns(DATASHEET / "loop_gain.txt", ["frequency"], least=16)
+
+
+def test_netlist_is_read_from_the_cells_of_the_run(tmp_path):
+    assert datasheet.netlist_of(DATASHEET / "run_extracted") == "extracted"
+    assert datasheet.netlist_of(DATASHEET / "run_schematic") == "schematic"
+    with pytest.raises(DatasheetError, match="cannot read"):
+        datasheet.netlist_of(tmp_path)
+
+
+@pytest.mark.parametrize("text, message", [("", "not JSON"), ("{\"checks\": []}", "no verdict"),
+                                           ("[1, 2]", "no verdict")])
+def test_bad_report_fails(tmp_path, text, message):
+    (tmp_path / "report.json").write_text(text)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_report(tmp_path / "report.json")
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="report.json is missing"):
+        datasheet.Run(tmp_path)
+
+
+def test_runs_that_printed_other_figures_are_not_mixed(tmp_path):
+    (tmp_path / "run.log").write_text("pm_amp_deg = 85.934\npm_deg = 70.0\n")
+    with pytest.raises(DatasheetError, match="pm_deg"):
+        datasheet.same_figures(DATASHEET, tmp_path)
+    (tmp_path / "run.log").write_text("pm_amp_deg = 85.934\npm_deg = 71.2945\n")
+    datasheet.same_figures(DATASHEET, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Rows of a run
+# ----------------------------------------------------------------------------
+
+def small_run(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "report.json").write_text(json.dumps({"verdict": "SIGNOFF OPEN"}))
+    (tmp_path / "spec" / "values.csv").write_text((DATASHEET / "values.csv").read_text())
+    return datasheet.Run(tmp_path)
+
+
+def test_row_figures_by_corner(tmp_path):
+    run = small_run(tmp_path)
+    assert datasheet.corner_cell(run, "ota_pm", "tt") == "68.1"
+    assert datasheet.corner_cell(run, "settling", "tt") == "0.023"
+    assert datasheet.corner_cell(run, "power", "tt") == "35.8"
+
+
+def test_a_pending_row_without_figures_is_not_yet_measured(tmp_path):
+    run = small_run(tmp_path)
+    assert datasheet.corner_cell(run, "sndr", "tt") == "not yet measured"
+    assert datasheet.corner_cell(run, "ota_pm", "ss") == "not measured in this run"
+
+
+def test_an_unknown_row_in_the_values_fails(tmp_path):
+    run_folder = tmp_path / "run"
+    (run_folder / "spec").mkdir(parents=True)
+    (run_folder / "report.json").write_text(json.dumps({"verdict": "SIGNOFF PASS"}))
+    (run_folder / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nbogus,tt,1.0,dB,schematic\n")
+    with pytest.raises(DatasheetError, match="bogus"):
+        datasheet.Run(run_folder)
+
+
+def test_places_of_every_kind_give_their_corner():
+    assert datasheet.corner_of("ff temp=85") == "ff"
+    assert datasheet.corner_of("tt, 3sigma of 30 samples") == "tt"
+    assert datasheet.folder_name("tt sample 3") == "tt_sample_3"
+
+
+def test_a_row_whose_bench_is_not_configured_is_not_yet_measured(tmp_path):
+    run = small_run(tmp_path)
+    assert "model" not in run.benches
+    assert datasheet.corner_cell(run, "sndr_stretch", "ff") == "not yet measured"
+    notes = datasheet.not_measured_notes(run, ["sndr_stretch"])
+    assert any("no model bench yet" in line for line in notes)
+
+
+def test_a_figure_printed_but_not_judged_is_given_in_parentheses(tmp_path):
+    run = small_run(tmp_path)
+    folder = tmp_path / "spec" / "levels" / "ff"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("b11 = 1.8\n")
+    (folder / "post.log").write_text("power_uw = 40.46\n")
+    assert datasheet.corner_cell(run, "power", "ff") == "(40.5)"
+    assert datasheet.corner_cell(run, "power", "tt") == "35.8"
+    (folder / "post.log").write_text("power_uw = 4O.46\n")
+    with pytest.raises(DatasheetError, match="not a number"):
+        datasheet.corner_cell(run, "power", "ff")
+
+
+def test_phase_is_broken_where_it_wraps():
+    phase = datasheet.broken_at_wraps([170.0, 178.0, -179.0, -170.0])
+    assert phase[:2] == pytest.approx([170.0, 178.0])
+    assert np.isnan(phase[2])
+    assert phase[3] == pytest.approx(-170.0)
+
+
+def test_report_checks_are_split_by_what_they_judged():
+    rows, idle = datasheet.check_rows({"checks": {
+        "lock": {"status": "pass", "items": [{"name": "files", "status": "pass"}]},
+        "liberty": {"status": "n/a", "items": []}}})
+    assert rows == [["lock", "pass", "files: pass"]]
+    assert idle == ["liberty"]
+    with pytest.raises(DatasheetError, match="no checks"):
+        datasheet.check_rows({"verdict": "PASS"})
