@@ -334,9 +334,8 @@ it in Magic from the kit's device generators: the 16 Cf units form a
 common-centroid array ringed by dummies, the input pair is common-centroid
 in one block of 8 um fingers, the loads and the output stage are
 interleaved with dummies, and the mirror units sit in one row. The Cf units
-contact their top plates over a fifth of their width, which keeps the
-extracted fringe of each unit at 0.73 fF, and the two sides' tracks are kept
-apart. The inner nets that benches probe (sump, sumn, ctrl, v1p, v1n) are
+contact their top plates over a fifth of their width to keep the fringe
+capacitance of each unit small, and the two sides' tracks are kept apart. The inner nets that benches probe (sump, sumn, ctrl, v1p, v1n) are
 labelled on metal in the top cell. The picture below is made from the GDS
 by ``make picture``.
 

@@ -7,7 +7,7 @@
 .. begin run
 
 The run's verdict is FAIL, and it is not a release.
-The following table gives each check of the run as its report (``fretta/report.json``) holds it.
+The following table gives each check of the run as its report (``build/signoff/fretta/report.json``) holds it.
 
 .. list-table::
    :header-rows: 1
@@ -381,12 +381,12 @@ The rows without a judged figure are these:
 .. figure:: datasheet_loop_gain.png
    :width: 80 %
 
-   Loop gain of the residue amplifier in its three phases, differential (solid) and common mode (dashed), at tt and the temperature of its least phase margin. The dashed red line is the phase for 60 degrees of margin. ota_loop bench, data from ``build/signoff/fretta.sim.ota_loop+residue/spec/ota_loop/tt_temp_-40``, a run of the same deck whose printed figures equal those of ``fretta/spec/ota_loop/tt_temp_-40``, extracted residue_amp.
+   Loop gain of the residue amplifier in its three phases, differential (solid) and common mode (dashed), at tt and the temperature of its least phase margin. The dashed red line is the phase for 60 degrees of margin. ota_loop bench, data from ``build/signoff/fretta.sim.ota_loop+residue/spec/ota_loop/tt_temp_-40``, a run of the same deck whose printed figures equal those of ``build/signoff/fretta/spec/ota_loop/tt_temp_-40``, extracted residue_amp.
 
 .. figure:: datasheet_settling.png
    :width: 80 %
 
-   Stage-2 top plate during the 1 us amplification and after S2 opens (dotted line), and its distance from the value that stage 2 holds after 10 us of amplification, with the specification's 0.25 LSB2. Until S2 opens the distance also holds the charge that S2 injects as it opens, which both held values share. The dots are the judged settling figures, read 0.45 us after S2 opens. residue bench at tt, data from ``build/signoff/fretta.sim.ota_loop+residue/spec/residue/tt``, a run of the same deck whose printed figures equal those of ``fretta/spec/residue/tt``, extracted residue_amp.
+   Stage-2 top plate during the 1 us amplification and after S2 opens (dotted line), and its distance from the value that stage 2 holds after 10 us of amplification, with the specification's 0.25 LSB2. Until S2 opens the distance also holds the charge that S2 injects as it opens, which both held values share. The dots are the judged settling figures, read 0.45 us after S2 opens. residue bench at tt, data from ``build/signoff/fretta.sim.ota_loop+residue/spec/residue/tt``, a run of the same deck whose printed figures equal those of ``build/signoff/fretta/spec/residue/tt``, extracted residue_amp.
 
 No spectrum plot: the model run at tt has not written ``spec/model/tt/spectrum.txt``, so the model's spectrum is not yet measured.
 

@@ -20,25 +20,26 @@ from fretta.results import ResultError, read_results
 # Inputs and outputs
 # ----------------------------------------------------------------------------
 
-RUN = pathlib.Path("build/signoff/fretta")
+RUN        = pathlib.Path("build/signoff/fretta")
 LAYOUT_RUN = pathlib.Path("build/signoff/residue_amp")
-CONFIGS = [pathlib.Path("signoff/fretta.limits.toml"), pathlib.Path("signoff/fretta.toml")]
-PENDING = pathlib.Path("signoff/pending")
+CONFIGS    = [pathlib.Path("signoff/fretta.limits.toml"), pathlib.Path("signoff/fretta.toml")]
+PENDING    = pathlib.Path("signoff/pending")
 
-TABLES = pathlib.Path("doc/datasheet_figures.rst")
+TABLES        = pathlib.Path("doc/datasheet_figures.rst")
 TRANSFER_PLOT = pathlib.Path("doc/datasheet_transfer.png")
 SPECTRUM_PLOT = pathlib.Path("doc/datasheet_spectrum.png")
-LOOP_PLOT = pathlib.Path("doc/datasheet_loop_gain.png")
+LOOP_PLOT     = pathlib.Path("doc/datasheet_loop_gain.png")
 SETTLING_PLOT = pathlib.Path("doc/datasheet_settling.png")
 
-# Data files that the benches write in their run folders
-LEVELS_FILE = "levels.txt"
+# Data files that the benches write in their run folders. The model bench
+# writes SPECTRUM_FILE with the columns frequency_hz and power_dbfs.
+LEVELS_FILE   = "levels.txt"
 SPECTRUM_FILE = "spectrum.txt"
-LOOP_FILE = "loop_gain_{phase}.txt"
+LOOP_FILE     = "loop_gain_{phase}.txt"
 SETTLING_FILE = "residue_{window}.txt"
 
-CORNERS = ("tt", "ss", "ff")
-LSB2 = 2 * (1.45 - 0.35) / 512
+CORNERS  = ("tt", "ss", "ff")
+LSB2     = 2 * (1.45 - 0.35) / 512
 PLOT_DPI = 80
 
 # Loop-gain phases of the ota_loop bench, in its own numbering
@@ -269,7 +270,6 @@ def settling_error(volts, settled):
     return np.abs(np.asarray(volts, dtype=float) - settled) / LSB2
 
 
-
 # ----------------------------------------------------------------------------
 # reStructuredText
 # ----------------------------------------------------------------------------
@@ -299,7 +299,6 @@ def limit_text(row):
     if "min" in row:
         return f"at least {row['min']:g} {unit}".strip()
     return f"at most {row['max']:g} {unit}".strip()
-
 
 
 # ----------------------------------------------------------------------------
@@ -396,7 +395,7 @@ class Run:
         return "not measured in this run"
 
     def relative(self, path):
-        return pathlib.Path(path).relative_to(self.folder.parent).as_posix()
+        return pathlib.Path(path).as_posix()
 
 
 # ----------------------------------------------------------------------------
@@ -404,27 +403,27 @@ class Run:
 # ----------------------------------------------------------------------------
 
 LABELS = {
-    "levels":          "Eight levels, largest error from the endpoint line",
-    "startup":         "First conversion after the supply ramp against the second",
-    "power":           "Power while converting",
-    "fullscale":       "Span of the endpoint line (project row)",
-    "interstage_gain": "Inter-stage gain error seen by stage 2 (project row)",
-    "noise":           "Input-referred noise at 85 C, estimate from .noise",
-    "switch_stress":   "Largest voltage across an input-switch device (project row)",
-    "ota_gain":        "Residue amplifier DC gain",
-    "ota_pm":          "Phase margin, worse of amplification and reset",
-    "cm_pm":           "Common-mode phase margin, worse of amplification and reset",
-    "settling":        "Residue settling error at the end of the 1 us phase",
-    "sndr":            "SNDR, -1 dBFS tone near Nyquist (model)",
-    "sndr_stretch":    "SNDR stretch goal, gates nothing (model)",
-    "agreement":       "Model codes against the transistors at the eight levels",
-    "levels_mismatch": "Eight levels under mismatch, largest error",
+    "levels":            "Eight levels, largest error from the endpoint line",
+    "startup":           "First conversion after the supply ramp against the second",
+    "power":             "Power while converting",
+    "fullscale":         "Span of the endpoint line (project row)",
+    "interstage_gain":   "Inter-stage gain error seen by stage 2 (project row)",
+    "noise":             "Input-referred noise at 85 C, estimate from .noise",
+    "switch_stress":     "Largest voltage across an input-switch device (project row)",
+    "ota_gain":          "Residue amplifier DC gain",
+    "ota_pm":            "Phase margin, worse of amplification and reset",
+    "cm_pm":             "Common-mode phase margin, worse of amplification and reset",
+    "settling":          "Residue settling error at the end of the 1 us phase",
+    "sndr":              "SNDR, -1 dBFS tone near Nyquist (model)",
+    "sndr_stretch":      "SNDR stretch goal, gates nothing (model)",
+    "agreement":         "Model codes against the transistors at the eight levels",
+    "levels_mismatch":   "Eight levels under mismatch, largest error",
     "comparator_offset": "Stage-1 comparator offset, 3 sigma (project row)",
     "amplifier_offset":  "Amplifier offset at the stage-2 input, 3 sigma (project row)",
-    "logic_bench":     "Failures of the logic's self-checking bench and reset test",
-    "logic_setup":     "Worst setup slack, slow and fast Liberty, 5 % derate",
-    "logic_hold":      "Worst hold slack, slow and fast Liberty, 5 % derate",
-    "logic_route":     "Routing and DRC violations",
+    "logic_bench":       "Failures of the logic's self-checking bench and reset test",
+    "logic_setup":       "Worst setup slack, slow and fast Liberty, 5 % derate",
+    "logic_hold":        "Worst hold slack, slow and fast Liberty, 5 % derate",
+    "logic_route":       "Routing and DRC violations",
 }
 
 CONVERTER_ROWS = ("levels", "startup", "power", "fullscale", "interstage_gain", "noise",
