@@ -28,6 +28,22 @@ The following table gives each check of the run as its report (``build/signoff/f
 
 The checks logic, liberty, arcs, reference, rebuilt, goals had nothing to judge in this configuration.
 
+The run notes the following about what it left out or estimated:
+
+- spec: levels\_tt: the main function at the typical corner on its own, ahead of the row at every corner.
+- spec: bootstrap\_switch, sar\_dac1, comparator, residue\_phases, sar\_dac2: simulated from the SPICE netlist, with no layout extracted.
+- spec: power: the specification sets the power limit at the typical corner.
+- spec: sar\_dac1, comparator, residue\_phases, sar\_dac2: simulated from the SPICE netlist, with no layout extracted.
+- spec: bootstrap\_switch, sar\_dac1, residue\_phases, comparator, sar\_dac2: simulated from the SPICE netlist, with no layout extracted.
+- spec: stretch row sndr\_stretch, not measured: there is no [[bench]] named model yet.
+- spec: logic\_bench: logic simulation has no process corner, so it is run once.
+- spec: logic\_setup: the flow times its own slow and fast Liberty corners in one run.
+- spec: logic\_hold: the flow times its own slow and fast Liberty corners in one run.
+- spec: logic\_route: the flow is run once, at its own corners.
+- spec: bootstrap\_switch, sar\_dac1, comparator: simulated from the SPICE netlist, with no layout extracted.
+- spec: not run, as no row uses them: stage1\_hold, comparator.
+- spec: the project's own commands, whose figures are taken as printed: noise, switch\_stress.
+
 .. end run
 
 .. begin converter
@@ -703,6 +719,14 @@ The following table gives the checks of the drawn core's own run
      - layout_cf_swap
      - pass
      - caught by lvs:residue\_amp: xcf\_p1 is cap\_mim\_m3\_1 area=115.52 in the schematic and area=101.08 in the layout; xcf\_n1 is cap\_mim\_m3\_1 area=115.52 in the schematic and area=129.96 in the layout
+
+The run notes the following about what it left out or estimated:
+
+- drc: density rules run only on cells with density = true.
+- drc: antenna rules are not run.
+- pex: wire resistance is extracted only where parasitics = "rc".
+- spec: decks with kit devices that are in no layout: ota\_ac (6).
+- spec: mismatch was not simulated.
 
 Area of the drawn core: 15564 um2.
 

@@ -579,6 +579,15 @@ def check_rows(report):
     return rows, idle
 
 
+def check_notes(report, names):
+    """The notes of some checks of a report, as a list."""
+    notes = [f"- {name}: {rst_text(note)}." for name in names
+             for note in report.get("checks", {}).get(name, {}).get("notes", [])]
+    if not notes:
+        return []
+    return ["The run notes the following about what it left out or estimated:", ""] + notes + [""]
+
+
 def section_run(run):
     report = run.report
     lines = [f"The run's verdict is {report['verdict']}"
@@ -591,7 +600,7 @@ def section_run(run):
         lines += [f"The checks {', '.join(idle)} had nothing to judge in this configuration.", ""]
     if report.get("not_run"):
         lines += [f"Not run: {rst_text(', '.join(map(str, report['not_run'])))}.", ""]
-    return lines
+    return lines + check_notes(report, ["spec"])
 
 
 MISMATCH_ROWS = (("comparator_offset", "comparator_offset_mv"),
@@ -653,6 +662,8 @@ def section_layout(folder):
     if not rows:
         raise DatasheetError(f"{report_path} holds no check items")
     lines += list_table(["Check", "Item", "State", "Result"], rows, [10, 18, 8, 64])
+    lines += check_notes(report, [name for name in report.get("checks", {})
+                                  if report["checks"][name].get("status") != "n/a"])
     figures = report.get("figures", {})
     for key, words, unit in (("residue_amp.area_um2", "Area of the drawn core", "um2"),
                              ("residue_amp.wiring_fF", "Extracted wiring capacitance", "fF")):
