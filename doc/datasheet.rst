@@ -233,16 +233,19 @@ converter (``signoff run signoff/fretta.toml``), read from its folder
 ``build/signoff/fretta`` by ``fretta/datasheet.py``. The corners are tt
 (1.80 V, 27 C), ss (1.71 V, -40 C, resistors and capacitors high) and ff
 (1.89 V, 85 C, resistors and capacitors low). The residue amplifier rows are
-also run at -40 and 85 C at each corner, and give the worse of the two.
-Mismatch runs use fixed seeds at tt.
+run at -40 and 85 C at each corner and give the worse of the two. Mismatch
+runs use fixed seeds at tt.
 
 Every bench that holds residue_amp simulates its extracted layout, and every
 other block is its schematic (transistors with junction areas and estimated
 wire loads). The netlist column of each table gives which, as read from the
 cells of the run, and "model" marks a figure of the real-number model. Each
 figure names the bench and the run folder under ``build/signoff/fretta/spec``
-that made it. A figure that the run does not hold is printed as not yet
-measured.
+that made it. A figure of a part that is not built yet is printed as not yet
+measured, and a figure that this run failed to make as not measured in this
+run, with the reason. A plot whose data the sign-off run lacks may take it
+from a ``signoff sim`` run of the same bench, only when both runs printed the
+same figures, and its caption then names that run.
 
 .. include:: datasheet_figures.rst
    :start-after: .. begin run
