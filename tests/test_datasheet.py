@@ -253,3 +253,8 @@ def test_report_checks_are_split_by_what_they_judged():
     assert idle == ["liberty"]
     with pytest.raises(DatasheetError, match="no checks"):
         datasheet.check_rows({"verdict": "PASS"})
+
+
+def test_the_command_fails_without_a_report(tmp_path, capsys):
+    assert datasheet.main(["--run", str(tmp_path)]) == 1
+    assert "report.json is missing" in capsys.readouterr().err
