@@ -13,6 +13,10 @@ CROSSINGS := signoff/crossings.toml
 CONFIGS  := $(filter-out $(CROSSINGS),$(CONFIGS))
 
 RTL_OUT  := build/rtl/fretta_sar.vvp
+MODEL_OUT := build/model/fretta_model.vvp
+MODEL_SRC := model/fretta_model_pkg.sv model/input_sampler.sv model/stage1_array.sv \
+             model/comparator_model.sv model/residue_amplifier.sv model/stage2_array.sv \
+             model/fretta_model.sv model/model_bench.sv rtl/fretta_sar.sv
 
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -20,9 +24,9 @@ LAYOUT   := build/layout/residue_amp.gds
 PICTURE  := doc/residue_amp_layout.png
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all setup rtl layout picture sim test pytest signoff crossings gain-mismatch pending clean
+.PHONY: all setup rtl model layout picture sim test pytest signoff crossings gain-mismatch pending clean
 
-all: rtl layout
+all: rtl model layout
 
 # Python packages that the measurement scripts import
 setup:
@@ -34,6 +38,14 @@ rtl: $(RTL_OUT)
 $(RTL_OUT): rtl/fretta_sar.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# Real-number model with its file-driven bench. The model bench compiles
+# its own copy in its run folder, so nothing built here is reused by it.
+model: $(MODEL_OUT)
+
+$(MODEL_OUT): $(MODEL_SRC)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $(MODEL_SRC)
 
 # Drawn residue amplifier core
 layout: $(LAYOUT)

@@ -106,7 +106,12 @@ rtiec   tiec     xamp.ctrl  1e9 noisy=0
 
 .control
 save v(resp) v(resn) v(xamp.sump) v(xamp.sumn) v(xamp.ctrl)
-tran 2n 16u
+
+* The transient only finds the operating point, so its step is left to the
+* truncation error up to 50 ns. Against the 2 ns cap a scratch run took 28
+* CPU s rather than 73, with ota_out_uv and ota_gain equal in every printed
+* digit (tt, 85 C, extracted core).
+tran 2n 16u 0 50n
 
 * Operating point found by the transient
 meas tran outp_amp  find v(resp) at=15.9u

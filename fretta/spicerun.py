@@ -41,8 +41,11 @@ def deck_text(body, header, netlist, control=""):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + kept) + "\n"
 
 
-def run_deck(name, body_path, header, netlist, folder, wanted, control=""):
-    """Run one deck and return the positive figures named in wanted."""
+def run_deck(name, body_path, header, netlist, folder, wanted, control="", signed=()):
+    """Run one deck and return the figures named in wanted.
+
+    Every figure must be positive, except those also named in signed.
+    """
     init = pathlib.Path(folder) / ".spiceinit"
     if not init.exists():
         init.write_text(SPICE_INIT)
@@ -61,7 +64,7 @@ def run_deck(name, body_path, header, netlist, folder, wanted, control=""):
         match = _FIGURE.match(line)
         if match and match.group(1) in wanted:
             value = float(match.group(2))
-            if not math.isfinite(value) or value <= 0:
+            if not math.isfinite(value) or (value <= 0 and match.group(1) not in signed):
                 raise ResultError(f"{name}: {match.group(1)} = {match.group(2)}")
             figures[match.group(1)] = value
     missing = [item for item in wanted if item not in figures]
