@@ -156,6 +156,18 @@ scratch deck that is not kept.
    a looser truncation tolerance. The bench integrates with Gear, which
    agrees with the capped run within one 0.078 mV bisection step.
 
+4.8 Kit models reloaded for every level
+   The first parameter deck of the model set each level with ``alterparam``
+   and ``reset``, and every reset reloaded the whole circuit with the kit's
+   models, which cost several CPU seconds a level. The deck now alters its
+   sources directly between transients.
+
+4.9 Stage-1 codes left at mid code without an error
+   In that deck, ``alter @vseg$bit[pwl]`` read ``$bit[pwl]`` as an index of
+   the variable, and ``<`` in a ``let`` as a redirection, so every line kept
+   its mid-code level and the steps read zero. Each line is now altered by
+   its own name, and comparisons in ``let`` use ``lt`` and ``gt``.
+
 5 Comparator and input switch
 -----------------------------
 
