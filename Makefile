@@ -24,7 +24,7 @@ LAYOUT   := build/layout/residue_amp.gds
 PICTURE  := doc/residue_amp_layout.png
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all setup rtl model layout picture flow reset-test sim test pytest signoff crossings gain-mismatch pending clean
+.PHONY: all setup rtl model layout picture flow logic-bench sim test pytest signoff crossings gain-mismatch pending clean
 
 all: rtl model layout
 
@@ -61,9 +61,14 @@ $(LAYOUT): layout/residue_amp.tcl
 flow:
 	$(PYTHON) flow/run.py
 
-# Icarus reset test of the logic
-reset-test:
-	$(PYTHON) -m fretta.logic
+# Logic bench around the model and reset test, in Icarus. The command
+# prints its failure count and exits 0 for the sign-off row, so the count
+# is checked here.
+logic-bench:
+	@mkdir -p build/logic
+	$(PYTHON) -m fretta.logic > build/logic/result.txt
+	@cat build/logic/result.txt
+	@grep -qx 'failures = 0' build/logic/result.txt
 
 # Picture of the drawn core for the documents (committed)
 picture: $(PICTURE)

@@ -36,6 +36,21 @@ scratch deck that is not kept.
    The tree is now built of 2x and 4x clock buffers: 2.25 of 6.68 uW in the
    same estimate. The flow bench now holds rst_n still, which gives 5.98 uW.
 
+1.4 Outputs reported unknown by ``$isunknown``
+   In the first runs of the logic bench under Icarus 13, ``$isunknown``
+   over the concatenated outputs returned 1 in the last conversions of the
+   run, after the mid-conversion resets, while every bit printed as 0 or 1
+   and ``$isunknown`` of ``dout`` alone returned 0. The cause was not
+   found. The bench now tests the reduction XOR of the outputs against
+   ``1'bx``, as the reset test does.
+
+1.5 Reset asserted on a check instant
+   The logic bench first asserted ``rst_n`` exactly in the middle of a half
+   cycle, where the phase checks sample, so whether ``valid`` read 1 or 0
+   there depended on the order of events in the same time step. The resets
+   now fall 0.4 and 0.85 of a period after a rising edge, away from both
+   the edges and the check instants.
+
 2 Stage-2 DAC
 -------------
 
