@@ -36,6 +36,21 @@ scratch deck that is not kept.
    The tree is now built of 2x and 4x clock buffers: 2.25 of 6.68 uW in the
    same estimate. The flow bench now holds rst_n still, which gives 5.98 uW.
 
+1.4 Outputs reported unknown by ``$isunknown``
+   In the first runs of the logic bench under Icarus 13, ``$isunknown``
+   over the concatenated outputs returned 1 in the last conversions of the
+   run, after the mid-conversion resets, while every bit printed as 0 or 1
+   and ``$isunknown`` of ``dout`` alone returned 0. The cause was not
+   found. The bench now tests the reduction XOR of the outputs against
+   ``1'bx``, as the reset test does.
+
+1.5 Reset asserted on a check instant
+   The logic bench first asserted ``rst_n`` exactly in the middle of a half
+   cycle, where the phase checks sample, so whether ``valid`` read 1 or 0
+   there depended on the order of events in the same time step. The resets
+   now fall 0.4 and 0.85 of a period after a rising edge, away from both
+   the edges and the check instants.
+
 2 Stage-2 DAC
 -------------
 
@@ -173,6 +188,18 @@ scratch deck that is not kept.
    threshold 0.08 mV off a run with a 0.5 ns step cap, and 2.2 mV off with
    a looser truncation tolerance. The bench integrates with Gear, which
    agrees with the capped run within one 0.078 mV bisection step.
+
+4.8 Kit models reloaded for every level
+   The first parameter deck of the model set each level with ``alterparam``
+   and ``reset``, and every reset reloaded the whole circuit with the kit's
+   models, which cost several CPU seconds a level. The deck now alters its
+   sources directly between transients.
+
+4.9 Stage-1 codes left at mid code without an error
+   In that deck, ``alter @vseg$bit[pwl]`` read ``$bit[pwl]`` as an index of
+   the variable, and ``<`` in a ``let`` as a redirection, so every line kept
+   its mid-code level and the steps read zero. Each line is now altered by
+   its own name, and comparisons in ``let`` use ``lt`` and ``gt``.
 
 5 Comparator and input switch
 -----------------------------
