@@ -218,7 +218,10 @@ def test_places_of_every_kind_give_their_corner():
 
 
 def test_a_row_whose_bench_is_not_configured_is_not_yet_measured(tmp_path):
-    run = small_run(tmp_path)
+    small_run(tmp_path)
+    benches = tmp_path / "benches.toml"
+    benches.write_text('[[bench]]\nname = "levels"\ndeck = "benches/levels.sp"\n')
+    run = datasheet.Run(tmp_path, configs=[datasheet.CONFIGS[0], benches])
     assert "model" not in run.benches
     assert datasheet.corner_cell(run, "sndr_stretch", "ff") == "not yet measured"
     notes = datasheet.not_measured_notes(run, ["sndr_stretch"])
