@@ -26,10 +26,14 @@ rrefn   vrefn_s  vrefn  50
 rvcm    vcm_s    vcm    50
 ibias   vdd      ibias  1u
 
+* Source of 1 kohm with 5 pF a side, as the levels bench drives the
+* converter. Against 50 ohm it moved the plates at +-0.99 V by 55 uV.
 vinp_s  inp_s    0  {vin_cm}
 vinn_s  inn_s    0  {vin_cm}
-rinp    inp_s    vinp   50
-rinn    inn_s    vinn   50
+rinp    inp_s    vinp   1k
+rinn    inn_s    vinn   1k
+cinp    vinp     0      5p
+cinn    vinn     0      5p
 
 * ----------------------------------------------------------------------------
 * Phases of one run

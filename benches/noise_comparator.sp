@@ -55,7 +55,10 @@ save v(xdut.clki) v(xdut.dp) v(xdut.dn) v(xdut.tail) v(xdut.oa) v(xdut.ob) v(vdd
 * Integration runs from the internal clock edge until the drains have fallen
 * by one nfet threshold (0.45 V below vdd), where the cross-coupled nfets take
 * over. The bias is the average over that window.
-tran 0.02n 2.02u
+* Steps of up to 0.2 ns, set by the truncation error at the edges, read
+* tint_ns 1.434 and comp_noise_uv 389.05 against 1.435 and 389.65 with the
+* 0.02 ns cap, in 3.5 CPU s rather than 26 (scratch runs, tt, 85 C).
+tran 0.02n 2.02u 0 0.2n
 let vsupply = v(vdd)[0]
 let vend = vsupply - 0.45
 let vhalf = vsupply / 2

@@ -1,13 +1,18 @@
 # ----------------------------------------------------------------------------
-# levels.py : static levels, start-up and power of the whole ADC
+# levels.py : static levels, start-up, power and model agreement
 # ----------------------------------------------------------------------------
 
 import os
+import subprocess
 import sys
 
 import numpy as np
 
+from fretta import model
 from fretta.results import ResultError, read_results, scalar
+from fretta.spicerun import run_deck
+
+DECK = "benches/levels.sp"
 
 BITS = 12
 FULL_SCALE_CODES = 2 ** BITS
@@ -121,15 +126,51 @@ def evaluate(values):
     return figures
 
 
+def model_agreement(values, folder):
+    """Largest code difference between the model and the transistors.
+
+    The model converts the same inputs with parameters from the block decks
+    at this corner, with its noise sources off, as the transistors' transient
+    has none. The start-up conversion is left out, since the model has no
+    supply ramp.
+    """
+    count = int(scalar(values, "conversions"))
+    vin = [scalar(values, f"vin_{index}") for index in range(count)]
+    vdd = scalar(values, "vdd")
+    circuit = [code_from_bits(values[f"bits_{index}"], vdd) for index in range(count)]
+    path, _, _ = model.corner_parameters(folder, noise_scale=0.0)
+    program = model.build_model(folder)
+    codes = model.run_model(program, path, vin, folder, "levels_model")
+    return model.largest_code_error(codes[1:], circuit[1:]), codes
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = evaluate(read_results(os.path.join(folder, "levels.txt")))
-    except ResultError as error:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        run_deck("levels", DECK, header, netlist, folder, [])
+        values = read_results(os.path.join(folder, "levels.txt"))
+        figures = evaluate(values)
+    except (KeyError, OSError, ResultError, subprocess.TimeoutExpired) as error:
         print(f"levels: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    # No row judges agreement under mismatch, so a sample skips the model
+    # and its decks, and says so.
+    if os.environ.get("SIGNOFF_SEED", "").strip():
+        print("# model_error_lsb not computed: a mismatch sample, which no row judges")
+        return 0
+    try:
+        error, codes = model_agreement(values, folder)
+    except (KeyError, ValueError, OSError, ResultError, subprocess.TimeoutExpired) as error:
+        print(f"levels: model: {error}", file=sys.stderr)
+        return 1
+    for index, code in enumerate(codes):
+        print(f"model_code_{index} = {code}")
+    print(f"model_error_lsb = {error:.6g}")
     return 0
 
 

@@ -38,7 +38,7 @@ PARAMETERS = ("sampling_offset", "sampling_gain", "switch_k2", "switch_k3",
               "comparator1_offset", "comparator1_noise",
               "amp_gain", "amp_settle_error", "amp_offset", "amp_noise",
               "stage2_step", "stage2_capacitance",
-              "comparator2_offset", "comparator2_noise", "temperature")
+              "comparator2_offset", "comparator2_noise", "temperature", "noise_scale")
 
 _PARAMETER_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -116,7 +116,7 @@ def residue_parameters(figures):
     }
 
 
-def measure_parameters(header, netlist, folder, kelvin):
+def measure_parameters(header, netlist, folder, kelvin, noise_scale=1.0):
     """Run the block decks at the corner and return the model's parameters."""
     names = [f"{name}_{k}" for k in range(LEVELS)
              for name in ("level", "code", "held", "released", "step", "plate1_f",
@@ -142,6 +142,7 @@ def measure_parameters(header, netlist, folder, kelvin):
         "comparator2_noise": comparator["comp_noise_uv"] * 1e-6,
         "amp_noise": amplifier["ota_out_uv"] * 1e-6,
         "temperature": kelvin,
+        "noise_scale": noise_scale,
     })
     return parameters, checks
 
@@ -280,12 +281,15 @@ def largest_code_error(model_codes, circuit_codes):
     return float(np.max(np.abs(model_codes - circuit_codes)))
 
 
-def corner_parameters(folder):
-    """Parameter file of this corner, written into the run folder."""
+def corner_parameters(folder, noise_scale=1.0):
+    """Parameter file of this corner, written into the run folder.
+
+    noise_scale multiplies every noise source of the model.
+    """
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    parameters, checks = measure_parameters(header, netlist, folder, kelvin)
+    parameters, checks = measure_parameters(header, netlist, folder, kelvin, noise_scale)
     path = pathlib.Path(folder) / "model_parameters.txt"
     write_parameters(path, parameters)
     return path, parameters, checks

@@ -27,6 +27,39 @@ def logical_lines(text):
     return lines
 
 
+def expand_includes(body, netlist_text, folder, root):
+    """The deck with its non-cell project includes written out in place.
+
+    Cells that the netlist defines are left to deck_text. Any $ROOT/path in
+    the included text is linked into the run folder and named relative to
+    it, because ngspice lowers the case of d_cosim arguments.
+    """
+    cells = {words[1].lower() for words in (line.split() for line in
+                                             logical_lines(netlist_text))
+             if len(words) > 1 and words[0].lower() == ".subckt"}
+    lines = []
+    for line in body.splitlines():
+        match = re.match(r"\s*\.include\s+(spice/(\S+)\.spice)\s*$", line, re.IGNORECASE)
+        if not match or match.group(2).lower() in cells:
+            lines.append(line)
+            continue
+        source = pathlib.Path(root) / match.group(1)
+        if not source.exists():
+            raise ResultError(f"the deck includes {match.group(1)}, which is missing")
+        lines.extend(source.read_text().splitlines())
+    text = "\n".join(lines) + "\n"
+    for path in sorted(set(re.findall(r"\$ROOT/([^\s\"\]]+)", text))):
+        target = pathlib.Path(root) / path
+        if not target.exists():
+            raise ResultError(f"the deck names $ROOT/{path}, which is missing")
+        link = pathlib.Path(folder) / target.name
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(target)
+        text = text.replace(f"$ROOT/{path}", f"./{target.name}")
+    return text
+
+
 def deck_text(body, header, netlist, control=""):
     """A bench deck with the tool's header and cells in place of its own."""
     lines = body.splitlines()
@@ -50,8 +83,10 @@ def run_deck(name, body_path, header, netlist, folder, wanted, control="", signe
     if not init.exists():
         init.write_text(SPICE_INIT)
     deck = pathlib.Path(folder) / f"{name}.sp"
-    deck.write_text(deck_text(pathlib.Path(body_path).read_text(), header, netlist,
-                              control))
+    root = pathlib.Path(__file__).resolve().parents[1]
+    body = expand_includes(pathlib.Path(body_path).read_text(),
+                           pathlib.Path(netlist).read_text(), folder, root)
+    deck.write_text(deck_text(body, header, netlist, control))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
                             capture_output=True, text=True, timeout=1200)
     (pathlib.Path(folder) / f"{name}.log").write_text(result.stdout + result.stderr)

@@ -16,11 +16,13 @@ module comparator_model #(
 
     real    offset;
     real    noise;
+    real    scale;
     integer seed = SEED;
 
     initial begin
+        scale    = parameter_value("noise_scale");
         offset   = parameter_value({NAME, "_offset"});
-        noise    = parameter_value({NAME, "_noise"});
+        noise    = scale * parameter_value({NAME, "_noise"});
         decision = 1'b0;
     end
 

@@ -5,6 +5,8 @@
 
 // vin is the differential input in volts on a real port, which Icarus 13
 // accepts with -g2012. Parameters are read at time 0 from +params=FILE.
+// noise_scale multiplies every noise source, and 0 gives the noiseless
+// transfer that a transistor-level transient without noise can be held to.
 module fretta_model (
     input  logic        clk,
     input  logic        rst_n,

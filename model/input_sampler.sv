@@ -20,16 +20,18 @@ module input_sampler #(
     real    capacitance;
     real    kelvin;
     real    noise;
+    real    scale;
     integer seed = SEED;
 
     initial begin
+        scale       = parameter_value("noise_scale");
         offset      = parameter_value("sampling_offset");
         gain        = parameter_value("sampling_gain");
         second      = parameter_value("switch_k2");
         third       = parameter_value("switch_k3");
         capacitance = parameter_value("stage1_capacitance");
         kelvin      = parameter_value("temperature");
-        noise       = $sqrt(2.0 * BOLTZMANN * kelvin / capacitance);
+        noise       = scale * $sqrt(2.0 * BOLTZMANN * kelvin / capacitance);
         held        = 0.0;
     end
 

@@ -17,13 +17,15 @@ module residue_amplifier #(
     real    settle_error;
     real    offset;
     real    noise;
+    real    scale;
     integer seed = SEED;
 
     initial begin
+        scale        = parameter_value("noise_scale");
         settled_gain = parameter_value("amp_gain");
         settle_error = parameter_value("amp_settle_error");
         offset       = parameter_value("amp_offset");
-        noise        = parameter_value("amp_noise");
+        noise        = scale * parameter_value("amp_noise");
         out          = 0.0;
     end
 

@@ -22,13 +22,15 @@ module stage2_array #(
     real    kelvin;
     real    noise;
     real    held;
+    real    scale;
     integer seed = SEED;
 
     initial begin
+        scale       = parameter_value("noise_scale");
         step        = parameter_value("stage2_step");
         capacitance = parameter_value("stage2_capacitance");
         kelvin      = parameter_value("temperature");
-        noise       = $sqrt(2.0 * BOLTZMANN * kelvin / capacitance);
+        noise       = scale * $sqrt(2.0 * BOLTZMANN * kelvin / capacitance);
         held        = 0.0;
     end
 

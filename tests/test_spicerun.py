@@ -29,3 +29,26 @@ def test_control_without_an_end_line_fails():
 
 def test_continuation_lines_are_joined():
     assert spicerun.logical_lines("x1 a\n+ b c\ny") == ["x1 a  b c", "y"]
+
+
+def test_project_levels_are_written_out_and_cells_left(tmp_path):
+    root = tmp_path / "root"
+    (root / "spice").mkdir(parents=True)
+    (root / "build").mkdir()
+    (root / "build" / "logic.vvp").write_text("")
+    (root / "spice" / "wrapper.spice").write_text(
+        ".subckt wrapper a\nx1 a cell\n.model m d_cosim sim_args=[\"$ROOT/build/logic.vvp\"]\n.ends\n")
+    body = "* title\n.include spice/cell.spice\n.include spice/wrapper.spice\n.end\n"
+    folder = tmp_path / "run"
+    folder.mkdir()
+    text = spicerun.expand_includes(body, ".subckt cell a\n.ends\n", folder, root)
+    assert ".include spice/cell.spice" in text
+    assert ".subckt wrapper a" in text
+    assert "$ROOT" not in text and "./logic.vvp" in text
+    assert (folder / "logic.vvp").resolve() == (root / "build" / "logic.vvp").resolve()
+
+
+def test_missing_project_include_fails(tmp_path):
+    body = "* title\n.include spice/absent.spice\n.end\n"
+    with pytest.raises(ResultError):
+        spicerun.expand_includes(body, "", tmp_path, tmp_path)
