@@ -104,15 +104,15 @@ deck and the value of the run at tt (``signoff sim signoff/fretta.toml model
    * - sampling_offset
      - a0, offset of the sampled value (V)
      - model_path
-     - 4.2e-6
+     - -1.1e-5
    * - sampling_gain
      - a1, gain from input to sampled value
      - model_path
-     - 0.99997
+     - 1.00001
    * - switch_k2, switch_k3
      - Second- and third-order sampling terms (1/V, 1/V^2)
      - model_path
-     - 2.1e-5, -8.7e-4
+     - 3.8e-5, -8.6e-4
    * - stage1_step
      - s1, one unit of the stage-1 array at the plates (V)
      - model_path
@@ -128,7 +128,7 @@ deck and the value of the run at tt (``signoff sim signoff/fretta.toml model
    * - amp_gain
      - G, top plate to stage-2 plate after 3 us
      - model_path
-     - 8.3698
+     - 8.3700
    * - amp_settle_error
      - e, shortfall at 1 us against 3 us (negative: overshoot)
      - model_path
@@ -136,7 +136,7 @@ deck and the value of the run at tt (``signoff sim signoff/fretta.toml model
    * - amp_offset
      - Amplifier offset referred to the stage-1 plates (V)
      - model_path
-     - 1.94e-4
+     - 1.92e-4
    * - amp_noise
      - Amplifier output noise on the stage-2 plates (V rms)
      - noise_ota
@@ -152,11 +152,11 @@ deck and the value of the run at tt (``signoff sim signoff/fretta.toml model
    * - comparator1_offset, comparator2_offset
      - Comparator thresholds from a five-step search over +-5 mV (V)
      - model_path
-     - -1.6e-4, -1.6e-4
+     - -1.6e-4, +1.6e-4
    * - comparator1_noise, comparator2_noise
      - Comparator noise at stage-2 loading, used for both (V rms)
      - noise_comparator
-     - 3.42e-4
+     - 3.36e-4
    * - temperature
      - Corner temperature (K)
      - corner
@@ -166,8 +166,9 @@ deck and the value of the run at tt (``signoff sim signoff/fretta.toml model
      - bench
      - 1
 
-``benches/model_path.sp`` samples five levels from -0.99 to +0.99 V through
-the bootstrapped switches onto the stage-1 array with its comparator, S1
+``benches/model_path.sp`` samples five levels from -0.99 to +0.99 V from a
+source of 1 kohm with 5 pF a side, as in the levels bench, through the
+bootstrapped switches onto the stage-1 array with its comparator, S1
 and the amplifier in reset, sets the array to a code that leaves a residue
 within one LSB1, reads the plates with the half unit in and out and after a
 one-segment step, puts 10 fC on each plate of both stages, and then
@@ -198,16 +199,116 @@ the schematics of the other blocks.
      - ff
    * - sndr_db
      - at least 66 (70 stretch)
-     - 69.81
-     - 70.41
-     - 68.16
+     - 69.83
+     - 70.53
+     - 68.23
    * - sfdr_db
      -
-     - 75.45
-     - 77.36
-     - 71.66
+     - 75.48
+     - 77.88
+     - 71.82
    * - enob
      -
-     - 11.30
-     - 11.40
-     - 11.03
+     - 11.31
+     - 11.42
+     - 11.04
+
+The stretch row (70 dB) is met at ss only. A model run of 4096 conversions
+takes about 5 CPU s in Icarus, and a whole model bench run, decks included,
+took 73 to 118 CPU s on a machine shared with other runs.
+
+5 Agreement with the transistors
+--------------------------------
+
+The levels bench runs the whole converter on transistors at eight levels and
+then the model, with parameters from the same decks at the same corner and
+its noise sources off, at the same inputs. ``model_error_lsb`` is the
+largest difference between the two codes over the eight levels. The
+start-up conversion is left out, because the model has no supply ramp, and
+mismatch samples skip the model, because no row judges agreement there.
+The following table gives the codes of ``signoff sim signoff/fretta.toml
+levels --corner C --samples 0`` (extracted amplifier core, other blocks
+schematic), transistors first and model second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Level
+     - tt
+     - tt model
+     - ss
+     - ss model
+     - ff
+     - ff model
+   * - L1
+     - 93
+     - 92
+     - 104
+     - 104
+     - 79
+     - 78
+   * - L2
+     - 865
+     - 864
+     - 871
+     - 871
+     - 856
+     - 855
+   * - L3
+     - 1333
+     - 1333
+     - 1337
+     - 1337
+     - 1329
+     - 1328
+   * - L4
+     - 2047
+     - 2047
+     - 2046
+     - 2047
+     - 2048
+     - 2048
+   * - L5
+     - 2048
+     - 2048
+     - 2047
+     - 2048
+     - 2049
+     - 2049
+   * - L6
+     - 2820
+     - 2821
+     - 2815
+     - 2816
+     - 2827
+     - 2828
+   * - L7
+     - 3292
+     - 3294
+     - 3284
+     - 3285
+     - 3303
+     - 3304
+   * - L8
+     - 4006
+     - 4008
+     - 3994
+     - 3995
+     - 4023
+     - 4024
+   * - model_error_lsb
+     - 2
+     -
+     - 1
+     -
+     - 1
+     -
+
+At tt the model reads 2 codes high at L7 and L8, which is the limit of the
+agreement row. A scratch copy of the parameter deck that walked the stage-1
+array through the SAR trial codes of L8 with the comparator clocked left the
+plates within 65 uV (0.13 LSB) of a direct step to the final code, and
+within 0.06 mV of the model's stage-1 residue. The residue of the levels run
+itself was not probed, so whether the difference arises in stage 1 or after
+it is not known.
