@@ -213,7 +213,13 @@ the schematics of the other blocks.
      - 11.42
      - 11.04
 
-The stretch row (70 dB) is met at ss only. A model run of 4096 conversions
+The stretch row (70 dB) is met at ss only. The planted fault
+``fault_model_figure`` draws the two quarter units of each Cx at the whole
+unit's side, which shrinks the stage-2 steps by about 4 % against the
+residue. In the sign-off fault run (``signoff run signoff/fretta.toml
+--only faults``) the patched copy read 62.29 to 62.82 dB over the three
+corners, so the sndr row fails. That run was stopped before its clean
+reference run of every row had finished. A model run of 4096 conversions
 takes about 5 CPU s in Icarus, and a whole model bench run, decks included,
 took 73 to 118 CPU s on a machine shared with other runs.
 
