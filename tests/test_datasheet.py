@@ -185,7 +185,9 @@ def small_run(tmp_path):
     (tmp_path / "spec").mkdir()
     (tmp_path / "report.json").write_text(json.dumps({"verdict": "SIGNOFF OPEN"}))
     (tmp_path / "spec" / "values.csv").write_text((DATASHEET / "values.csv").read_text())
-    return datasheet.Run(tmp_path)
+    pending = tmp_path / "pending"
+    pending.write_text("fretta:spec:sndr   the model is not built\n")
+    return datasheet.Run(tmp_path, pending=pending)
 
 
 def test_row_figures_by_corner(tmp_path):
@@ -221,7 +223,7 @@ def test_a_row_whose_bench_is_not_configured_is_not_yet_measured(tmp_path):
     small_run(tmp_path)
     benches = tmp_path / "benches.toml"
     benches.write_text('[[bench]]\nname = "levels"\ndeck = "benches/levels.sp"\n')
-    run = datasheet.Run(tmp_path, configs=[datasheet.CONFIGS[0], benches])
+    run = datasheet.Run(tmp_path, configs=[datasheet.CONFIGS[0], benches], pending=tmp_path / "pending")
     assert "model" not in run.benches
     assert datasheet.corner_cell(run, "sndr_stretch", "ff") == "not yet measured"
     notes = datasheet.not_measured_notes(run, ["sndr_stretch"])
