@@ -360,12 +360,25 @@ signoff/residue_amp.toml``).
 The following parts of the converter are not verified by any run behind this
 datasheet.
 
-- The real-number model is not built, so there is no SNDR, SFDR, ENOB or
-  spectrum, and no agreement of the model with the transistors. The
-  specification judges SNDR on the model only.
-- The logic's self-checking bench, its Icarus reset test and its OpenROAD
-  flow are not built, so there is no slack, routing or power figure of the
-  logic, and the converter's total power leaves the logic out.
+- The model agrees with the transistors within 2 LSB at tt only at the
+  limit of its row (L7 and L8 read 2 codes high), and the cause of the last
+  code is not found. Three of its parameters are estimates: the stage-1
+  comparator takes the stage-2 comparator's noise, the stage-2 sub-array
+  steps are ideal fractions of its measured MSB step, and the amplifier's
+  finite gain is folded into its measured settled gain.
+- The logic's power comes from the flow's report on the routed netlist with
+  a stated switching activity, not from a gate-level simulation. The flow
+  extracts the routed netlist with its single rule set at both corners, and
+  the logic's GDS is not checked by DRC or LVS.
+- rst_n is released asynchronously to clk, and the logic has no reset
+  synchroniser. The SDC treats rst_n as asynchronous, so no recovery or
+  removal check is made, and a release near a clock edge is not covered.
+- In the amplification phase the differential loop gain of ``ota_loop``
+  reads about 30 dB below 100 kHz, where the open-loop gain and feedback
+  factor predict about 50 dB. The residue bench's inter-stage gain error
+  (finite gain and settling included) is a quarter of a percent at tt,
+  which a 30 dB loop gain would not give, but the low-frequency shape of
+  the ``ota_loop`` curve is not explained.
 - The static capacitor mismatch of the SNDR budget needs a full-code
   linearity record, which is later work.
 - Noise is an estimate from .noise and sampled charge, because ngspice has

@@ -12,9 +12,7 @@ Findings R1 to R10 come from the review of the plan against the
 specification before any circuit was designed, worked by hand. R11 and R12
 come from a second reading of the plan, and both held for it. R13 to R24
 come from the review of the first transistor circuit and of the changed
-plan (R20 and R23 belong to the logic and the model, which are not built
-yet). The table
-gives each finding with its failing case, severity, the fix that was taken
+plan. The table gives each finding with its failing case, severity, the fix that was taken
 into the design, and the run or test that now covers it. Parts of a cover
 that are not built yet stay open in ``signoff/pending``.
 
@@ -50,8 +48,10 @@ that are not built yet stay open in ``signoff/pending``.
      - serious
      - The timing table of the plan, section 4, with S2 opening on the rising
        edge of cycle 0 and the other transitions on later edges.
-     - ``levels`` and ``residue`` benches run the real phases. The logic's
-       self-checking bench is not built yet (pending).
+     - ``levels`` and ``residue`` benches run the real phases. The ``logic``
+       bench checks the phase table of every conversion around the model
+       (row ``logic_bench``), and the planted fault ``fault_logic`` (S2
+       opening with S1) fails it.
    * - R4
      - Shorting Cf does not store the OTA offset, which was missing from the
        redundancy budget.
@@ -120,7 +120,10 @@ that are not built yet stay open in ``signoff/pending``.
        to the 1 % budget. The model is to take that ratio as its inter-stage
        gain.
      - Project row ``interstage_gain`` on ``residue.gain_error_pct``, every
-       corner. The model's use of it is pending with the model.
+       corner. The model takes the amplifier's gain and the stage-2 step
+       measured at the same corner by its parameter deck
+       (``benches/model_path.sp``), and the planted fault
+       ``fault_model_figure`` (Cx quarter units drawn whole) fails ``sndr``.
    * - R12
      - The stage-1 top-plate parasitics (0.15 pF and the half unit in the
        plan) shrink every DAC step by 2.0/2.17, so with a 1 V reference span
@@ -198,6 +201,18 @@ that are not built yet stay open in ``signoff/pending``.
        clean clone.
      - CPU time of ``.ci/run`` in the README; the levels aim stands open in
        ``signoff/pending``.
+   * - R20
+     - clk1, clk2 and cmfb1 are the clock ANDed with enables, and cmfb2 is
+       their inverse, so the stock flow would time them as data from the
+       clock pin and could buffer them into glitches.
+     - moderate
+     - The SDC declares each as a -combinational generated clock on its
+       output port, and gives each clock gate its own setup and hold checks,
+       because OpenSTA adds none to a gate that drives only a port. The
+       logic bench checks the phase order.
+     - ``flow`` bench, rows ``logic_setup``, ``logic_hold`` and
+       ``logic_route`` at the slow and fast Liberty corners with a 5 %
+       derate; ``logic`` bench.
    * - R21
      - A slow ramp for 30 mismatch samples would have cost 60 to 90 CPU
        minutes and often held no crossing.
@@ -211,6 +226,17 @@ that are not built yet stay open in ``signoff/pending``.
      - L4 and L5 sit at -0.000244 V and +0.000244 V, where the decision
        between D1 = 31 and 32 falls whatever the span.
      - ``levels`` rows at every corner.
+   * - R23
+     - Levels 1910 codes from mid-scale need the model's span right to
+       0.1 % for agreement within 2 LSB, and MIM ratios alone miss the
+       top-plate parasitic by 2.9 %.
+     - moderate
+     - The model's parameter deck measures the stage-1 step at the top plate
+       with the real array, switches, comparator and half unit, and the
+       sampling transfer at five input levels, at the same corner.
+     - Row ``agreement`` on ``levels.model_error_lsb`` at every corner.
+       At tt it reads 2 LSB, at the limit, and the cause of the last
+       code is not found (section 4 of the failure notes).
    * - R24
      - Under a layout fault only nets labelled in the top cell are probed,
        so the amplifier benches' probes would float.

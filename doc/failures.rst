@@ -201,6 +201,21 @@ scratch deck that is not kept.
    its mid-code level and the steps read zero. Each line is now altered by
    its own name, and comparisons in ``let`` use ``lt`` and ``gt``.
 
+4.10 Model agreement at its limit at tt
+   At tt the model reads 2 codes above the transistors at L7 and L8 and 1
+   below at L1 and L2, so its span is about 0.08 % wide and
+   ``model_error_lsb`` reads 2, the limit of the agreement row (levels, tt,
+   extracted core). At ss and ff it reads 1. A copy of the parameter deck
+   that walked the stage-1 array through the trial codes of L8 matched the
+   model's stage-1 residue within 0.06 mV, so the stage-1 step alone does
+   not explain it. A scratch deck that held +-20 mV on the plates and
+   clocked the stage-1 comparator three times found the first decision
+   moving the plates 165 to 175 uV toward zero and the next two equal
+   decisions under 3 uV each (tt, extracted core). The model carries no
+   such kickback term. Whether it makes the 2 codes was not shown, because
+   the residue inside the levels run was not probed, so the cause is not
+   found. The row is met, with no margin at tt.
+
 5 Comparator and input switch
 -----------------------------
 

@@ -112,9 +112,22 @@ make sim
 make test
 ```
 
-Both install the Python packages of `requirements.txt`, build the logic and draw the residue amplifier (`make layout`, which writes `build/layout/residue_amp.gds`) first. `make sim` then runs `signoff sim signoff/fretta.toml levels --corner tt`. `make test` runs the pytest tests, then `signoff run` on every configuration in `signoff/` but the crossed corners, and prints `signoff/pending`. Continuous integration runs `.ci/run`, which also installs the Debian packages and then calls `make test`. `make crossings` runs the crossed corners (about 45 CPU minutes), `make gain-mismatch` the inter-stage gain error under mismatch (about 8 CPU minutes, recorded in `doc/corners.rst`), and `make picture` renders the layout picture. `signoff run` judges the GDS as it stands, so run `make layout` after a change to the layout script.
+Both install the Python packages of `requirements.txt`, build the logic and draw the residue amplifier (`make layout`, which writes `build/layout/residue_amp.gds`) first. The benches that run the real-number model compile it in their own run folders. `make sim` then runs `signoff sim signoff/fretta.toml levels --corner tt`. `make test` runs the pytest tests, then `signoff run` on every configuration in `signoff/` but the crossed corners, and prints `signoff/pending`. Continuous integration runs `.ci/run`, which also installs the Debian packages and then calls `make test`.
 
-The project needs these tools of the machine image: ngspice 45 with XSPICE and the Icarus co-simulation library (`ivlng.so`), Icarus Verilog 13, Magic with the sky130A PDK under `$PDK_ROOT`, KLayout's Python module under `$PYTHON_EXE` (for the picture only), and `signoff`, the sign-off command. `signoff` judges every row of the specification at the typical, slow and fast corners. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+Other targets serve the design work:
+
+| Target | Action |
+|---|---|
+| `make datasheet` | Rebuilds `doc/datasheet_figures.rst` and the `doc/datasheet_*.png` plots from the last sign-off run in `build/signoff` (run `make test` first); fails when `build/signoff/fretta/report.json` is missing |
+| `make flow` | Takes the logic through the kit's stock OpenROAD flow (sky130hd) and prints its slack, routing violations and power estimate |
+| `make logic-bench` | Runs the logic's self-checking bench around the model and the Icarus reset test |
+| `make crossings` | Runs the crossed corners (about 45 CPU minutes), recorded in `doc/corners.rst` |
+| `make gain-mismatch` | Runs the inter-stage gain error under mismatch (about 8 CPU minutes), recorded in `doc/corners.rst` |
+| `make picture` | Renders the layout picture |
+
+`signoff run` judges the GDS as it stands, so run `make layout` after a change to the layout script.
+
+The project needs these tools of the machine image: ngspice 45 with XSPICE and the Icarus co-simulation library (`ivlng.so`), Icarus Verilog 13, Magic with the sky130A PDK under `$PDK_ROOT`, KLayout and its Python module under `$PYTHON_EXE`, OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, and `signoff`, the sign-off command. `signoff` judges every row of the specification at the typical, slow and fast corners. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 ## 4 Layout of the repository
 
@@ -123,12 +136,14 @@ The project needs these tools of the machine image: ngspice 45 with XSPICE and t
 | spice/ | Leaf cells, the analog wiring and the logic wrapper, and the generators of the two DAC netlists |
 | layout/ | Magic Tcl script of the residue amplifier and the script that renders its picture |
 | rtl/ | SAR logic in SystemVerilog |
-| benches/ | ngspice testbenches: levels, ota_ac, ota_ac_core, ota_loop, residue, mismatch, switch_stress, stage1_hold, comparator and the noise decks |
-| fretta/ | Measurement scripts in Python (levels, noise, switch stress) and the helpers that run their decks |
-| tests/ | pytest tests of the measurement scripts with their cases, and the planted faults |
+| model/ | Real-number SystemVerilog model of the analog path around the logic |
+| flow/ | OpenROAD flow script of the logic, with its SDC and settings |
+| benches/ | ngspice testbenches: levels, ota_ac, ota_ac_core, ota_loop, residue, mismatch, switch_stress, stage1_hold, comparator, the model's parameter deck and the noise decks |
+| fretta/ | Measurement scripts in Python (levels, noise, switch stress, model, logic, datasheet) and the helpers that run their decks |
+| tests/ | pytest tests of the measurement scripts with their cases, the logic's testbenches and the planted faults |
 | signoff/ | Sign-off configurations, locked limits and the pending list |
-| doc/ | Design review table, design failures, crossed corners and the layout picture |
+| doc/ | Datasheet, real-number model, design review table, design failures, crossed corners and the plots |
 
 ## 5 Open items
 
-The real-number model, the logic's self-checking bench and its OpenROAD flow are not built yet, so the SNDR, model agreement and logic rows stand open, with the planted faults that need them. The two offset rows and the levels run's CPU aim are missed. Every such item is listed in `signoff/pending`, which `make test` prints. `signoff run` names a configuration SIGNOFF OPEN when every failure is on that list, and only SIGNOFF PASS is signed off.
+Two items of `signoff/pending` are missed after three recorded attempts each: the amplifier's offset under mismatch and the levels run's CPU aim. `make test` prints the list. `signoff run` names a configuration SIGNOFF OPEN when every failure is on that list, and only SIGNOFF PASS is signed off.
