@@ -1,13 +1,13 @@
 .. ----------------------------------------------------------------------------
 .. datasheet_figures.rst : generated datasheet figures, do not edit
 .. ----------------------------------------------------------------------------
-.. Written by fretta/datasheet.py (make datasheet) from build/signoff/fretta
+.. Written by fretta/datasheet.py (make datasheet) from /work/ci9/build/signoff/fretta
 .. and the plots beside it. Edit the script, never this file.
 
 .. begin run
 
-The run's verdict is FAIL, and it is not a release.
-The following table gives each check of the run as its report (``build/signoff/fretta/report.json``) holds it.
+The run's verdict is OPEN, and it is not a release.
+The following table gives each check of the run as its report (``/work/ci9/build/signoff/fretta/report.json``) holds it.
 
 .. list-table::
    :header-rows: 1
@@ -20,29 +20,30 @@ The following table gives each check of the run as its report (``build/signoff/f
      - pass
      - files: pass; limits: pass
    * - spec
-     - error
-     - levels\_tt: error; levels: error; levels\_mismatch: error; startup: error; power: error; ota\_gain: pass; ota\_pm: pass; cm\_pm: pass; settling: pass; noise: pass; sndr: fail; agreement: fail; logic\_bench: fail; logic\_setup: fail; logic\_hold: fail; logic\_route: fail; interstage\_gain: pass; fullscale: error; switch\_stress: pass; comparator\_offset: pass; amplifier\_offset: fail
+     - open
+     - levels\_tt: pass; levels: pass; levels\_mismatch: pass; startup: pass; power: pass; ota\_gain: pass; ota\_pm: pass; cm\_pm: pass; settling: pass; noise: pass; sndr: pass; agreement: pass; logic\_bench: pass; logic\_setup: pass; logic\_hold: pass; logic\_route: pass; interstage\_gain: pass; fullscale: pass; switch\_stress: pass; comparator\_offset: pass; amplifier\_offset: fail
    * - faults
      - pass
-     - fault\_circuit: pass
+     - fault\_circuit: pass; fault\_logic: pass; fault\_model\_figure: pass
 
 The checks logic, liberty, arcs, reference, rebuilt, goals had nothing to judge in this configuration.
 
 The run notes the following about what it left out or estimated:
 
 - spec: levels\_tt: the main function at the typical corner on its own, ahead of the row at every corner.
-- spec: bootstrap\_switch, sar\_dac1, comparator, residue\_phases, sar\_dac2: simulated from the SPICE netlist, with no layout extracted.
+- spec: bootstrap\_switch, sar\_dac1, residue\_phases, comparator, sar\_dac2: simulated from the SPICE netlist, with no layout extracted.
 - spec: power: the specification sets the power limit at the typical corner.
 - spec: sar\_dac1, comparator, residue\_phases, sar\_dac2: simulated from the SPICE netlist, with no layout extracted.
-- spec: bootstrap\_switch, sar\_dac1, residue\_phases, comparator, sar\_dac2: simulated from the SPICE netlist, with no layout extracted.
-- spec: stretch row sndr\_stretch, not measured: there is no [[bench]] named model yet.
+- spec: bootstrap\_switch, sar\_dac1, comparator, residue\_phases, sar\_dac2: simulated from the SPICE netlist, with no layout extracted.
+- spec: stretch row sndr\_stretch, missed on the schematic: 68.23 dB (at least 70) at ff; 3 values from 68.23 to 70.53, 2 outside.
 - spec: logic\_bench: logic simulation has no process corner, so it is run once.
 - spec: logic\_setup: the flow times its own slow and fast Liberty corners in one run.
 - spec: logic\_hold: the flow times its own slow and fast Liberty corners in one run.
 - spec: logic\_route: the flow is run once, at its own corners.
 - spec: bootstrap\_switch, sar\_dac1, comparator: simulated from the SPICE netlist, with no layout extracted.
 - spec: not run, as no row uses them: stage1\_hold, comparator.
-- spec: the project's own commands, whose figures are taken as printed: noise, switch\_stress.
+- spec: commands that simulate no corner: logic (the logic runs in Icarus around the model with ideal parameters, where no process, supply or temperature corner applies), flow (the flow times the logic at its own slow and fast Liberty corners in one run, and routing has no process corner).
+- spec: the project's own commands, whose figures are taken as printed: levels, noise, model, logic, flow, switch\_stress.
 
 .. end run
 
@@ -70,34 +71,34 @@ the row, and pending marks a row on the project's list of open items.
      - Bench
    * - Eight levels, largest error from the endpoint line
      - at most 2 LSB
-     - not measured in this run
-     - not measured in this run
-     - (0.99)
-     - not measured
+     - 0.54
+     - 0.57
+     - 0.99
+     - met
      - schematic, residue_amp extracted
      - levels
    * - First conversion after the supply ramp against the second
      - at most 2 LSB
-     - not measured in this run
-     - not measured in this run
-     - (1.00)
-     - not measured
+     - 1.00
+     - 1.00
+     - 1.00
+     - met
      - schematic, residue_amp extracted
      - levels
    * - Power while converting
      - at most 90 uW
-     - not measured in this run
-     -  
+     - 35.9
+     - (33.9)
      - (40.5)
-     - not measured
+     - met
      - schematic, residue_amp extracted
      - levels
    * - Span of the endpoint line (project row)
      - at least 2 Vpp
-     - not measured in this run
-     - not measured in this run
-     - (2.067)
-     - not measured
+     - 2.083
+     - 2.096
+     - 2.067
+     - met
      - schematic, residue_amp extracted
      - levels
    * - Inter-stage gain error seen by stage 2 (project row)
@@ -111,8 +112,8 @@ the row, and pending marks a row on the project's list of open items.
    * - Input-referred noise at 85 C, estimate from .noise
      - at most 200 uV
      - 111.2
-     - 103.6
-     - 119.7
+     - 103.2
+     - 119.3
      - met
      - schematic, residue_amp extracted
      - noise
@@ -158,38 +159,28 @@ the row, and pending marks a row on the project's list of open items.
      - residue
    * - SNDR, -1 dBFS tone near Nyquist (model)
      - at least 66 dB
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not measured, pending
+     - 69.8
+     - 70.5
+     - 68.2
+     - met
      - model
      - model
    * - SNDR stretch goal, gates nothing (model)
      - at least 70 dB
-     - not yet measured
-     - not yet measured
-     - not yet measured
+     - 69.8
+     - 70.5
+     - 68.2
      - stretch, gates nothing
      - model
      - model
    * - Model codes against the transistors at the eight levels
      - at most 2 LSB
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not measured, pending
+     - 2.00
+     - 1.00
+     - 1.00
+     - met
      - model against transistors
      - levels
-
-The rows without a judged figure are these:
-
-- Eight levels, largest error from the endpoint line: not measured in this run. The report gives: 2 of 3 runs gave no value: at tt, ngspice had not finished after 12 minutes (patience = 3 triples every time-out); see build/signoff/fretta/spec/levels/tt/run.log.
-- First conversion after the supply ramp against the second: not measured in this run. The report gives: 2 of 3 runs gave no value: at tt, ngspice had not finished after 12 minutes (patience = 3 triples every time-out); see build/signoff/fretta/spec/levels/tt/run.log.
-- Power while converting: not measured in this run. The report gives: 1 of 1 runs gave no value: at tt, ngspice had not finished after 12 minutes (patience = 3 triples every time-out); see build/signoff/fretta/spec/levels/tt/run.log.
-- Span of the endpoint line (project row): not measured in this run. The report gives: 2 of 3 runs gave no value: at tt, ngspice had not finished after 12 minutes (patience = 3 triples every time-out); see build/signoff/fretta/spec/levels/tt/run.log.
-- SNDR, -1 dBFS tone near Nyquist (model): not yet measured, because the real-number model is not built yet, so no SNDR figure exists (``signoff/pending``, fretta:spec:sndr).
-- SNDR stretch goal, gates nothing (model): not yet measured, because the configuration has no model bench yet.
-- Model codes against the transistors at the eight levels: not yet measured, because the real-number model is not built yet, so the levels bench prints no model_error_lsb (``signoff/pending``, fretta:spec:agreement).
 
 .. end converter
 
@@ -315,7 +306,7 @@ and the sample range is that of the figures the samples printed.
 
 The following table gives the eight levels under mismatch at tt, each
 sample's largest error from its endpoint line (at most 2 LSB, state:
-not measured, levels bench, schematic, residue_amp extracted).
+met, levels bench, schematic, residue_amp extracted).
 
 .. list-table::
    :header-rows: 1
@@ -324,19 +315,15 @@ not measured, levels bench, schematic, residue_amp extracted).
    * - Run folder
      - Largest error (LSB)
    * - ``tt_sample_1``
-     - no value
+     - 0.64
    * - ``tt_sample_2``
-     - no value
+     - 0.88
    * - ``tt_sample_3``
-     - no value
+     - 0.61
    * - ``tt_sample_4``
-     - no value
+     - 0.88
    * - ``tt_sample_5``
-     - no value
-
-The rows without a judged figure are these:
-
-- Eight levels under mismatch, largest error: not measured in this run. The report gives: 5 of 5 runs gave no value: at tt sample 1, ngspice had not finished after 12 minutes (patience = 3 triples every time-out); see build/signoff/fretta/spec/levels/tt\_sample\_1/run.log.
+     - 0.64
 
 .. end mismatch
 
@@ -357,33 +344,28 @@ are printed by the model bench without a row of their own.
      - Bench, run folder
    * - SNDR (dB)
      - model
-     - not yet measured
-     - not yet measured
-     - not yet measured
+     - 69.8
+     - 70.5
+     - 68.2
      - model, ``spec/model/CORNER``
    * - SFDR (dB)
      - model
-     - not yet measured
-     - not yet measured
-     - not yet measured
+     - 75.5
+     - 77.9
+     - 71.8
      - model, ``spec/model/CORNER``
    * - ENOB (bit)
      - model
-     - not yet measured
-     - not yet measured
-     - not yet measured
+     - 11.31
+     - 11.42
+     - 11.04
      - model, ``spec/model/CORNER``
    * - Largest code difference from the transistors (LSB)
      - model against transistors
-     - not yet measured
-     - not yet measured
-     - not yet measured
+     - 2.00
+     - 1.00
+     - 1.00
      - levels, ``spec/levels/CORNER``
-
-The rows without a judged figure are these:
-
-- SNDR, -1 dBFS tone near Nyquist (model): not yet measured, because the real-number model is not built yet, so no SNDR figure exists (``signoff/pending``, fretta:spec:sndr).
-- Model codes against the transistors at the eight levels: not yet measured, because the real-number model is not built yet, so the levels bench prints no model_error_lsb (``signoff/pending``, fretta:spec:agreement).
 
 .. end model
 
@@ -392,19 +374,22 @@ The rows without a judged figure are these:
 .. figure:: datasheet_transfer.png
    :width: 80 %
 
-   Eight-level transfer and its error from the endpoint line, with the specification's +-2 LSB, from the levels bench (``spec/levels/ff``, extracted residue_amp).
+   Eight-level transfer and its error from the endpoint line, with the specification's +-2 LSB, from the levels bench (``spec/levels/tt``, ``spec/levels/ss``, ``spec/levels/ff``, extracted residue_amp).
 
 .. figure:: datasheet_loop_gain.png
    :width: 80 %
 
-   Loop gain of the residue amplifier in its three phases, differential (solid) and common mode (dashed), at tt and the temperature of its least phase margin. The dashed red line is the phase for 60 degrees of margin. ota_loop bench, data from ``build/signoff/fretta.sim.ota_loop+residue/spec/ota_loop/tt_temp_-40``, a run of the same deck whose printed figures equal those of ``build/signoff/fretta/spec/ota_loop/tt_temp_-40``, extracted residue_amp.
+   Loop gain of the residue amplifier in its three phases, differential (solid) and common mode (dashed), at tt and the temperature of its least phase margin. The dashed red line is the phase for 60 degrees of margin. ota_loop bench, ``/work/ci9/build/signoff/fretta/spec/ota_loop/tt_temp_-40``, extracted residue_amp.
 
 .. figure:: datasheet_settling.png
    :width: 80 %
 
-   Stage-2 top plate during the 1 us amplification and after S2 opens (dotted line), and its distance from the value that stage 2 holds after 10 us of amplification, with the specification's 0.25 LSB2. Until S2 opens the distance also holds the charge that S2 injects as it opens, which both held values share. The dots are the judged settling figures, read 0.45 us after S2 opens. residue bench at tt, data from ``build/signoff/fretta.sim.ota_loop+residue/spec/residue/tt``, a run of the same deck whose printed figures equal those of ``build/signoff/fretta/spec/residue/tt``, extracted residue_amp.
+   Stage-2 top plate during the 1 us amplification and after S2 opens (dotted line), and its distance from the value that stage 2 holds after 10 us of amplification, with the specification's 0.25 LSB2. Until S2 opens the distance also holds the charge that S2 injects as it opens, which both held values share. The dots are the judged settling figures, read 0.45 us after S2 opens. residue bench at tt, ``/work/ci9/build/signoff/fretta/spec/residue/tt``, extracted residue_amp.
 
-No spectrum plot: the model run at tt has not written ``spec/model/tt/spectrum.txt``, so the model's spectrum is not yet measured.
+.. figure:: datasheet_spectrum.png
+   :width: 80 %
+
+   Output spectrum of the real-number model at tt, -1 dBFS tone near 25 kHz, 4096 conversions (model bench, ``/work/ci9/build/signoff/fretta/spec/model/tt``).
 
 .. end plots
 
@@ -440,9 +425,9 @@ residue_amp.
      - 14.3
    * - Stage-2 comparator, divided by G
      - 50
-     - 46.8
-     - 43.8
-     - 50.8
+     - 46.7
+     - 42.8
+     - 50.0
    * - Bootstrapped switch and references
      - 40
      - not in the estimate
@@ -451,8 +436,8 @@ residue_amp.
    * - Total
      - 139
      - 111.2
-     - 103.6
-     - 119.7
+     - 103.2
+     - 119.3
 
 The following table gives the errors of a stage-1 decision in mV at the
 stage-1 input, which the redundancy corrects up to half a stage-1 LSB
@@ -498,7 +483,7 @@ mismatch needs a full-code linearity record, which is later work.
      - by the LSB
    * - Noise
      - 139
-     - 119.7 (noise, worst corner)
+     - 119.3 (noise, worst corner)
    * - Inter-stage gain error of 1 %
      - 90
      - 0.36 % (residue, worst corner)
@@ -510,7 +495,7 @@ mismatch needs a full-code linearity record, which is later work.
      - not yet measured (model)
    * - Total, SNDR 68.1 dB
      - 248
-     - not yet measured (model)
+     - SNDR 68.2 dB (model, worst corner)
 
 The following table gives the power budget at tt in uW against the levels
 bench, extracted residue_amp, and the flow's estimate for the logic. The
@@ -526,35 +511,35 @@ plan counted the phase receivers with the amplifier.
      - Bench, run folder
    * - Residue amplifier with CMFB
      - 40
-     - no value
+     - 32.84
      - levels, ``spec/levels/tt``
    * - Bias current
      - 4
-     - no value
+     - 1.82
      - levels, ``spec/levels/tt``
    * - Two comparators
      - 2
-     - no value
+     - 0.49
      - levels, ``spec/levels/tt``
    * - DAC drivers and reference charge
      - 2
-     - no value
+     - 0.19
      - levels, ``spec/levels/tt``
    * - Bootstrapped switches
      - 1
-     - no value
+     - 0.01
      - levels, ``spec/levels/tt``
    * - Phase receivers (residue_phases)
      -  
-     - no value
+     - 0.52
      - levels, ``spec/levels/tt``
    * - Logic at 1 MHz
      - 5
-     - not yet measured
+     - 5.97
      - flow, routed netlist
    * - Total
      - 54
-     - not measured in this run
+     - 41.85
      - levels and flow
 
 .. end budgets
@@ -575,53 +560,53 @@ gives shows a negative figure. The specification's limit binds at tt only.
      - ss
      - ff
    * - bootstrap_switch (vdd_switch)
-     - no value
-     - no value
+     - 0.01
+     - 0.04
      - 0.40
    * - sar_dac1 (vdd_dac1)
-     - no value
-     - no value
+     - 0.02
+     - 0.00
      - 0.68
    * - comparators (vdd_comp)
-     - no value
-     - no value
+     - 0.49
+     - 0.49
      - 0.95
    * - residue_phases (vdd_phases)
-     - no value
-     - no value
+     - 0.52
+     - 0.40
      - 1.10
    * - residue_amp (vdd_amp)
-     - no value
-     - no value
+     - 32.84
+     - 31.02
      - 34.71
    * - sar_dac2 (vdd_dac2)
-     - no value
-     - no value
+     - 0.01
+     - 0.01
      - 0.56
    * - vrefp
-     - no value
-     - no value
+     - 0.21
+     - 0.24
      - 0.19
    * - vrefn
-     - no value
-     - no value
+     - -0.05
+     - -0.06
      - -0.04
    * - vcm
-     - no value
-     - no value
+     - -0.00
+     - -0.00
      - -0.01
    * - ibias
-     - no value
-     - no value
+     - 1.82
+     - 1.73
      - 1.91
    * - Total
-     - no value
-     - no value
+     - 35.88
+     - 33.86
      - 40.46
    * - Logic, flow estimate
-     - not yet measured
-     - not yet measured
-     - not yet measured
+     - 5.97
+     -  
+     -  
 
 .. end power
 
@@ -641,43 +626,36 @@ corner of its own in these benches, so each is run once.
      - Bench
    * - Failures of the logic's self-checking bench and reset test
      - at most 0
-     - not yet measured
-     - not measured, pending
+     - 0
+     - met
      - logic
    * - Worst setup slack, slow and fast Liberty, 5 % derate
      - at least 0 ns
-     - not yet measured
-     - not measured, pending
+     - 5.51
+     - met
      - flow
    * - Worst hold slack, slow and fast Liberty, 5 % derate
      - at least 0 ns
-     - not yet measured
-     - not measured, pending
+     - 0.20
+     - met
      - flow
    * - Routing and DRC violations
      - at most 0
-     - not yet measured
-     - not measured, pending
+     - 0
+     - met
      - flow
    * - Power at 1 MHz, estimate from the routed netlist (uW)
      -  
-     - not yet measured
+     - 5.97
      -  
      - flow
-
-The rows without a judged figure are these:
-
-- Failures of the logic's self-checking bench and reset test: not yet measured, because the logic's self-checking bench around the model and its Icarus reset test are not built yet (``signoff/pending``, fretta:spec:logic_bench).
-- Worst setup slack, slow and fast Liberty, 5 % derate: not yet measured, because the logic has no flow script yet, so no routed netlist is timed (``signoff/pending``, fretta:spec:logic_setup).
-- Worst hold slack, slow and fast Liberty, 5 % derate: not yet measured, because the logic has no flow script yet, so no routed netlist is timed (``signoff/pending``, fretta:spec:logic_hold).
-- Routing and DRC violations: not yet measured, because the logic has no flow script yet, so nothing is routed (``signoff/pending``, fretta:spec:logic_route).
 
 .. end logic
 
 .. begin layout
 
 The following table gives the checks of the drawn core's own run
-(``build/signoff/residue_amp``, verdict PASS).
+(``/work/ci9/build/signoff/residue_amp``, verdict PASS).
 
 .. list-table::
    :header-rows: 1
@@ -773,34 +751,11 @@ The following table lists the project's open items (``signoff/pending``).
 
    * - Item
      - Reason
-   * - ``fretta:spec:sndr``
-     - the real-number model is not built yet, so no SNDR figure exists
-   * - ``fretta:spec:agreement``
-     - the real-number model is not built yet, so the levels bench prints no model\_error\_lsb
-   * - ``fretta:spec:logic_bench``
-     - the logic's self-checking bench around the model and its Icarus reset test are not built yet
-   * - ``fretta:spec:logic_setup``
-     - the logic has no flow script yet, so no routed netlist is timed
-   * - ``fretta:spec:logic_hold``
-     - the logic has no flow script yet, so no routed netlist is timed
-   * - ``fretta:spec:logic_route``
-     - the logic has no flow script yet, so nothing is routed
-   * - ``fault_model_figure``
-     - no planted circuit fault that moves a figure of the model yet (needs the model)
-   * - ``fault_logic``
-     - no planted logic fault yet (needs the logic bench)
    * - ``levels_cpu``
-     - a levels run takes 5.2 to 6.2 CPU minutes against the 5-minute aim; three recorded attempts (truncation tolerance 7, then with KLU, then tolerance 30, which moved codes) in doc/failures.rst
+     - a levels run takes 4.2 (tt), 6.4 (ss) and 5.6 (ff) CPU minutes for the converter against the 5-minute aim, and 6.7 at tt with the model's parameter decks that follow it (signoff sim, extracted core); three recorded attempts at the deck (truncation tolerance 7, then with KLU, then tolerance 30, which moved codes) in doc/failures.rst
    * - ``fretta:spec:amplifier_offset``
      - 3 sigma -5.27/+4.59 mV against +-3.75 mV with the 32/1.9 pair and 3/6 loads (mismatch, 30 samples, tt, extracted core); the same seeds read -3.63/+3.82 mV before the stage-1 comparator was resized, which moved the amplifier's draws; three recorded attempts with larger pairs left the reset-phase margin at 35 to 57 degrees
 
-The following rows failed in this run and are not on that list:
-
-- levels_tt: error, 1 of 1 runs gave no value: at tt, ngspice had not finished after 12 minutes (patience = 3 triples every time-out); see build/signoff/fretta/spec/levels/tt/run.log.
-- levels: error, 2 of 3 runs gave no value: at tt, ngspice had not finished after 12 minutes (patience = 3 triples every time-out); see build/signoff/fretta/spec/levels/tt/run.log.
-- levels_mismatch: error, 5 of 5 runs gave no value: at tt sample 1, ngspice had not finished after 12 minutes (patience = 3 triples every time-out); see build/signoff/fretta/spec/levels/tt\_sample\_1/run.log.
-- startup: error, 2 of 3 runs gave no value: at tt, ngspice had not finished after 12 minutes (patience = 3 triples every time-out); see build/signoff/fretta/spec/levels/tt/run.log.
-- power: error, 1 of 1 runs gave no value: at tt, ngspice had not finished after 12 minutes (patience = 3 triples every time-out); see build/signoff/fretta/spec/levels/tt/run.log.
-- fullscale: error, 2 of 3 runs gave no value: at tt, ngspice had not finished after 12 minutes (patience = 3 triples every time-out); see build/signoff/fretta/spec/levels/tt/run.log.
+Every row that failed in this run is on that list.
 
 .. end open

@@ -137,7 +137,9 @@ that are not built yet stay open in ``signoff/pending``.
        the ratio of total top-plate capacitance to 64 Cu1 with margin, and
        the end levels move to -0.99399 V and +0.99624 V.
      - ``levels`` rows, and the project row ``fullscale`` on
-       ``levels.fullscale_vpp`` (span of the endpoint line, at least 2 Vpp).
+       ``levels.fullscale_vpp`` (span of the endpoint line, at least 2 Vpp),
+       which reads 2.083, 2.096 and 2.067 Vpp at tt, ss and ff with the
+       larger stage-1 comparator (CI run).
    * - R13
      - At ff the eight codes bowed 0.7 to 1.6 LSB below the endpoint line,
        with the top level stretched (3967 against 3958 at tt).
@@ -146,8 +148,9 @@ that are not built yet stay open in ``signoff/pending``.
        within 0.16 LSB at ff with the first-cut and the new input switch
        alike, and no droop over the hold. With the extracted core, the
        stage-1 unit fringe and the recentred Cx the levels read 0.78, 0.52
-       and 0.71 LSB at tt, ss and ff (CI run). The single cause of the first
-       bow was not isolated (section 6 of the failure notes).
+       and 0.71 LSB at tt, ss and ff, and with the larger stage-1
+       comparator 0.54, 0.57 and 0.99 LSB (CI runs). The single cause of the
+       first bow was not isolated (section 6 of the failure notes).
      - ``levels`` rows at every corner; ``stage1_hold`` bench (run by hand).
    * - R14
      - Matching was shown only on the whole converter at tt with five
@@ -196,9 +199,10 @@ that are not built yet stay open in ``signoff/pending``.
      - CI took 280 CPU minutes, too long for a 2-core machine.
      - serious
      - The residue bench runs in under a CPU minute. The levels run was cut
-       from about 11 to 5.2 to 6.2 CPU minutes, short of its 5-minute aim
-       after three recorded attempts. The whole ``.ci/run`` is measured on a
-       clean clone.
+       from about 11 to 4.2 to 6.4 CPU minutes for the converter, short of
+       its 5-minute aim after three recorded attempts, and the model's
+       decks add about 2.5. The whole ``.ci/run`` is measured on a clean
+       clone (112.4 CPU minutes).
      - CPU time of ``.ci/run`` in the README; the levels aim stands open in
        ``signoff/pending``.
    * - R20

@@ -13,7 +13,7 @@ import tomllib
 
 import numpy as np
 
-from fretta import levels
+from fretta import levels, model
 from fretta.results import ResultError, read_results
 
 # ----------------------------------------------------------------------------
@@ -32,9 +32,9 @@ LOOP_PLOT     = pathlib.Path("doc/datasheet_loop_gain.png")
 SETTLING_PLOT = pathlib.Path("doc/datasheet_settling.png")
 
 # Data files that the benches write in their run folders. The model bench
-# writes SPECTRUM_FILE with the columns frequency_hz and power_dbfs.
+# writes the codes of its tone, one a line, in CODES_FILE.
 LEVELS_FILE   = "levels.txt"
-SPECTRUM_FILE = "spectrum.txt"
+CODES_FILE    = "model_codes.txt"
 LOOP_FILE     = "loop_gain_{phase}.txt"
 SETTLING_FILE = "residue_{window}.txt"
 
@@ -1078,24 +1078,34 @@ def plot_settling(run, path, plots_from):
 
 def plot_spectrum(run, path):
     folder = run.run_folder("model", "tt")
-    data_path = folder / SPECTRUM_FILE
+    data_path = folder / CODES_FILE
     if not data_path.exists():
         return None, (f"No spectrum plot: the model run at tt has not written "
-                      f"``spec/model/tt/{SPECTRUM_FILE}``, so the model's spectrum is not yet "
+                      f"``spec/model/tt/{CODES_FILE}``, so the model's spectrum is not yet "
                       f"measured.")
-    data = read_columns(data_path, ["frequency_hz", "power_dbfs"], least=16)
+    try:
+        codes = model.read_codes(data_path)
+        computed = model.spectrum_figures(codes, model.CYCLES)
+        frequency, dbfs = model.power_spectrum(codes)
+    except ResultError as error:
+        raise DatasheetError(str(error)) from error
     printed = printed_figures(folder)
+    for name, _, _, decimals in MODEL_FIGURES:
+        if abs(computed[name] - figure(printed, name, folder)) > 10 ** -decimals:
+            raise DatasheetError(f"{data_path}: {name} of the codes is {computed[name]:.4g}, "
+                                 f"but the run printed {figure(printed, name, folder):.4g}")
     title = ", ".join(f"{label} {figure(printed, name, folder):.{decimals}f} {unit}"
                       for name, label, unit, decimals in MODEL_FIGURES)
     plt = pyplot()
     figure_object, axis = plt.subplots(figsize=(6.4, 3.6))
-    axis.plot(data["frequency_hz"] * 1e-3, data["power_dbfs"], linewidth=0.7)
+    axis.plot(frequency * 1e-3, dbfs, linewidth=0.7)
+    axis.set_ylim(bottom=max(-160.0, float(np.min(dbfs[np.isfinite(dbfs)]))))
     axis.set_xlabel("Frequency (kHz)")
     axis.set_ylabel("Power (dBFS)")
     axis.set_title(title)
     save(figure_object, path)
     return path, (f"Output spectrum of the real-number model at tt, -1 dBFS tone near "
-                  f"25 kHz (model bench, ``{run.relative(folder)}``).")
+                  f"25 kHz, {codes.size} conversions (model bench, ``{run.relative(folder)}``).")
 
 
 def section_plots(run, plots_from):

@@ -249,6 +249,24 @@ def tone(points=POINTS, cycles=CYCLES, dbfs=TONE_DBFS):
     return amplitude * np.sin(2 * np.pi * cycles * np.arange(points) / points)
 
 
+def power_spectrum(codes, sample_rate=SAMPLE_RATE):
+    """Frequency of each bin and its power against a full-scale sine (dBFS).
+
+    A full-scale sine spans every code, an amplitude of half the code range.
+    DC is left out.
+    """
+    codes = np.asarray(codes, dtype=float)
+    points = codes.size
+    if points < 16:
+        raise ResultError(f"spectrum of {points} codes")
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    full_scale = (2 ** 11 * points / 2) ** 2
+    frequency = np.arange(power.size) * sample_rate / points
+    with np.errstate(divide="ignore"):
+        dbfs = 10 * np.log10(power / full_scale)
+    return frequency[1:], dbfs[1:]
+
+
 def spectrum_figures(codes, cycles):
     """SNDR and SFDR in dB and ENOB of a coherently sampled tone.
 

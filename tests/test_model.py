@@ -65,6 +65,23 @@ def test_tone_of_the_sndr_run_is_coherent_and_at_minus_one_dbfs():
 # Code comparison
 # ----------------------------------------------------------------------------
 
+def test_power_spectrum_reads_a_tone_in_dbfs():
+    points, cycles = 4096, 2039
+    phase = 2 * np.pi * cycles * np.arange(points) / points
+    codes = 2048 + 1024 * np.sin(phase) + 64 * np.sin(3 * phase)
+    frequency, dbfs = model.power_spectrum(codes)
+    peak = int(np.argmax(dbfs))
+    assert frequency[peak] == pytest.approx(cycles * 50e3 / points)
+    assert dbfs[peak] == pytest.approx(-6.02, abs=0.01)
+    spur = int(np.argmin(np.abs(frequency - (3 * cycles % points) * 50e3 / points)))
+    assert dbfs[spur] == pytest.approx(-30.10, abs=0.01)
+
+
+def test_power_spectrum_of_too_few_codes_fails():
+    with pytest.raises(ResultError, match="spectrum of 8 codes"):
+        model.power_spectrum(np.zeros(8))
+
+
 def test_largest_code_error_either_way():
     assert model.largest_code_error([10, 20, 30], [10, 23, 30]) == 3
     assert model.largest_code_error([10, 23, 30], [10, 20, 30]) == 3

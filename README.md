@@ -43,7 +43,7 @@ The following table lists the signals at the edge of the converter, as the testb
 | rst_n | Active low. While low, the input switches are open and the amplifier's summing nodes and CMFB capacitors are precharged. |
 | dout[11:0], valid | 64*D1 + D2 - 32, clipped to 0..4095, valid for the cycle that starts at rising edge 8 |
 
-The reference span is 1.1 V rather than 1 V. The stage-1 top-plate parasitics (switch junctions, comparator gates, wiring and the half unit) shrink every stage-1 step by about 3 % (the levels bench measures a 2.131 Vpp span at tt with the 1.1 V references, CI run), so a 1 V span would saturate the converter near +-0.97 V. Stage 2 takes its steps from the same references, so the two stages stay matched.
+The reference span is 1.1 V rather than 1 V. The stage-1 top-plate parasitics (switch junctions, comparator gates, wiring and the half unit) shrink every stage-1 step by about 5 % (the levels bench measures a 2.083 Vpp span at tt with the 1.1 V references, extracted core, CI run), so a 1 V span would saturate the converter near +-0.95 V. Stage 2 takes its steps from the same references, so the two stages stay matched.
 
 ## 2 Results
 
@@ -51,57 +51,68 @@ The following table gives the figures of the converter from the CI run, that is 
 
 | Row | Limit | tt | ss | ff | Netlist, bench |
 |---|---|---|---|---|---|
-| Eight levels, largest error from the endpoint line | at most 2 LSB | 0.78 | 0.52 | 0.71 | extracted core, levels |
-| Eight levels, 5 mismatch samples at tt | at most 2 LSB | worst 0.78 | | | extracted core, levels |
+| Eight levels, largest error from the endpoint line | at most 2 LSB | 0.54 | 0.57 | 0.99 | extracted core, levels |
+| Eight levels, 5 mismatch samples at tt | at most 2 LSB | worst 0.88 | | | extracted core, levels |
 | First conversion after the supply ramp against the second | at most 2 LSB | 1 | 1 | 1 | extracted core, levels |
-| Power while converting | at most 90 uW | 35.8 | (33.7) | (40.3) | extracted core, levels |
-| Span of the endpoint line (project row) | at least 2 Vpp | 2.131 | 2.137 | 2.122 | extracted core, levels |
+| Power while converting, logic excluded | at most 90 uW | 35.9 | (33.9) | (40.5) | extracted core, levels |
+| Span of the endpoint line (project row) | at least 2 Vpp | 2.083 | 2.096 | 2.067 | extracted core, levels |
 | Residue amplifier DC gain | at least 60 dB | 72.3 | 73.5 | 67.9 | extracted core, ota_ac |
 | Phase margin, worse of amplification and reset | at least 60 deg | 68.1 | 65.7 | 63.5 | extracted core, ota_loop |
-| Common-mode phase margin, same conditions | at least 60 deg | 73.4 | 74.9 | 72.7 | extracted core, ota_loop |
-| Residue settling error at the end of the 1 us phase | at most 0.25 LSB2 | 0.022 | 0.106 | 0.023 | extracted core, residue |
-| Inter-stage gain error seen by stage 2 (project row) | at most 1 % | 0.27 | 0.10 | 0.38 | extracted core, residue |
-| Input-referred noise at 85 C, estimate from .noise | at most 200 uV | 112.9 | 104.9 | 121.8 | extracted core, noise |
+| Common-mode phase margin, same conditions | at least 60 deg | 73.4 | 74.9 | 72.8 | extracted core, ota_loop |
+| Residue settling error at the end of the 1 us phase | at most 0.25 LSB2 | 0.023 | 0.119 | 0.022 | extracted core, residue |
+| Inter-stage gain error seen by stage 2 (project row) | at most 1 % | 0.26 | 0.12 | 0.36 | extracted core, residue |
+| Input-referred noise at 85 C, estimate from .noise | at most 200 uV | 111.2 | 103.2 | 119.3 | extracted core, noise |
 | Largest voltage across an input-switch device (project row) | at most 1.95 V | 1.83 | 1.89 | 1.92 | schematic, switch_stress |
-| Stage-1 comparator offset, 3 sigma of 30 samples (project row) | within +-4.5 mV | -7.16 / +7.05 | | | schematic, mismatch (missed) |
-| Amplifier offset at the stage-2 input, 3 sigma of 30 samples (project row) | within +-3.75 mV | -3.63 / +3.82 | | | extracted core, mismatch (missed) |
-| SNDR, -1 dBFS near Nyquist (model) | at least 66 dB | not built | | | pending |
-| Model codes against the transistors | at most 2 LSB | not built | | | pending |
+| Stage-1 comparator offset, 3 sigma of 30 samples (project row) | within +-4.5 mV | -2.96 / +2.31 | | | extracted core, mismatch |
+| Amplifier offset at the stage-2 input, 3 sigma of 30 samples (project row) | within +-3.75 mV | -5.27 / +4.59 | | | extracted core, mismatch (missed) |
+| SNDR, -1 dBFS tone at 24.89 kHz | at least 66 dB (70 dB stretch) | 69.83 | 70.53 | 68.23 | model, parameters from the extracted core, model |
+| SFDR and ENOB of the same tone (not bound) | | 75.5 dB, 11.31 | 77.9 dB, 11.42 | 71.8 dB, 11.04 | model, model |
+| Model codes against the transistors at the eight levels | at most 2 LSB | 2 | 1 | 1 | model against extracted core, levels |
+| Logic bench and Icarus reset test failures | 0 | 0 | | | model with ideal parameters, logic |
+| Setup and hold slack of the routed logic, 5 % derate | at least 0 ns | 5.51 / 0.20 | | | routed netlist, slow and fast Liberty, flow |
+| Routing violations of the logic | 0 | 0 | | | routed netlist, flow |
 
-The power row binds at tt only, and the ss and ff figures in parentheses come from the same runs. Both offset rows are missed and stand in `signoff/pending` with their figures, the amplifier's after three recorded attempts (section 3 of `doc/failures.rst`). The drawn core alone, between kit MIM capacitors equal to its source and load, passes `signoff run signoff/residue_amp.toml`: zero DRC errors in KLayout and Magic, an LVS match, and an open-loop gain of 67.9 dB at its worst (ff, 85 C) on the extracted netlist. The planted faults are caught: the input switch's body left on vss fails `switch_stress`, and a Cf unit drawn on the wrong side fails LVS.
+The power row binds at tt only, and the ss and ff figures in parentheses come from the same runs. The SNDR stretch row (70 dB) is met at ss only and gates nothing. The agreement row is met at tt with no margin, and the cause of its last code is not found (section 4.10 of `doc/failures.rst`). The amplifier's offset row is missed and stands in `signoff/pending` with its figure after three recorded attempts (section 3 of `doc/failures.rst`); the same seeds read -3.63/+3.82 mV before the stage-1 comparator was resized, because the draws that reach the amplifier follow the devices ahead of it in the netlist. The drawn core alone, between kit MIM capacitors equal to its source and load, passes `signoff run signoff/residue_amp.toml`: zero DRC errors in KLayout and Magic, an LVS match, and an open-loop gain of 67.9 dB at its worst (ff, 85 C) on the extracted netlist. The four planted faults are caught: the input switch's body left on vss fails `switch_stress`, the Cx quarter units drawn whole fail `sndr` at every corner, S2 opening with S1 fails the logic bench, and a Cf unit drawn on the wrong side fails LVS.
 
-The following table gives the power at tt by supply, from the same levels run. The blocks add up to the power row. The logic runs in Icarus and draws nothing here.
+The following table gives the power at tt by supply, from the same levels run. The analog blocks add up to the power row. The logic runs in Icarus and draws nothing there, so its figure is the flow's estimate on the routed netlist at tt with a 1 MHz clock and a stated switching activity (flow bench, CI run), which errs high because it counts the gated clocks as always running.
 
 | Supply | uW |
 |---|---|
-| residue_amp | 32.83 |
+| residue_amp | 32.84 |
 | ibias | 1.82 |
-| residue_phases | 0.51 |
-| comparators | 0.35 |
-| vrefp, vrefn, vcm | 0.17 |
-| sar_dac1, sar_dac2, bootstrap_switch | 0.07 |
-| Total | 35.75 |
+| residue_phases | 0.52 |
+| comparators | 0.49 |
+| vrefp, vrefn, vcm | 0.16 |
+| sar_dac1, sar_dac2, bootstrap_switch | 0.04 |
+| Analog total (power row) | 35.88 |
+| Logic, estimate from the routed netlist | 5.98 |
+| Converter total | 41.86 |
 
-Of the 112.9 uV of noise at tt and 85 C, stage-1 sampling gives 76 uV, the residue amplifier 67 uV, the stage-2 comparator 48 uV and stage-2 sampling 14 uV (noise bench, CI run). The sampling terms come from the integrated .noise of the charge that each tracking network takes on, which holds every parasitic of the switches and plates. The kit's channel noise of a switch in triode makes that charge read low, so these terms read high. The estimate leaves out the stage-1 comparator, whose noise the redundancy absorbs, and the noise of the references.
+Of the 111.2 uV of noise at tt and 85 C, stage-1 sampling gives 75 uV, the residue amplifier 66 uV, the stage-2 comparator 47 uV and stage-2 sampling 13 uV (noise bench, CI run). The sampling terms come from the integrated .noise of the charge that each tracking network takes on, which holds every parasitic of the switches and plates. The kit's channel noise of a switch in triode makes that charge read low, so these terms read high. The estimate leaves out the stage-1 comparator, whose noise the redundancy absorbs, and the noise of the references.
+
+`doc/datasheet.rst` gives the converter as a datasheet, with its figures and plots generated from the CI run by `make datasheet`, and `doc/model.rst` describes the real-number model and its parameters.
 
 The crossed corners (ff hot at 1.71 V, ss hot at 1.89 V, sf and fs at both temperature ends, passives against transistors) were run outside CI on each block's shortest bench with the final sizes and the extracted residue amplifier (`make crossings`, SIGNOFF PASS), and every row held. `doc/corners.rst` gives the figures. The comparator and stage1_hold benches are not run by `signoff`, because no row names them. They serve the design work (the stage-1 sample, step and hold of section 6 of `doc/failures.rst`).
 
 ### 2.1 CPU time
 
-The whole `.ci/run` took 87.1 CPU minutes (86.3 user and 0.8 system) and 11.5 minutes on 8 cores, on a clean clone with HOME empty, which is about 44 minutes on 2 cores. Two earlier CI runs with the same circuits and benches took 66.4 and 81.2 CPU minutes, so CPU time varies by about a quarter from run to run. The following table gives the CPU time of one run of each bench with one ngspice thread, model loading included, as measured while designing with `time signoff sim signoff/fretta.toml BENCH --corner C`.
+The whole `.ci/run` took 112.4 CPU minutes (111.2 user and 1.2 system) and 18.3 minutes on 8 cores, on a clean clone with HOME empty, which is about 56 minutes on 2 cores. The run before it, with the same circuits and benches and a logic bench that stopped early on a parameter file, took 128.8 CPU minutes, so CPU time varies by about 15 % from run to run against the budget of 150. The following table gives the CPU time of one run of each bench with one ngspice thread, model loading included, as measured with `time signoff sim signoff/fretta.toml BENCH --corner C`.
 
 | Bench | Runs in CI | CPU time a run |
 |---|---|---|
-| levels | 8 (tt, ss, ff, and 5 mismatch samples at tt) | 5.2 to 6.2 min |
+| levels | 8 (tt, ss, ff, and 5 mismatch samples at tt, which skip the model) | 4.2 to 6.4 min for the converter, 6.7 min at tt with the model's decks |
 | residue | 9 (each corner at -40 C, 85 C and its own temperature) | 36 to 49 s |
 | ota_ac | 6 | 43 to 61 s |
 | ota_loop | 6 | 51 to 75 s |
-| noise | 3 | about 2 min |
+| noise | 3 | 40 s |
+| model | 3, and 3 more for the planted fault | 98 s |
 | mismatch | 30 samples at tt | 16.5 to 18.2 s a sample |
 | switch_stress | 3, and 3 more for the planted fault | 6 to 11 s |
+| logic | 1, and 1 more for the planted fault | 23 s |
+| flow | 1 | 5.5 min |
 | residue_amp.toml, whole | 1 | 76 to 96 s |
 
-The levels run aims at 5 CPU minutes and stands at 5.2 to 6.2 after three recorded attempts (section 6 of `doc/failures.rst`). A mismatch sample aims at 20 CPU seconds. Three samples (3, 15 and 22 at tt, extracted core, stage-1 comparator at its stage-1 sizes) took 16.5 to 18.2 CPU s each, rerun alone with ngspice and the start-up file that `signoff` writes, of which about 7 s is the loading of the kit's models.
+The levels run aims at 5 CPU minutes and stands above it after three recorded attempts (section 6 of `doc/failures.rst`). A mismatch sample aims at 20 CPU seconds. Three samples (3, 15 and 22 at tt, extracted core, stage-1 comparator at its stage-1 sizes) took 16.5 to 18.2 CPU s each, rerun alone with ngspice and the start-up file that `signoff` writes, of which about 7 s is the loading of the kit's models.
 
 ## 3 Set-up and use
 
