@@ -5,13 +5,12 @@
 import math
 import os
 import pathlib
-import re
 import subprocess
 import sys
 
 import numpy as np
 
-from fretta.results import ResultError
+from fretta.results import ResultError, read_results, scalar
 from fretta.spicerun import run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -39,9 +38,6 @@ PARAMETERS = ("sampling_offset", "sampling_gain", "switch_k2", "switch_k3",
               "amp_gain", "amp_settle_error", "amp_offset", "amp_noise",
               "stage2_step", "stage2_capacitance",
               "comparator2_offset", "comparator2_noise", "temperature", "noise_scale")
-
-_PARAMETER_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
 
 # ----------------------------------------------------------------------------
 # Parameters from the block decks
@@ -166,28 +162,11 @@ def write_parameters(path, parameters):
 
 def read_parameters(path):
     """Read a parameter file back, one 'name = value' a line."""
-    try:
-        text = pathlib.Path(path).read_text()
-    except OSError as error:
-        raise ResultError(f"cannot read {path}: {error}") from error
-    values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        match = _PARAMETER_LINE.match(line)
-        if not match:
-            raise ResultError(f"{path}:{number}: unparsed line {line!r}")
-        try:
-            value = float(match.group(2))
-        except ValueError as error:
-            raise ResultError(f"{path}:{number}: not a number in {line!r}") from error
-        if match.group(1) in values:
-            raise ResultError(f"{path}:{number}: {match.group(1)} given twice")
-        values[match.group(1)] = value
+    values = read_results(path)
     missing = [name for name in PARAMETERS if name not in values]
     if missing:
         raise ResultError(f"{path}: missing {', '.join(missing)}")
-    return values
+    return {name: scalar(values, name) for name in values}
 
 
 # ----------------------------------------------------------------------------
