@@ -51,6 +51,12 @@ scratch deck that is not kept.
    now fall 0.4 and 0.85 of a period after a rising edge, away from both
    the edges and the check instants.
 
+1.6 Logic bench stopped by a missing model parameter
+   The model gained a ``noise_scale`` parameter after the logic bench's two
+   offset parameter sets were written, so the model stopped with ``$fatal``
+   on them and the ``logic`` bench printed no count (CI run). Both sets now
+   carry it, at 1 as in the ideal set.
+
 2 Stage-2 DAC
 -------------
 
