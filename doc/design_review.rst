@@ -202,7 +202,7 @@ that are not built yet stay open in ``signoff/pending``.
        from about 11 to 4.2 to 6.4 CPU minutes for the converter, short of
        its 5-minute aim after three recorded attempts, and the model's
        decks add about 2.5. The whole ``.ci/run`` is measured on a clean
-       clone (118.0 CPU minutes).
+       clone (122.4 CPU minutes).
      - CPU time of ``.ci/run`` in the README; the levels aim stands open in
        ``signoff/pending``.
    * - R20

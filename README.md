@@ -96,7 +96,7 @@ The crossed corners (ff hot at 1.71 V, ss hot at 1.89 V, sf and fs at both tempe
 
 ### 2.1 CPU time
 
-The whole `.ci/run` took 118.0 CPU minutes (116.7 user and 1.3 system) and 20.2 minutes on 8 cores, on a clean clone with HOME empty, which is about 59 minutes on 2 cores. Two earlier runs with the same circuits and benches took 112.4 and 128.8 CPU minutes (the second with a logic bench that stopped early on a parameter file), so CPU time varies by about 15 % from run to run against the budget of 150. The following table gives the CPU time of one run of each bench with one ngspice thread, model loading included, as measured with `time signoff sim signoff/fretta.toml BENCH --corner C`.
+The whole `.ci/run` took 122.4 CPU minutes (121.1 user and 1.3 system) and 20.8 minutes on 8 cores, on a clean clone with HOME empty, which is about 61 minutes on 2 cores. Three earlier runs with the same circuits and benches took 112.4, 118.0 and 128.8 CPU minutes (the last with a logic bench that stopped early on a parameter file), so CPU time varies by about 15 % from run to run against the budget of 150. The following table gives the CPU time of one run of each bench with one ngspice thread, model loading included, as measured with `time signoff sim signoff/fretta.toml BENCH --corner C`.
 
 | Bench | Runs in CI | CPU time a run |
 |---|---|---|
