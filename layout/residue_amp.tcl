@@ -9,9 +9,11 @@
 # Sizes, as in spice/residue_amp.spice
 # ----------------------------------------------------------------------------
 
-set pair_w      32      ;# Xin_p, Xin_n
+set pair_dev    nfet_01v8_lvt   ;# Xin_p, Xin_n
+set pair_w      32
 set pair_l      1.9
-set load_w      3       ;# Xload_p, Xload_n, Xload_diode
+set load_dev    pfet_01v8_lvt   ;# Xload_p, Xload_n, Xload_diode
+set load_w      3
 set load_l      6
 set out_w       2       ;# Xout_p, Xout_n, each finger (m fingers)
 set out_l       1
@@ -303,20 +305,30 @@ set pfet_end    [expr {$diode_x + [strip_span 4 $load_l] + 1.0 + [strip_span 8 $
 set cmfb_x      [expr {ceil($pfet_end) + 6.5}]
 set nwell_right [expr {$cmfb_x + 4*$sw_pitch + 0.5}]
 
-# m3 trunks from c1 up, right of the input pair
-set xload_x     49.6
-set v1p_x       50.8
-set v1n_x       52.0
+# m3 trunks from c1 up, right of the input pair. xload stands between the
+# stage-1 outputs, and all three keep 2.6 um from the outn trunk of the Cf
+# array, where xload beside it picked up outn.
+set v1p_x       51.2
+set xload_x     52.4
+set v1n_x       53.6
 
 # Each differential pair of nets is kept apart by other tracks, so that
 # the wiring adds little capacitance between the two sides.
 
-# Channel below the mirror row
-channel c0 {vss 1.0 outn 2.0 xload 2.6 tail 3.2 outp 3.8}
+# Channel below the mirror row. Each output lies between tail and a vss
+# track at the same spacing, and xload sits above them all, where only its
+# own drops reach it. With outn beside xload and outp beside tail the
+# extracted core held 15.0 fF from xload to outn against 1.4 fF to outp and
+# 10.2 fF from tail to outp against 0.5 fF to outn (signoff extract). The
+# vss track is 0.8 um wide, so outn stands 0.85 um above it.
+channel c0 {vss 1.0 outn 1.85 tail 2.45 outp 3.05 xload 4.25}
+set c0_shield 3.65
 
 # Between the mirror row and the input row. The stage-1 outputs, here and
-# in c3, have quiet neighbours and no clock beside them.
-stack c1 7.6 {phib phia pre rsti ampi ibias v1n tail v1p ctrl}
+# in c3, have quiet neighbours and no clock beside them. v1n lies between
+# ibias and tail, and v1p between tail and a vss shield in the next slot.
+stack c1 7.6 {phib phia pre rsti ampi ctrl ibias v1n tail v1p}
+set c1_shield [expr {7.6 + 10*$pitch}]
 
 # Between the input row and the pfet row. The summing nodes sit low, and
 # their neighbours are tracks that end before the summing nodes begin
@@ -327,11 +339,13 @@ stack c1 7.6 {phib phia pre rsti ampi ibias v1n tail v1p ctrl}
 # tt, extracted). The two nets of each Cf reset switch lie far apart, which
 # keeps their drops short side by side. The loads' nets are on top, because
 # the loads' drops come down over the pair.
+# The empty slot below v1p, and the one above v1n in c3, give each
+# stage-1 output the same neighbours.
 stack c2 $c2_y0 {sump crop inn sumn ctrl crcp ibias inp outn crcn vcm cron outp
-                 v1p vdd v1n}
+                 - v1p vdd v1n}
 
 # Above the pfet row
-stack c3 $c3_y0 {v1p vdd v1n xload ampb rstib preb phiab phibb}
+stack c3 $c3_y0 {v1p vdd v1n - xload ampb rstib preb phiab phibb}
 
 # ----------------------------------------------------------------------------
 # Guard rings and supplies
@@ -350,6 +364,12 @@ foreach x {2.5 177.5} {
     via1 $x $vss_y
 }
 hwire m2 $vss_y 0.3 179.7 0.8
+
+# vss shield above outp, joined to the ring at both ends
+foreach x {2.5 177.5} {
+    via1 $x $c0_shield
+}
+hwire m2 $c0_shield 2.3 177.7
 
 # n-tap ring and n-well around the pfet row
 box [um 2.5] [um [expr {$row_p - 0.8}]] [um $nwell_right] [um [expr {$row_p + 3.2}]]
@@ -498,10 +518,10 @@ set pair_span [expr {($pair_nf - 1)*($pair_l + 0.29) + $pair_l + 0.58}]
 # The pair grows to the right, under the pfet row, whose drops all end
 # above the summing-node tracks. It must stay clear of the sumn switches
 # and of the trunks from c1.
-if {$pair_x0 + $pair_span > min($sumn_sw_x, $xload_x) - 1.5} {
+if {$pair_x0 + $pair_span > min($sumn_sw_x, $v1p_x) - 1.5} {
     error "input pair of $pair_span um no longer fits between the switch columns"
 }
-set mp [mos xpair nfet_01v8_lvt $pair_x0 $row_n $pair_fw $pair_l $pair_nf top]
+set mp [mos xpair $pair_dev $pair_x0 $row_n $pair_fw $pair_l $pair_nf top]
 tie_dummy $mp 0 0
 tie_dummy $mp [expr {$pair_nf - 1}] $pair_nf
 sd_to $mp 0 c1 tail
@@ -540,14 +560,14 @@ set x $pfet_x0
 
 # separate shorted dummy, loads A B B A, separate shorted dummy
 proc pdummy {name x w l} {
-    set d [mos $name pfet_01v8_lvt $x $::row_p $w $l 1 top]
+    set d [mos $name $::load_dev $x $::row_p $w $l 1 top]
     gate_to $d 0 c3 vdd
     sd_to $d 0 c2 vdd
     sd_to $d 1 c2 vdd
     return [dict get $d xright]
 }
 set x [expr {[pdummy xload_dummy_l $x $load_fw $load_l] + 0.6}]
-set ml [mos xloads pfet_01v8_lvt $x $row_p $load_fw $load_l 4 top]
+set ml [mos xloads $load_dev $x $row_p $load_fw $load_l 4 top]
 foreach {j net} {0 v1p 1 vdd 2 v1n 3 vdd 4 v1p} {
     sd_to $ml $j c2 $net
 }
@@ -560,7 +580,7 @@ if {$x > $sumn_sw_x - 1.5} {
 }
 
 # diode: dummy C C dummy, drain up into its gate strip
-set md [mos xdiode pfet_01v8_lvt $diode_x $row_p $load_fw $load_l 4 top]
+set md [mos xdiode $load_dev $diode_x $row_p $load_fw $load_l 4 top]
 tie_dummy $md 0 0
 tie_dummy $md 3 4
 foreach j {0 1 3 4} {
@@ -599,7 +619,9 @@ if {abs([dict get $mo xright] - $pfet_end) > 0.01} {
 # keeps m3 that is not a bottom plate 1.34 um from every MIM edge (capm.11),
 # which sets the column pitch.
 set cf_x0    29.0       ;# top-plate centre of the lower left dummy
-set cf_y0    [expr {$row_p + 12.8}]
+# The array stands 13.4 um above the pfet row, so that the ten c3 tracks
+# keep clear of the outn collector below it
+set cf_y0    [expr {$row_p + 13.4}]
 set cf_px    7.7
 set cf_py    5.6
 # The Cf units contact their top plates over 20 % of the width. The m4
@@ -803,6 +825,11 @@ foreach net {outp outn} {
 }
 
 draw_tracks
+
+# c1 shield on the ring's left side, as far as the stage-1 outputs reach
+set xs [lsort -real [concat $::reach(c1,v1p) $::reach(c1,v1n)]]
+via1 2.5 $c1_shield
+hwire m2 $c1_shield 2.3 [expr {[lindex $xs end] + 0.5}]
 
 foreach {net channel x} [list \
     vss c0 0.5  ibias c1 0.5  ampi c1 0.5  rsti c1 0.5  pre c1 0.5  phia c1 0.5 \
