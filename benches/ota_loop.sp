@@ -1,7 +1,10 @@
 Residue amplifier loop gain, amplification and reset phases
 * ----------------------------------------------------------------------------
-* ota_loop.sp : residue amplifier phase margins, both loops and phases
+* ota_loop.sp : residue amplifier loop gains by Tian's method
 * ----------------------------------------------------------------------------
+* Run by fretta/loop_gain.py, which supplies residue_amp_loop: a copy of the
+* residue_amp netlist under test with the input-pair gates and the CMFB
+* device gate brought out as three extra ports.
 
 .include spice/sar_dac1.spice
 .include spice/residue_phases.spice
@@ -64,13 +67,31 @@ xcomp1  top1p top1n low cmp1p cmp1n vdd 0 comparator wpair=32 wlatch=4 llatch=1
 xphases amp rst rst_n cmfb1 cmfb2 ampi ampb rsti rstib pre preb
 +       phia phiab phib phibb vdd 0 residue_phases
 xamp    top1p top1n resp resn vcm ibias ampi ampb rsti rstib pre preb
-+       phia phiab phib phibb vdd 0 residue_amp
++       phia phiab phib phibb vdd 0 gatep gaten gatec residue_amp_loop
 xdac2   resp resn top2p top2n sample clear mid low low low low low low
 +       vrefp vrefn vcm vdd 0 sar_dac2
 xcomp2  top2p top2n low cmp2p cmp2n vdd 0 comparator
 
 * ----------------------------------------------------------------------------
-* Operating-point ties, reset bridges and loop probes
+* Loop probes
+* ----------------------------------------------------------------------------
+* Each loop is cut in a gate lead, where every path back from the outputs
+* has already joined: the summing node or ctrl, with Cf, the sense and
+* refresh capacitors, their switches and all wiring capacitance, is the
+* return side, and the gates alone are the forward side. The series
+* sources carry Tian's voltage injection and the current sources at the
+* cut its current injection.
+
+vprobep gatep    xamp.sump  dc 0 ac 0
+vproben gaten    xamp.sumn  dc 0 ac 0
+vprobec gatec    xamp.ctrl  dc 0 ac 0
+
+iinjsp  0  xamp.sump  dc 0 ac 0
+iinjsn  0  xamp.sumn  dc 0 ac 0
+iinjc   0  xamp.ctrl  dc 0 ac 0
+
+* ----------------------------------------------------------------------------
+* Operating-point ties and reset bridges
 * ----------------------------------------------------------------------------
 * The summing nodes and ctrl are held only by charge. For .op and .ac they
 * are tied through 1 Gohm to the voltages found by the transient. At 85 C the
@@ -87,24 +108,15 @@ rtiesp  tiesp    xamp.sump  1e9
 rtiesn  tiesn    xamp.sumn  1e9
 rtiec   tiec     xamp.ctrl  1e9
 
-* The loops close inside the cell, so the series probe of Tian's method is
-* applied as its Norton equivalent across the cut element: Cf for the
-* differential loop, the two sense capacitors for the common-mode loop.
-* In the reset phase the Cf reset switches are held open and these
-* resistors short Cf instead, so that the cut admittance is known. A 1 F
-* capacitor blocks them at dc, where a short would let the operating point
-* fall to the state with the outputs and the input pair at 0 V. Both are
-* switched in only for the reset-phase .op and .ac.
+* In the reset phase the Cf reset switches are held open and these 5 kohm
+* resistors short Cf instead. A 1 F capacitor blocks them at dc, where a
+* short would let the operating point fall to the state with the outputs
+* and the input pair at 0 V. Both are switched in only for the reset-phase
+* .op and .ac.
 rbridgep resn    bridgep    1e15
 rbridgen resp    bridgen    1e15
 cbridgep bridgep xamp.sump  1e-18
 cbridgen bridgen xamp.sumn  1e-18
-
-iinjsp  0  xamp.sump  dc 0 ac 0
-iinjsn  0  xamp.sumn  dc 0 ac 0
-iinjop  0  resp       dc 0 ac 0
-iinjon  0  resn       dc 0 ac 0
-iinjc   0  xamp.ctrl  dc 0 ac 0
 
 * The transient starts with the CMFB sense capacitors charged as in
 * operation, because at dc they are open and the outputs would start railed
@@ -114,19 +126,12 @@ iinjc   0  xamp.ctrl  dc 0 ac 0
 .nodeset v(resp)=0.9 v(resn)=0.9 v(xamp.sump)=0.9 v(xamp.sumn)=0.9
 + v(xamp.ctrl)=0.62 v(xamp.v1p)=1.18 v(xamp.v1n)=1.18
 
-* Replicas of the MIM units: Cf is 8 of the 3.8 um unit, each sense
-* capacitor 1, and each refresh capacitor one 2.6 um unit
-xunit   unit     0  sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
-xrefr   refr     0  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-vunit   unit     0  0
-vrefr   refr     0  0
-
 * ----------------------------------------------------------------------------
 * Run and measure
 * ----------------------------------------------------------------------------
 
 .control
-save v(resp) v(resn) v(xamp.sump) v(xamp.sumn) v(xamp.ctrl) v(vdd)
+save v(resp) v(resn) v(xamp.sump) v(xamp.sumn) v(xamp.ctrl) v(vdd) v(gatep) v(gaten) v(gatec) vprobep#branch vproben#branch vprobec#branch
 tran 2n 16u
 
 * Operating points found by the transient
@@ -166,17 +171,9 @@ echo "tie_rsta_ctrl_v = $ctrl_rsta"
 echo "out_cm_amp_v = $target_amp"
 echo "out_cm_rst_v = $target_rst"
 
-* Frequency once, then each loop gain's magnitude and phase, with names
+* Frequency once, then the real and imaginary parts of each half
 set wr_singlescale
 set wr_vecnames
-
-* A margin that cannot be measured stays at -999
-set pm_amp = -999
-set pm_rst = -999
-set pm_rsta = -999
-set cpm_amp = -999
-set cpm_rst = -999
-set cpm_rsta = -999
 
 * The kit's junctions each carry gmin, which would pull on the ties
 option gmin=1e-15
@@ -238,140 +235,55 @@ foreach phase 1 2 3
   alter vtiesn dc = $&t
   op
   let ocm = (v(resp) + v(resn))/2
-  let cu = @c.xunit.c1[capacitance]
-  set cu = "$&cu"
-  let cr = @c.xrefr.c1[capacitance]
-  set cr = "$&cr"
   let sump = v(xamp.sump)
   let ctl = v(xamp.ctrl)
   echo "op $phase: summing node $&sump V, ctrl $&ctl V, output cm $&ocm V"
 
-  * Differential injections
+  * Differential voltage injection: Tv = -v(return)/v(forward)
+  alter vprobep acmag = 1
+  alter vproben acmag = -1
+  ac dec 20 10 1g
+  let tv = -(v(xamp.sump) - v(xamp.sumn))/(v(gatep) - v(gaten))
+  set dm_v = $curplot
+  alter vprobep acmag = 0
+  alter vproben acmag = 0
+
+  * Differential current injection: Ti = i(return)/i(forward), where the
+  * forward current flows from the summing node into the gate lead
   alter iinjsp acmag = 1
   alter iinjsn acmag = -1
   ac dec 20 10 1g
-  let sum = v(xamp.sump)
-  let out = v(resn)
-  set dm_s = $curplot
+  let forward = i(vproben) - i(vprobep)
+  let ti = (2 - forward)/forward
+  set dm_i = $curplot
   alter iinjsp acmag = 0
   alter iinjsn acmag = 0
-  alter iinjon acmag = 1
-  alter iinjop acmag = -1
-  ac dec 20 10 1g
-  let sum = v(xamp.sump)
-  set dm_o = $curplot
-  alter iinjon acmag = 0
-  alter iinjop acmag = 0
 
-  * Common-mode injections
+  * Common-mode voltage injection
+  alter vprobec acmag = 1
+  ac dec 20 10 1g
+  let tv = -v(xamp.ctrl)/v(gatec)
+  set cm_v = $curplot
+  alter vprobec acmag = 0
+
+  * Common-mode current injection
   alter iinjc acmag = 1
   ac dec 20 10 1g
-  let ctl = v(xamp.ctrl)
-  let ocm = (v(resp) + v(resn))/2
-  set cm_s = $curplot
+  let forward = -i(vprobec)
+  let ti = (1 - forward)/forward
   alter iinjc acmag = 0
-  alter iinjop acmag = 0.5
-  alter iinjon acmag = 0.5
-  ac dec 20 10 1g
-  let ctl = v(xamp.ctrl)
-  set cm_o = $curplot
-  alter iinjop acmag = 0
-  alter iinjon acmag = 0
 
-  * Loop gain T from 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)
-  let s = 2*pi*frequency*j(1)
-  if $phase = 1
-    let ydm = s*8*$cu
-  else
-    let ydm = s*8*$cu + 1/(5k + 1/s)
-  end
-  if $phase = 3
-    let ycm = s*2*($cu + $cr)
-  else
-    let ycm = s*2*$cu
-  end
-  let a = ydm*({$dm_s}.sum - {$dm_o}.sum)
-  let ir = ydm*({$dm_s}.sum - {$dm_s}.out)
-  let tv = (1 - a)/a
-  let ti = ir/(1 - ir)
-  let tdm = (tv*ti - 1)/(tv + ti + 2)
-  let a = ycm*({$cm_s}.ctl - {$cm_o}.ctl)
-  let ir = ycm*({$cm_s}.ctl - {$cm_s}.ocm)
-  let tv = (1 - a)/a
-  let ti = ir/(1 - ir)
-  let tcm = (tv*ti - 1)/(tv + ti + 2)
-
-  let dm_mag = mag(tdm)
-  let dm_ph = 180/pi*ph(tdm)
-  let cm_mag = mag(tcm)
-  let cm_ph = 180/pi*ph(tcm)
-  meas ac dm_fu when dm_mag=1 fall=1
-  meas ac dm_phu find dm_ph at=dm_fu
-  meas ac cm_fu when cm_mag=1 fall=1
-  meas ac cm_phu find cm_ph at=cm_fu
-  let pm = 180 + dm_phu
-  let cpm = 180 + cm_phu
-
-  * Loop gains for the datasheet plot
-  wrdata loop_gain_{$phase}.txt dm_mag dm_ph cm_mag cm_ph
-
-  if $phase = 1
-    set pm_amp = "$&pm"
-    set cpm_amp = "$&cpm"
-    set fu_amp = "$&dm_fu"
-    set cfu_amp = "$&cm_fu"
-  end
-  if $phase = 2
-    set pm_rst = "$&pm"
-    set cpm_rst = "$&cpm"
-    set fu_rst = "$&dm_fu"
-    set cfu_rst = "$&cm_fu"
-  end
-  if $phase = 3
-    set pm_rsta = "$&pm"
-    set cpm_rsta = "$&cpm"
-    set fu_rsta = "$&dm_fu"
-    set cfu_rsta = "$&cm_fu"
-  end
+  * Both halves of both loops, combined by fretta/loop_gain.py
+  let dm_tv_re = real({$dm_v}.tv)
+  let dm_tv_im = imag({$dm_v}.tv)
+  let dm_ti_re = real({$dm_i}.ti)
+  let dm_ti_im = imag({$dm_i}.ti)
+  let cm_tv_re = real({$cm_v}.tv)
+  let cm_tv_im = imag({$cm_v}.tv)
+  let cm_ti_re = real(ti)
+  let cm_ti_im = imag(ti)
+  wrdata loop_halves_{$phase}.txt dm_tv_re dm_tv_im dm_ti_re dm_ti_im cm_tv_re cm_tv_im cm_ti_re cm_ti_im
 end
-
-* Reset is the worse of its two CMFB phases
-let t = $pm_rst
-if $pm_rsta < $pm_rst
-  let t = $pm_rsta
-end
-set pm_reset = "$&t"
-let t = $cpm_rst
-if $cpm_rsta < $cpm_rst
-  let t = $cpm_rsta
-end
-set cpm_reset = "$&t"
-
-echo "pm_amp_deg = $pm_amp"
-echo "pm_rst_deg = $pm_reset"
-echo "cm_pm_amp_deg = $cpm_amp"
-echo "cm_pm_rst_deg = $cpm_reset"
-echo "pm_rst_cmfb2_deg = $pm_rst"
-echo "pm_rst_cmfb1_deg = $pm_rsta"
-echo "cm_pm_rst_cmfb2_deg = $cpm_rst"
-echo "cm_pm_rst_cmfb1_deg = $cpm_rsta"
-echo "ugb_amp_hz = $fu_amp"
-echo "ugb_rst_hz = $fu_rst"
-echo "cm_ugb_amp_hz = $cfu_amp"
-echo "cm_ugb_rst_cmfb2_hz = $cfu_rst"
-echo "cm_ugb_rst_cmfb1_hz = $cfu_rsta"
-
-* Worse of the two phases
-let pm = $pm_amp
-if $pm_reset < $pm_amp
-  let pm = $pm_reset
-end
-let cpm = $cpm_amp
-if $cpm_reset < $cpm_amp
-  let cpm = $cpm_reset
-end
-echo "pm_deg = $&pm"
-echo "cm_pm_deg = $&cpm"
 .endc
 
 .end
