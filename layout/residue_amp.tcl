@@ -9,10 +9,10 @@
 # Sizes, as in spice/residue_amp.spice
 # ----------------------------------------------------------------------------
 
-set pair_dev    nfet_01v8_lvt   ;# Xin_p, Xin_n
+set pair_dev    nfet_01v8   ;# Xin_p, Xin_n
 set pair_w      32
 set pair_l      1.9
-set load_dev    pfet_01v8_lvt   ;# Xload_p, Xload_n, Xload_diode
+set load_dev    pfet_01v8   ;# Xload_p, Xload_n, Xload_diode
 set load_w      3
 set load_l      6
 set out_w       2       ;# Xout_p, Xout_n, each finger (m fingers)
