@@ -153,6 +153,22 @@ scratch deck that is not kept.
    Loads of 2/6 went into triode at ff and 85 C and left 64.2 dB of gain
    (ota_ac, schematic). At 3/6 the gain is 67.7 dB there.
 
+3.11 Offset of the low-threshold pair and loads
+   The low-threshold pair (5.46 mV um of threshold matching) and loads
+   (10.89 mV um, scaled by gm_load/gm_pair of 0.21) left 3 sigma
+   -5.27/+4.59 mV at the stage-2 input (mismatch, 30 samples, tt,
+   extracted), and a larger pair had already failed on the reset-phase
+   margin (3.8). The pair, the loads and their diode became standard-threshold
+   devices at the same sizes (3.36 and 5.86 mV um), which read
+   -2.86/+2.46 mV (mismatch, 30 samples, tt, extracted). The low-threshold
+   output stage still sets v1p and v1n, so the standard loads lower only
+   xload, to 0.28 V at ss, 1.71 V and -40 C, and the tail keeps 0.20 V there
+   with the inputs at 0.85 V (scratch .op, schematic). Loads of 4/8 read
+   -2.11/+1.95 mV against -2.22/+2.08 mV at 3/6 (mismatch, 30 samples, tt,
+   schematic), too little to justify the lower xload pole. The reset-phase
+   margin at tt and -40 C went from 70.2 to 68.3 degrees (ota_loop with the
+   cut at the gates, extracted).
+
 4 Benches
 ---------
 
@@ -406,3 +422,20 @@ scratch deck that is not kept.
    16.5 um: 63.5 degrees at ff, 65.7 at ss and 0.11 LSB2 of settling at ss.
    A first choice of l = 45 gave 65.1 degrees at ff but only 60.7 at ss and
    -40 C, where the resistors run high (CI run).
+
+7.9 Two halves wired differently
+   The channel below the mirror row held outn between vss and xload and
+   outp beside tail, and the xload trunk ran beside the outn trunk of the
+   Cf array. The extracted core held 15.0 fF from xload to outn against
+   1.4 fF to outp, 10.2 fF from tail to outp against 0.5 fF to outn, and
+   38.5 fF from outn to ground against 29.5 fF (signoff extract). Each
+   output now lies between tail and a vss track at the same spacing, xload
+   lies above both with its trunk between those of v1p and v1n, and v1p and
+   v1n have neighbours of the same kind in c1 to c3. The extracted core then
+   holds 1.0 and 0.5 fF from xload, 9.9 and 10.1 fF from tail and 41.8 and
+   41.0 fF to ground on outn and outp (signoff extract). With no mismatch
+   drawn the offset read -0.052 mV before and -0.058 mV after (mismatch,
+   nominal run, tt, extracted, low-threshold devices), so the wiring made
+   little systematic offset. The sump switches still stand at the left edge
+   and the sumn switches in the middle, which leaves 132.6 fF on outn
+   against 120.4 fF on outp.
