@@ -15,15 +15,15 @@ set pair_l      1.9
 set load_dev    pfet_01v8   ;# Xload_p, Xload_n, Xload_diode
 set load_w      3
 set load_l      6
-set out_w       2       ;# Xout_p, Xout_n, each finger (m fingers)
+set out_w       2           ;# Xout_p, Xout_n, each finger (m fingers)
 set out_l       1
 set out_m       3
-set mirror_w    1       ;# every nfet mirror unit
+set mirror_w    1           ;# every nfet mirror unit
 set mirror_l    4
-set cu          3.8     ;# Cf, sense capacitor
-set cr          2.6     ;# CMFB refresh capacitor
-set cc          16.5    ;# Miller capacitor
-set rz_l        42      ;# nulling resistor, res_high_po 0.35 um
+set cu          3.8         ;# Cf, sense capacitor
+set cr          2.6         ;# CMFB refresh capacitor
+set cc          16.5        ;# Miller capacitor
+set rz_l        42          ;# nulling resistor, res_high_po 0.35 um
 
 # The input pair is drawn as blocks of A A B B B B A A, four fingers a side
 # each, so its centroid is common whatever the number of blocks. Fingers

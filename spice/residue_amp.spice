@@ -37,26 +37,26 @@ Xload_diode xload  xload  vdd    vdd  sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as
 * both standard 3 sigma -2.86/+2.46 mV (mismatch, 30 samples, tt,
 * extracted). The tail keeps 0.20 V at ss, 1.71 V and -40 C with the inputs
 * at 0.85 V, against 0.11 V of saturation voltage (scratch .op). w/l near
-* 16 keeps the pair in weak inversion, 45 uS at 2 uA (tt .op). The shorted
-* Cf puts the pair's gate capacitance on the output in the reset phase, so
-* a larger pair costs that loop its margin: lvt pairs of 48/2 left 57 and 48/3
-* 35 degrees (ota_loop, tt, 85 C, schematic). l = 1.9 keeps the pair inside
-* its drawn column.
+* 16 keeps the pair in weak inversion, 45 uS at 2 uA (scratch .op, tt).
+* The shorted Cf puts the pair's gate capacitance on the output in the
+* reset phase, so a larger pair costs that loop its margin: lvt pairs of
+* 48/2 and 48/3 left 57 and 35 degrees (ota_loop, tt, 85 C, schematic).
+* l = 1.9 keeps the pair inside its drawn column.
 Xin_p       v1p    sump   tail   vss  sky130_fd_pr__nfet_01v8 w=32 l=1.9 ad=9.28 as=9.28 pd=64.58 ps=64.58
 Xin_n       v1n    sumn   tail   vss  sky130_fd_pr__nfet_01v8 w=32 l=1.9 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * stage-1 loads, 2 uA each
 * Standard threshold for offset, with 5.86 mV um of threshold matching
-* against 10.89 for the lvt device, where the loads gave 37 % of the
-* offset variance. The output stage sets v1p and v1n, so the higher
-* threshold only lowers xload, to 0.28 V at ss and -40 C, where the nfet
-* units under it need 0.11 V (scratch .op). Their share falls as 1/l at
-* a fixed current, but a longer load drops the pole of the xload node into
-* the common-mode loop, and 4/8 read 3 sigma -2.11/+1.95 mV against
-* -2.22/+2.08 mV at 3/6 (mismatch, 30 samples, tt, schematic). w = 3 keeps
-* them saturated at ff and 85 C: 0.44 V across them against 0.32 V of
-* saturation voltage (scratch .op), where lvt loads of 2/6 went into
-* triode and left 64 dB of gain (ota_ac, schematic).
+* against 10.89 for the lvt device, where the matching figures put 37 % of
+* the offset variance in the loads. The output stage sets v1p and v1n, so
+* the higher threshold only lowers xload, to 0.28 V at ss and -40 C, where
+* the nfet units under it need 0.11 V (scratch .op). Their share falls as
+* 1/l at a fixed current, but a longer load drops the pole of the xload
+* node into the common-mode loop, and 4/8 read 3 sigma -2.11/+1.95 mV
+* against -2.22/+2.08 mV at 3/6 (mismatch, 30 samples, tt, schematic).
+* w = 3 keeps them saturated at ff and 85 C, with 0.44 V across them
+* against 0.32 V of saturation voltage (scratch .op), where lvt loads of
+* 2/6 went into triode and left 64 dB of gain (ota_ac, schematic).
 Xload_p     v1p    xload  vdd    vdd  sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xload_n     v1n    xload  vdd    vdd  sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
