@@ -18,7 +18,8 @@ import sys
 import numpy as np
 
 from fretta.results import ResultError
-from fretta.spicerun import logical_lines, run_deck
+from fretta.cellcopy import copy_cell, is_mosfet
+from fretta.spicerun import run_deck
 
 DECK = "benches/ota_loop.sp"
 CELL = "residue_amp"
@@ -50,55 +51,20 @@ OPERATING_POINTS = ("tie_amp_sump_v", "tie_amp_sumn_v", "tie_amp_ctrl_v", "tie_r
 # Cut copy of the netlist
 # ----------------------------------------------------------------------------
 
-def positional(words):
-    """Nodes and model of an instance line: its words without key=value."""
-    return [word for word in words[1:] if "=" not in word]
-
-
-def is_mosfet(words):
-    """A four-terminal MOSFET instance (X of a kit fet, or M)."""
-    if not words or words[0][0].lower() not in "xm":
-        return False
-    fields = positional(words)
-    return len(fields) == 5 and "fet" in fields[-1].lower()
-
-
 def cut_copy(netlist, cell=CELL, copy=COPY, cuts=CUTS):
     """The cell's subcircuit renamed to copy, with the gates on each cut net
     moved to a new port appended after the cell's own ports."""
-    lines = logical_lines(netlist)
-    starts = [index for index, line in enumerate(lines)
-              if line.split()[:2] and line.split()[0].lower() == ".subckt"
-              and line.split()[1].lower() == cell.lower()]
-    if len(starts) != 1:
-        raise ResultError(f"the netlist defines {cell} {len(starts)} times, not once")
-    start = starts[0]
-    ends = [index for index in range(start + 1, len(lines))
-            if lines[index].split()[:1] and lines[index].split()[0].lower() == ".ends"]
-    if not ends:
-        raise ResultError(f"{cell} has no .ends")
-    header = lines[start].split()
-    ports = [port.lower() for port in header[2:]]
-    renamed = dict((net.lower(), port) for net, port in cuts)
-    clash = [port for _, port in cuts if port in ports]
-    if clash:
-        raise ResultError(f"{cell} already has a port {', '.join(clash)}")
+    renamed = {net.lower(): port for net, port in cuts}
 
-    body, moved = [], {net: 0 for net in renamed}
-    for line in lines[start + 1:ends[0]]:
-        words = line.split()
+    def rewire(words):
         if is_mosfet(words) and words[2].lower() in renamed:
-            moved[words[2].lower()] += 1
             words[2] = renamed[words[2].lower()]
-            line = " ".join(words)
-        body.append(line)
-    missing = [net for net, count in moved.items() if count == 0]
-    if missing:
-        raise ResultError(f"no transistor gate of {cell} is on {', '.join(missing)}")
+        return words
 
-    title = " ".join([".subckt", copy] + header[2:] + [port for _, port in cuts])
-    return "\n".join([f"* {cell} with its loop gates on ports", title] + body
-                     + [f".ends {copy}"]) + "\n"
+    try:
+        return copy_cell(netlist, cell, copy, [port for _, port in cuts], rewire)
+    except ResultError as error:
+        raise ResultError(f"loop cut: {error}") from error
 
 
 # ----------------------------------------------------------------------------

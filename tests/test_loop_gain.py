@@ -38,9 +38,9 @@ def lines_of(text):
 
 def test_gates_move_to_the_new_ports():
     lines = lines_of(loop_gain.cut_copy(NETLIST))
-    assert lines[1] == [".subckt", "residue_amp_loop", "inp", "inn", "outp", "outn", "vdd", "vss",
+    assert lines[0] == [".subckt", "residue_amp_loop", "inp", "inn", "outp", "outn", "vdd", "vss",
                         "sump_gate", "sumn_gate", "ctrl_gate"]
-    by_name = {words[0]: words for words in lines[2:-1]}
+    by_name = {words[0]: words for words in lines[1:-1]}
     assert by_name["X1"][1:5] == ["v1p", "sump_gate", "tail", "vss"]
     assert by_name["X2"][1:5] == ["tail", "sump_gate", "v1p", "vss"]
     assert by_name["X3"][2] == "sumn_gate"
@@ -49,7 +49,7 @@ def test_gates_move_to_the_new_ports():
 
 
 def test_return_side_elements_stay_on_the_cut_net():
-    by_name = {words[0]: words for words in lines_of(loop_gain.cut_copy(NETLIST))[2:-1]}
+    by_name = {words[0]: words for words in lines_of(loop_gain.cut_copy(NETLIST))[1:-1]}
     assert by_name["X4"][1:3] == ["sump", "outn"]
     assert by_name["X5"][1:4] == ["sump", "rsti", "outn"]
     assert by_name["C0"][1:3] == ["sump", "outn"]
@@ -60,7 +60,7 @@ def test_other_cells_are_left_alone():
 
 
 def test_cut_net_without_a_gate_fails():
-    with pytest.raises(ResultError, match="ctrl"):
+    with pytest.raises(ResultError, match="ctrl_gate"):
         loop_gain.cut_copy(NETLIST.replace("X6 xload ctrl", "X6 xload ibias"))
 
 
