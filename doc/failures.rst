@@ -222,6 +222,27 @@ scratch deck that is not kept.
    the residue inside the levels run was not probed, so the cause is not
    found. The row is met, with no margin at tt.
 
+4.11 Loop gain read against Cf alone
+   ota_loop applied Tian's probe as a Norton equivalent across Cf and the
+   sense capacitors, with the cut admittance taken as their drawn units
+   alone. The extracted core also holds about 10 fF of wiring from each
+   summing node to the output that its Cf returns to, 2 to 3 fF to the other
+   output and 5.45 fF from ctrl to the outputs. That wiring stayed outside
+   the cut and closed the loops around it, so the current half saturated
+   near Cf over the wiring. The amplification loop gain read 29.5 dB at
+   1 kHz where the loop holds about 50 dB, and the common-mode margin read
+   73.4 degrees where 67.7 is found now (ota_loop, tt, 85 C, extracted core,
+   the old bench and the new one on the same netlist). The bench is now a
+   command, fretta/loop_gain.py, that copies the netlist under test with the
+   gates of the input pair and of the CMFB device on ports of their own and
+   closes each loop there through series probes. Every element that returns
+   the outputs to the summing nodes or to ctrl, parasitics included, then
+   stays inside the loop whatever the layout holds, and the bench prints the
+   voltage and current halves beside the loop gain. At 1 kHz the
+   amplification loop reads 49.7 dB, with 52.1 dB for its voltage half and
+   61.9 dB for its current half (``signoff sim signoff/fretta.toml ota_loop
+   --corner tt``, 85 C, extracted core), and 49.3 dB with ``--schematic``.
+
 5 Comparator and input switch
 -----------------------------
 
