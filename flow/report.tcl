@@ -10,8 +10,11 @@ set results  $::env(FRETTA_RESULTS)
 read_liberty $::env(FRETTA_LIBERTY)
 read_db $results/6_final.odb
 
+# run.py fails on any warning printed between these markers
 set ::clock_tree_built 1
+puts "sdc: begin"
 read_sdc $::env(FRETTA_SDC)
+puts "sdc: end"
 read_spef $results/6_final.spef
 
 proc figure {name value} {

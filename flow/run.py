@@ -64,6 +64,22 @@ def figures(text, names):
     return found
 
 
+def sdc_warnings(text):
+    """Warnings printed while the report script read the SDC.
+
+    The markers must both be there, so a log cut short or a script that
+    no longer prints them fails instead of passing with nothing read.
+    """
+    begin, end = "sdc: begin", "sdc: end"
+    lines = text.splitlines()
+    if lines.count(begin) != 1 or lines.count(end) != 1:
+        raise FlowError("the report log does not hold one SDC read between its markers")
+    first, last = lines.index(begin), lines.index(end)
+    if last < first:
+        raise FlowError("the report log's SDC markers are out of order")
+    return [line for line in lines[first + 1:last] if "warning" in line.lower()]
+
+
 def route_markers(report_text):
     """Violations listed in a detailed-route DRC report."""
     return len(re.findall(r"^\s*violation type:", report_text, re.MULTILINE))
@@ -106,8 +122,14 @@ def report(corner):
                FRETTA_RESULTS=str(RESULTS),
                FRETTA_SDC=str(FLOW / "fretta_sar.sdc"),
                FRETTA_ACTIVITY=str(INPUT_ACTIVITY))
-    return run(["openroad", "-no_init", "-exit", "-threads", "1",
-                str(FLOW / "report.tcl")], WORK / f"report_{corner}.log", env)
+    log = WORK / f"report_{corner}.log"
+    text = run(["openroad", "-no_init", "-exit", "-threads", "1",
+                str(FLOW / "report.tcl")], log, env)
+    warnings = sdc_warnings(text)
+    if warnings:
+        raise FlowError(f"{len(warnings)} SDC warnings at the {corner} corner, see {log}:\n"
+                        + "\n".join(warnings[:5]))
+    return text
 
 
 def routing():

@@ -61,3 +61,35 @@ violation type: Metal Spacing
 """
     assert flow.route_markers(report) == 2
     assert flow.route_markers("") == 0
+
+
+SDC_READ = """\
+[INFO ORD-0030] Using 1 thread(s).
+sdc: begin
+{inside}sdc: end
+worst slack max 496.46
+"""
+
+
+def test_clean_sdc_read_has_no_warnings():
+    assert flow.sdc_warnings(SDC_READ.format(inside="")) == []
+
+
+def test_sdc_warning_is_found():
+    warning = "[WARNING STA-1551] fretta_sar.sdc line 103, -to pin is not a path endpoint.\n"
+    assert flow.sdc_warnings(SDC_READ.format(inside=warning * 2)) == [warning.strip()] * 2
+
+
+def test_warning_after_the_sdc_is_not_counted():
+    text = SDC_READ.format(inside="") + "[WARNING ORD-0001] unrelated\n"
+    assert flow.sdc_warnings(text) == []
+
+
+def test_log_without_markers_is_an_error():
+    with pytest.raises(flow.FlowError):
+        flow.sdc_warnings(LOG)
+
+
+def test_sdc_read_cut_short_is_an_error():
+    with pytest.raises(flow.FlowError):
+        flow.sdc_warnings("sdc: begin\n[WARNING STA-1551] x.sdc line 1\n")
