@@ -76,9 +76,9 @@ picture: $(PICTURE)
 $(PICTURE): $(LAYOUT) layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py $(LAYOUT) $@
 
-# Main job: the whole ADC at the typical corner
+# Main job: one nominal conversion run of the whole ADC at the typical corner
 sim: setup rtl layout
-	$(SIGNOFF) sim signoff/fretta.toml levels --corner tt
+	$(SIGNOFF) sim signoff/fretta.toml levels --corner tt --samples 0
 
 # Tests, then every sign-off configuration
 test: setup rtl layout pytest signoff
