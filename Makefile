@@ -23,6 +23,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT   := build/layout/residue_amp.gds
 PICTURE  := doc/residue_amp_layout.png
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+STAMP_FILE := stamp.txt
 
 .PHONY: all setup rtl model layout picture flow logic-bench sim test pytest signoff crossings gain-mismatch datasheet pending clean
 
@@ -86,11 +87,17 @@ test: setup rtl layout pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# signoff empties each run folder, so the stamp (commit and GDS digest) is
+# taken before the run and written into the folder after it
 signoff: rtl layout
 	@status=0; \
 	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    $(PYTHON) -m fretta.stamp > build/stamp_$$name.txt || exit 1; \
 	    echo "== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config || status=1; \
+	    mkdir -p build/signoff/$$name; \
+	    mv build/stamp_$$name.txt build/signoff/$$name/$(STAMP_FILE); \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

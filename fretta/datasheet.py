@@ -13,7 +13,7 @@ import tomllib
 
 import numpy as np
 
-from fretta import levels, model
+from fretta import levels, model, stamp
 from fretta.results import ResultError, read_results
 
 # ----------------------------------------------------------------------------
@@ -1138,12 +1138,14 @@ def part(name, lines):
     return [f".. begin {name}", ""] + lines + [f".. end {name}", ""]
 
 
-def generate(run, layout_run, plots_from):
+def generate(run, layout_run, plots_from, design):
     lines = [".. " + "-" * 76,
              f".. {TABLES.name} : generated datasheet figures, do not edit",
              ".. " + "-" * 76,
              f".. Written by fretta/datasheet.py (make datasheet) from {run.folder.as_posix()}",
-             ".. and the plots beside it. Edit the script, never this file.", ""]
+             f".. and {pathlib.Path(layout_run).as_posix()}, both at commit {design['commit']}",
+             f".. with residue_amp.gds {design['gds_sha256'][:16]}, and the plots beside",
+             ".. them. Edit the script, never this file.", ""]
     lines += part("run", section_run(run))
     lines += part("converter", section_converter(run))
     lines += part("amplifier", section_amplifier(run))
@@ -1169,7 +1171,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         run = Run(arguments.run)
-        text = generate(run, pathlib.Path(arguments.layout_run), arguments.plots_from)
+        design = stamp.same_design(run.folder, arguments.layout_run)
+        text = generate(run, pathlib.Path(arguments.layout_run), arguments.plots_from, design)
     except ResultError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -8,7 +8,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from fretta import datasheet
+from fretta import datasheet, stamp
 from fretta.datasheet import DatasheetError
 from fretta.results import ResultError, read_results
 
@@ -263,3 +263,44 @@ def test_report_checks_are_split_by_what_they_judged():
 def test_the_command_fails_without_a_report(tmp_path, capsys):
     assert datasheet.main(["--run", str(tmp_path)]) == 1
     assert "report.json is missing" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Stamps of the two runs
+# ----------------------------------------------------------------------------
+
+STAMPS = DATASHEET / "stamps"
+
+
+def test_runs_of_one_commit_and_layout_match():
+    design = stamp.same_design(STAMPS / "converter", STAMPS / "drawn")
+    assert design["commit"].startswith("703c65a")
+
+
+@pytest.mark.parametrize("other, key", [("drawn_other_commit", "commit"),
+                                        ("drawn_other_gds", "gds_sha256")])
+def test_runs_that_differ_are_refused_in_both_orders(other, key):
+    for first, second in ((STAMPS / "converter", STAMPS / other), (STAMPS / other, STAMPS / "converter")):
+        with pytest.raises(ResultError, match=key):
+            stamp.same_design(first, second)
+
+
+@pytest.mark.parametrize("other", ["garbled", "absent"])
+def test_missing_or_garbled_stamp_is_refused(other):
+    with pytest.raises(ResultError):
+        stamp.same_design(STAMPS / "converter", STAMPS / other)
+
+
+def test_the_command_refuses_runs_of_different_commits(tmp_path, capsys):
+    small_run(tmp_path)
+    (tmp_path / "stamp.txt").write_text((STAMPS / "converter" / "stamp.txt").read_text())
+    arguments = ["--run", str(tmp_path), "--layout-run", str(STAMPS / "drawn_other_commit")]
+    assert datasheet.main(arguments) == 1
+    assert "commit" in capsys.readouterr().err
+
+
+def test_the_command_refuses_a_layout_run_without_a_stamp(tmp_path, capsys):
+    small_run(tmp_path)
+    (tmp_path / "stamp.txt").write_text((STAMPS / "converter" / "stamp.txt").read_text())
+    assert datasheet.main(["--run", str(tmp_path), "--layout-run", str(tmp_path / "none")]) == 1
+    assert "stamp.txt is missing" in capsys.readouterr().err
