@@ -227,23 +227,36 @@ echo "startup_cm_v = $&startup_cm"
 
 * Stage-2 top plate and amplifier output over the first two amplifications
 * and the hold after them, for the datasheet plot: window 1 holds +LSB1
-* after -LSB1 and window 2 -LSB1 after +LSB1. Each window is copied into a
-* plot of its own because wrdata writes a vector against its whole scale.
+* after -LSB1 and window 2 -LSB1 after +LSB1. Each settled copy covers the
+* same stretch before and after S2 opens on the 10 us output, so the plot
+* compares the two at the same time from S2 opening. Each window takes one
+* time point beyond either end, because the step is up to 500 ns where the
+* output rests. Each window is copied into a plot of its own because wrdata
+* writes a vector against its whole scale.
 let out = v(resp) - v(resn)
 set transient = $curplot
 set wr_singlescale
 set wr_vecnames
-foreach window 1 2
+foreach window 1 2 3 4
   let win_from = 24.8u + ($window - 1)*13u
+  set name = residue_{$window}
+  if $window = 3
+    let win_from = 33.8u
+    set name = residue_1_settled
+  end
+  if $window = 4
+    let win_from = 46.8u
+    set name = residue_2_settled
+  end
   let win_to = win_from + 1.7u
-  let win_first = mean(time lt win_from)*length(time)
-  let win_last = mean(time le win_to)*length(time) - 1
+  let win_first = mean(time lt win_from)*length(time) - 1
+  let win_last = mean(time le win_to)*length(time)
   setplot new
   let time = {$transient}.time[{$transient}.win_first,{$transient}.win_last]
   let top2 = {$transient}.v2[{$transient}.win_first,{$transient}.win_last]
   let out = {$transient}.out[{$transient}.win_first,{$transient}.win_last]
   setscale time
-  wrdata residue_{$window}.txt top2 out
+  wrdata {$name}.txt top2 out
   setplot $transient
 end
 .endc

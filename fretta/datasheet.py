@@ -13,7 +13,7 @@ import tomllib
 
 import numpy as np
 
-from fretta import levels, model, stamp
+from fretta import levels, loop_gain, model, stamp
 from fretta.results import ResultError, read_results
 
 # ----------------------------------------------------------------------------
@@ -35,8 +35,9 @@ SETTLING_PLOT = pathlib.Path("doc/datasheet_settling.png")
 # writes the codes of its tone, one a line, in CODES_FILE.
 LEVELS_FILE   = "levels.txt"
 CODES_FILE    = "model_codes.txt"
-LOOP_FILE     = "loop_gain_{phase}.txt"
+LOOP_FILE     = loop_gain.GAIN_FILE
 SETTLING_FILE = "residue_{window}.txt"
+SETTLED_FILE  = "residue_{window}_settled.txt"
 
 CORNERS  = ("tt", "ss", "ff")
 LSB2     = 2 * (1.45 - 0.35) / 512
@@ -45,12 +46,17 @@ PLOT_DPI = 80
 # Loop-gain phases of the ota_loop bench, in its own numbering
 LOOP_PHASES = {1: "amplification", 2: "reset, refresh on vcm", 3: "reset, refresh across sense"}
 
-# Settling windows of the residue bench: the settled figure of each and the
-# start of its amplification
-SETTLING_WINDOWS = {1: ("+LSB1 after -LSB1", "out_pos_settled_v", 25e-6),
-                    2: ("-LSB1 after +LSB1", "out_neg_settled_v", 38e-6)}
+# Settling windows of the residue bench and the start of each one's 1 us
+# amplification. Each has a settled copy, the end of the 10 us amplification
+# of the same sample, written on its own time axis.
+SETTLING_WINDOWS = {1: ("+LSB1 after -LSB1", 25e-6), 2: ("-LSB1 after +LSB1", 38e-6)}
 SETTLING_JUDGED = {1: "settle_pos_lsb", 2: "settle_neg_lsb"}
-SETTLING_READ_US = 1.45
+
+# S2 opens 1 us after the amplification starts on the short hold, and 10 us
+# after on the settled one
+SETTLING_OPENS_US = 1.0
+SETTLED_OPENS_US  = 10.0
+SETTLING_READ_US  = 1.45
 
 DECIMALS = {"LSB": 2, "uW": 1, "Vpp": 3, "dB": 1, "deg": 1, "LSB2": 3, "%": 2,
             "uV": 1, "V": 3, "mV": 2, "ns": 2, "": 0}
@@ -736,6 +742,7 @@ NOISE_BUDGET = (("Stage-1 sampling, 2kT/C1", 70, "stage1_sampling_uv"),
                 ("Stage-2 sampling, divided by G", 18, "stage2_sampling_uv"),
                 ("Stage-2 comparator, divided by G", 50, "stage2_comparator_uv"),
                 ("Bootstrapped switch and references", 40, None),
+                ("Cf reset, charge left on the summing nodes", None, "cf_reset_uv"),
                 ("Total", 139, "input_uv"))
 
 DECISION_BUDGET = (("Stage-1 comparator offset, 3 sigma", 6, "comparator_offset"),
@@ -797,7 +804,7 @@ def section_budgets(run):
                 cells.append(run.missing_text("noise"))
             else:
                 cells.append(f"{run.printed('noise', places[corner], name):.1f}")
-        rows.append([label, str(budget)] + cells)
+        rows.append([label, "not in the plan" if budget is None else str(budget)] + cells)
     folders = ", ".join(f"``spec/noise/{place}``" for place in places.values() if place)
     lines = ["The following table gives the noise budget in uV rms at the converter input,",
              f"against the noise bench at 85 C ({folders or 'no run'}), extracted",
@@ -992,14 +999,6 @@ def plot_transfer(run, path):
             f"residue_amp).")
 
 
-def broken_at_wraps(phase):
-    """Phase in degrees with a gap where the principal value wraps, as the
-    bench takes its margins from the principal value."""
-    phase = np.array(phase, dtype=float)
-    phase[1:][np.abs(np.diff(phase)) > 180] = np.nan
-    return phase
-
-
 def plot_loop_gain(run, path, plots_from):
     entries = run.entries("ota_pm", "tt")
     if not entries:
@@ -1010,19 +1009,25 @@ def plot_loop_gain(run, path, plots_from):
     if folder is None:
         return None, (f"No loop-gain plot: the ota_loop run ``spec/ota_loop/{place}`` holds "
                       f"no {', '.join(files)}.")
+    printed = printed_figures(folder)
     plt = pyplot()
-    figure_object, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    figure_object, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
     for index, (phase, label) in enumerate(LOOP_PHASES.items()):
         data = read_columns(folder / LOOP_FILE.format(phase=phase),
-                            ["frequency", "dm_mag", "dm_ph", "cm_mag", "cm_ph"])
+                            ["frequency", "dm_mag", "dm_ph", "cm_mag", "cm_ph",
+                             "dm_tv_mag", "dm_ti_mag"])
         color = f"C{index}"
         upper.semilogx(data["frequency"], 20 * np.log10(data["dm_mag"]), color=color,
                        label=f"differential, {label}")
         upper.semilogx(data["frequency"], 20 * np.log10(data["cm_mag"]), color=color,
                        linestyle="--", label=f"common mode, {label}")
-        lower.semilogx(data["frequency"], broken_at_wraps(data["dm_ph"]), color=color)
-        lower.semilogx(data["frequency"], broken_at_wraps(data["cm_ph"]), color=color,
-                       linestyle="--")
+        if phase == 1:
+            upper.semilogx(data["frequency"], 20 * np.log10(data["dm_tv_mag"]), color=color,
+                           linestyle=":", linewidth=0.8, label="voltage half, amplification")
+            upper.semilogx(data["frequency"], 20 * np.log10(data["dm_ti_mag"]), color=color,
+                           linestyle="-.", linewidth=0.8, label="current half, amplification")
+        lower.semilogx(data["frequency"], data["dm_ph"], color=color)
+        lower.semilogx(data["frequency"], data["cm_ph"], color=color, linestyle="--")
     upper.axhline(0, color="black", linewidth=0.8)
     lower.axhline(-120, color="red", linewidth=0.8, linestyle="--")
     upper.set_ylabel("Loop gain (dB)")
@@ -1030,16 +1035,45 @@ def plot_loop_gain(run, path, plots_from):
     lower.set_xlabel("Frequency (Hz)")
     upper.legend(fontsize=6)
     save(figure_object, path)
+    at_low = figure(printed, "loop_amp_db", folder)
+    voltage = figure(printed, "loop_amp_tv_db", folder)
+    current = figure(printed, "loop_amp_ti_db", folder)
     return path, (f"Loop gain of the residue amplifier in its three phases, differential "
                   f"(solid) and common mode (dashed), at tt and the temperature of its least "
-                  f"phase margin. The dashed red line is the phase for 60 degrees of margin. "
-                  f"ota_loop bench, {source_words(run, folder, 'ota_loop', place)}, "
-                  f"{netlist_of(folder)} residue_amp.")
+                  f"phase margin. Each loop is cut at the gates that start its forward path "
+                  f"(the input pair, and the CMFB device), so Cf, the sense capacitors and "
+                  f"every wiring capacitance around them stay in the loop, and the voltage "
+                  f"and current injections of Tian's method are combined. At "
+                  f"{loop_gain.LOW_FREQUENCY * 1e-3:g} kHz the differential loop in "
+                  f"amplification reads {at_low:.1f} dB, its voltage half {voltage:.1f} dB "
+                  f"and its current half {current:.1f} dB (dotted and dash-dotted). The "
+                  f"phase is drawn so that it reads the margin less 180 degrees where the "
+                  f"gain falls through 0 dB, and the dashed red line is the phase for 60 "
+                  f"degrees of margin. ota_loop bench, "
+                  f"{source_words(run, folder, 'ota_loop', place)}, {netlist_of(folder)} "
+                  f"residue_amp.")
+
+
+def settling_curves(short, settled, start):
+    """Time from the start of amplification in us, and the 1 us waveform's
+    distance in LSB2 from the settled waveform at the same time from S2
+    opening, over the stretch that both windows hold. That stretch must run
+    from the start of amplification to the judged instant."""
+    time = (np.asarray(short["time"]) - start) * 1e6
+    settled_time = (np.asarray(settled["time"]) - start) * 1e6 - (SETTLED_OPENS_US - SETTLING_OPENS_US)
+    first, last = max(time[0], settled_time[0]), min(time[-1], settled_time[-1])
+    if first > 0 or last < SETTLING_READ_US:
+        raise DatasheetError(f"the windows share {first:.3f} to {last:.3f} us, which does not "
+                             f"cover 0 to {SETTLING_READ_US:g} us")
+    kept = (time >= first) & (time <= last)
+    reference = np.interp(time[kept], settled_time, settled["top2"])
+    return time[kept], settling_error(np.asarray(short["top2"])[kept], reference)
 
 
 def plot_settling(run, path, plots_from):
     place = "tt"
-    files = [SETTLING_FILE.format(window=window) for window in SETTLING_WINDOWS]
+    files = [name.format(window=window) for window in SETTLING_WINDOWS
+             for name in (SETTLING_FILE, SETTLED_FILE)]
     if not run.run_folder("residue", place).is_dir():
         return None, "No settling plot: the run holds no residue run at tt."
     folder = data_folder(run, "residue", place, files, plots_from)
@@ -1049,29 +1083,35 @@ def plot_settling(run, path, plots_from):
     printed = printed_figures(folder)
     plt = pyplot()
     figure_object, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
-    for index, (window, (label, settled_name, start)) in enumerate(SETTLING_WINDOWS.items()):
-        data = read_columns(folder / SETTLING_FILE.format(window=window), ["time", "top2", "out"])
-        settled = figure(printed, settled_name, folder)
-        time = (data["time"] - start) * 1e6
-        upper.plot(time, data["top2"] * 1e3, color=f"C{index}", label=label)
-        error = np.maximum(settling_error(data["top2"], settled), 1e-4)
-        lower.semilogy(time, error, color=f"C{index}", label=label)
+    read_at = SETTLING_READ_US
+    for index, (window, (label, start)) in enumerate(SETTLING_WINDOWS.items()):
+        short = read_columns(folder / SETTLING_FILE.format(window=window), ["time", "top2"])
+        settled = read_columns(folder / SETTLED_FILE.format(window=window), ["time", "top2"])
+        time, error = settling_curves(short, settled, start)
         judged = figure(printed, SETTLING_JUDGED[window], folder)
-        lower.plot([SETTLING_READ_US], [judged], "o", color=f"C{index}", markersize=4)
+        drawn = float(np.interp(read_at, time, error))
+        if abs(drawn - judged) > 0.02:
+            raise DatasheetError(f"{folder}: window {window} reads {drawn:.3f} LSB2 at "
+                                 f"{read_at:g} us against the printed {SETTLING_JUDGED[window]} "
+                                 f"{judged:.3f}")
+        upper.plot((short["time"] - start) * 1e6, short["top2"] * 1e3, color=f"C{index}", label=label)
+        lower.semilogy(time, np.maximum(error, 1e-4), color=f"C{index}", label=label)
+        lower.plot([read_at], [judged], "o", color=f"C{index}", markersize=4)
     lower.axhline(0.25, color="red", linewidth=0.8, linestyle="--")
     for axis in (upper, lower):
-        axis.axvline(1.0, color="black", linewidth=0.8, linestyle=":")
+        axis.axvline(SETTLING_OPENS_US, color="black", linewidth=0.8, linestyle=":")
     upper.set_ylabel("Stage-2 top plate (mV)")
     lower.set_ylabel("Error from settled (LSB2)")
     lower.set_xlabel("Time from the start of amplification (us)")
     upper.legend()
     save(figure_object, path)
     return path, (f"Stage-2 top plate during the 1 us amplification and after S2 opens "
-                  f"(dotted line), and its distance from the value that stage 2 holds after "
-                  f"10 us of amplification, with the specification's 0.25 LSB2. Until S2 "
-                  f"opens the distance also holds the charge that S2 injects as it opens, "
-                  f"which both held values share. The dots are the judged settling figures, "
-                  f"read {SETTLING_READ_US - 1:g} us after S2 opens. residue bench at tt, "
+                  f"(dotted line), and its distance from the 10 us amplification of the "
+                  f"same sample at the same time before and after its own S2 opening, so "
+                  f"that both sides of the comparison hold S2's charge step or neither "
+                  f"does. The dashed red line is the specification's 0.25 LSB2, and the "
+                  f"dots are the judged settling figures, read {read_at - SETTLING_OPENS_US:g} "
+                  f"us after S2 opens. residue bench at tt, "
                   f"{source_words(run, folder, 'residue', place)}, {netlist_of(folder)} "
                   f"residue_amp.")
 

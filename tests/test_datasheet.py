@@ -8,7 +8,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from fretta import datasheet, stamp
+from fretta import datasheet, loop_gain, stamp
 from fretta.datasheet import DatasheetError
 from fretta.results import ResultError, read_results
 
@@ -243,13 +243,6 @@ def test_a_figure_printed_but_not_judged_is_given_in_parentheses(tmp_path):
         datasheet.corner_cell(run, "power", "ff")
 
 
-def test_phase_is_broken_where_it_wraps():
-    phase = datasheet.broken_at_wraps([170.0, 178.0, -179.0, -170.0])
-    assert phase[:2] == pytest.approx([170.0, 178.0])
-    assert np.isnan(phase[2])
-    assert phase[3] == pytest.approx(-170.0)
-
-
 def test_report_checks_are_split_by_what_they_judged():
     rows, idle = datasheet.check_rows({"checks": {
         "lock": {"status": "pass", "items": [{"name": "files", "status": "pass"}]},
@@ -304,3 +297,76 @@ def test_the_command_refuses_a_layout_run_without_a_stamp(tmp_path, capsys):
     (tmp_path / "stamp.txt").write_text((STAMPS / "converter" / "stamp.txt").read_text())
     assert datasheet.main(["--run", str(tmp_path), "--layout-run", str(tmp_path / "none")]) == 1
     assert "stamp.txt is missing" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Settling against the settled run at the same time from S2 opening
+# ----------------------------------------------------------------------------
+
+LSB2 = 2 * 1.1 / 512
+S2_STEP = 0.2 * LSB2
+
+
+def settling_windows(start=25e-6):
+    """A 1 us window settling with 200 ns from 10 mV, and its settled copy,
+    both taking the same S2 step when S2 opens."""
+    short_time = np.linspace(start - 0.2e-6, start + 1.5e-6, 1701)
+    settling = 0.01 * np.exp(-np.maximum(short_time - start, 0) / 200e-9)
+    held = 0.01 * np.exp(-1e-6 / 200e-9)
+    short = np.where(short_time < start + 1e-6, 0.1 + settling, 0.1 + held + S2_STEP)
+    settled_time = short_time + 9e-6
+    settled = np.where(settled_time < start + 10e-6, 0.1, 0.1 + S2_STEP)
+    return {"time": short_time, "top2": short}, {"time": settled_time, "top2": settled}
+
+
+def test_settling_is_compared_at_the_same_time_from_s2_opening():
+    short, settled = settling_windows()
+    time, error = datasheet.settling_curves(short, settled, 25e-6)
+    # 10 mV decaying with 200 ns, 0.9 us in: 111.1 uV is 0.0259 LSB2
+    assert float(np.interp(0.9, time, error)) == pytest.approx(0.0259, rel=0.01)
+    # After S2 opens both hold the step, so only the 67.4 uV held at 1 us
+    # stays: 0.0157 LSB2, where the step alone would add 0.2
+    assert float(np.interp(1.45, time, error)) == pytest.approx(0.0157, rel=0.01)
+
+
+def test_settled_window_that_does_not_cover_fails():
+    short, settled = settling_windows()
+    settled = {name: values[400:] for name, values in settled.items()}
+    with pytest.raises(DatasheetError, match="does not cover"):
+        datasheet.settling_curves(short, settled, 25e-6)
+    short, settled = settling_windows()
+    short = {name: values[:1500] for name, values in short.items()}
+    with pytest.raises(DatasheetError, match="does not cover"):
+        datasheet.settling_curves(short, settled, 25e-6)
+
+
+# ----------------------------------------------------------------------------
+# Loop-gain plot
+# ----------------------------------------------------------------------------
+
+def test_loop_plot_caption_gives_the_low_frequency_halves(tmp_path):
+    run = small_run(tmp_path)
+    folder = tmp_path / "spec" / "ota_loop" / "tt_temp_-40"
+    folder.mkdir(parents=True)
+    _, curves = loop_gain.phase_figures(loop_gain.read_halves(CASES / "loop" / "two_pole.txt"))
+    for phase in datasheet.LOOP_PHASES:
+        loop_gain.write_curves(folder / datasheet.LOOP_FILE.format(phase=phase), curves)
+    (folder / "command.log").write_text("loop_amp_db = 49.54\nloop_amp_tv_db = 60.0\n"
+                                        "loop_amp_ti_db = 53.2\n")
+    (folder / "cells.spice").write_text("* residue_amp, extracted by Magic\n")
+    path, caption = datasheet.plot_loop_gain(run, tmp_path / "loop.png", None)
+    assert path.exists()
+    assert "reads 49.5 dB, its voltage half 60.0 dB and its current half 53.2 dB" in caption
+    assert "extracted residue_amp" in caption
+
+
+def test_loop_plot_without_the_halves_fails(tmp_path):
+    run = small_run(tmp_path)
+    folder = tmp_path / "spec" / "ota_loop" / "tt_temp_-40"
+    folder.mkdir(parents=True)
+    for phase in datasheet.LOOP_PHASES:
+        (folder / datasheet.LOOP_FILE.format(phase=phase)).write_text(
+            (DATASHEET / "loop_gain.txt").read_text())
+    (folder / "command.log").write_text("loop_amp_db = 49.54\n")
+    with pytest.raises(DatasheetError, match="dm_tv_mag"):
+        datasheet.plot_loop_gain(run, tmp_path / "loop.png", None)
