@@ -300,8 +300,11 @@ section 3), set against the figures of the run. The noise is referred to
 the converter input at 85 C. ngspice has no periodic noise analysis, so the
 measured noise is an estimate from .noise of the residue amplifier and the
 stage-2 comparator's input pair, plus the sampled charge of each tracking
-network. It leaves out the stage-1 comparator, whose noise the redundancy
-absorbs, and the noise of the references.
+network and the charge that the Cf reset leaves on the summing nodes. The
+last includes the amplifier's own noise in the reset phase, which the
+opening reset freezes on the summing-node capacitance. It leaves out the
+stage-1 comparator, whose noise the redundancy absorbs, and the noise of
+the references.
 
 .. include:: datasheet_figures.rst
    :start-after: .. begin budgets
@@ -373,12 +376,6 @@ datasheet.
 - rst_n is released asynchronously to clk, and the logic has no reset
   synchroniser. The SDC treats rst_n as asynchronous, so no recovery or
   removal check is made, and a release near a clock edge is not covered.
-- In the amplification phase the differential loop gain of ``ota_loop``
-  reads about 30 dB below 100 kHz, where the open-loop gain and feedback
-  factor predict about 50 dB. The residue bench's inter-stage gain error
-  (finite gain and settling included) is a quarter of a percent at tt,
-  which a 30 dB loop gain would not give, but the low-frequency shape of
-  the ``ota_loop`` curve is not explained.
 - The static capacitor mismatch of the SNDR budget needs a full-code
   linearity record, which is later work.
 - Noise is an estimate from .noise and sampled charge, because ngspice has
