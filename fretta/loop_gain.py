@@ -17,8 +17,8 @@ import sys
 
 import numpy as np
 
-from fretta.results import ResultError
 from fretta.cellcopy import copy_cell, is_mosfet
+from fretta.results import ResultError
 from fretta.spicerun import run_deck
 
 DECK = "benches/ota_loop.sp"
@@ -32,11 +32,11 @@ CUTS = (("sump", "sump_gate"), ("sumn", "sumn_gate"), ("ctrl", "ctrl_gate"))
 HALVES_FILE = "loop_halves_{phase}.txt"
 GAIN_FILE   = "loop_gain_{phase}.txt"
 
-# Deck's phases: printed name and role
+# Phases in the deck's numbering, by their printed names
 PHASES = {1: "amp", 2: "rst_cmfb2", 3: "rst_cmfb1"}
 
-# Low-frequency figures are read here: above the 1 Gohm ties' poles and
-# below the amplification loop's dominant pole
+# Low-frequency figures are read here, above the summing-node ties' poles
+# (near 70 Hz) and below the amplification loop's dominant pole
 LOW_FREQUENCY = 1e3
 
 HALF_COLUMNS = ("dm_tv_re", "dm_tv_im", "dm_ti_re", "dm_ti_im",
