@@ -57,6 +57,19 @@ scratch deck that is not kept.
    on them and the ``logic`` bench printed no count (CI run). Both sets now
    carry it, at 1 as in the ideal set.
 
+1.7 Gate-pin multicycles warned about as no endpoint
+   The multicycles of note 1.2 named each enable pin with ``-to``, and
+   OpenSTA warned twelve times a corner (STA-1551) that the pin is not a
+   valid endpoint. The exceptions took effect all the same. With the two
+   lines removed the setup check fell back to the rising edge before the
+   launch, and the slow corner read -500.54 ns of setup slack (``make
+   flow``), where the same routed netlist read +4.85 ns with them. The
+   lines now name the pin with ``-through``, which OpenSTA takes without a
+   warning and which gives the same slack on that netlist. flow/run.py now
+   fails on any warning printed while the report script reads the SDC. The
+   flow run with the new lines reads 5.51 ns of setup and 0.20 ns of hold
+   slack with no SDC warning (``make flow``).
+
 2 Stage-2 DAC
 -------------
 

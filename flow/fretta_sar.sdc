@@ -66,7 +66,10 @@ set_output_delay -clock clk -min $output_min $data_outputs
 
 # OpenSTA infers no gating check on a gate that drives only a port, so each
 # gate gets data checks of its own. An enable must settle before clk rises
-# and must hold until clk has fallen at the gate.
+# and must hold until clk has fallen at the gate. The multicycles move the
+# zero-cycle data checks onto the next rising edge and the launching edge.
+# They name the enable pin with -through, because OpenSTA takes -to such a
+# pin as well but warns (STA-1551) that it is no endpoint.
 proc gate_of {net} {
     while {1} {
         set drivers [get_pins -quiet -of_objects [get_nets $net] -filter "direction==output"]
@@ -99,6 +102,8 @@ foreach port {clk1 clk2 cmfb1} {
     foreach pin $enables {
         set_data_check -rise_from $clock_pin -to $pin -setup 0
         set_data_check -fall_from $clock_pin -to $pin -hold 0
+        set_multicycle_path -setup 1 -through $pin
+        set_multicycle_path -hold -1 -through $pin
     }
 }
 
