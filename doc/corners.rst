@@ -109,7 +109,8 @@ its clock.
    * - Residue amplifier
      - ota_loop
      - phase margin and common-mode phase margin, worse of the
-       amplification and reset phases (deg)
+       amplification and reset phases, each loop cut at the gates that
+       start its forward path (deg)
      - at least 60 deg
      - schematic, residue_amp extracted
    * - Stage-2 DAC and S2
@@ -125,8 +126,8 @@ its clock.
      - schematic
 
 Every bench that holds the residue amplifier takes the drawn core, at its
-final sizes (32/1.9 input pair, 3/6 loads, 16.5 um Miller capacitor, nulling
-resistor l = 42 um). The stage-1 units carry the fringe capacitance of the
+final sizes (32/1.9 standard-threshold input pair, 3/6 standard-threshold
+loads, 16.5 um Miller capacitor, nulling resistor l = 42 um). The stage-1 units carry the fringe capacitance of the
 drawn Cf units, so a schematic amplifier would put about 4 % of inter-stage
 gain error on the residue bench. The comparator bench takes the stage-1
 sizes (32/1 pair, 4/1 latch devices).
@@ -135,8 +136,8 @@ sizes (32/1 pair, 4/1 latch devices).
 ---------
 
 Every figure below comes from one run of ``make crossings`` (``signoff run
-signoff/crossings.toml``, SIGNOFF PASS, 7 of 7 rows) on the committed
-design. All blocks are schematic except residue_amp, which is the extracted
+signoff/crossings.toml``, SIGNOFF PASS, 7 of 7 rows) on the design of
+commit 175d494. All blocks are schematic except residue_amp, which is the extracted
 layout. The following table gives the comparator, the input switch and the
 stage-2 DAC.
 
@@ -155,57 +156,57 @@ stage-2 DAC.
      - 5.05
      - -0.30
      - -0.50
-     - 0.278
-     - 0.020
+     - 0.556
+     - 0.015
      - 1.741
    * - ss_hot_high
      - 6.72
      - -0.15
      - -0.20
-     - 0.054
-     - 0.068
+     - 0.065
+     - 0.116
      - 1.919
    * - sf_cold_low
      - 4.31
      - -0.05
      - 0.00
-     - 0.112
-     - 0.017
+     - 0.214
+     - 0.009
      - 1.788
    * - sf_hot_high
      - 5.13
      - -0.05
      - 0.00
-     - 0.245
-     - 0.023
+     - 0.278
+     - 0.042
      - 1.918
    * - fs_cold_low
      - 5.51
      - -0.20
      - -0.30
-     - 0.269
-     - 0.010
+     - 0.366
+     - 0.006
      - 1.876
    * - fs_hot_high
      - 6.22
      - -0.35
      - -0.60
-     - 0.368
-     - 0.053
+     - 0.143
+     - 0.043
      - 1.922
    * - ss_rc_low
      - 5.55
      - -0.10
      - -0.10
-     - 0.491
-     - 0.012
+     - 0.594
+     - 0.004
      - 1.848
    * - ff_rc_high
      - 5.20
      - -0.15
      - -0.20
-     - 0.291
-     - 0.081
+     - 0.080
+     - 0.096
      - 1.918
 
 The comparator bench reads its thresholds to 0.1 mV on a slow ramp. The
@@ -224,54 +225,60 @@ table gives the residue amplifier.
      - Phase margin (deg)
      - Common-mode phase margin (deg)
    * - ff_hot_low
-     - 67.2
-     - 63.4
-     - 72.5
+     - 74.9
+     - 63.0
+     - 68.0
    * - ss_hot_high
-     - 74.4
-     - 75.1
-     - 75.0
+     - 78.7
+     - 77.7
+     - 72.0
    * - sf_cold_low
-     - 73.3
-     - 67.9
-     - 77.2
+     - 78.0
+     - 68.2
+     - 73.0
    * - sf_hot_high
-     - 74.8
-     - 72.7
-     - 74.6
+     - 78.8
+     - 74.4
+     - 70.9
    * - fs_cold_low
-     - 73.2
-     - 68.1
-     - 73.7
+     - 78.1
+     - 68.0
+     - 71.0
    * - fs_hot_high
-     - 62.7
-     - 70.3
-     - 74.6
+     - 71.8
+     - 69.5
+     - 69.5
    * - ss_rc_low
-     - 73.6
-     - 65.3
-     - 75.3
+     - 78.2
+     - 65.1
+     - 70.5
    * - ff_rc_high
-     - 67.9
-     - 74.1
-     - 75.0
+     - 75.8
+     - 76.0
+     - 71.8
 
 4 Margins
 ---------
 
-Every row holds at every crossing. The closest are the amplifier's gain at
-fs_hot_high (62.7 dB against 60 dB), its phase margin at ff_hot_low
-(63.4 deg in the reset phase against 60 deg) and the input switch's
-stress at the high supply (1.922 V against 1.95 V). No block needed a
-change for a crossing, so ``signoff/crossings.toml`` holds the crossings
-with the rows of section 2 and no further case.
+Every row holds at every crossing. The closest are the amplifier's phase
+margin at ff_hot_low (63.0 deg in the reset phase against 60 deg), its gain
+at fs_hot_high (71.8 dB against 60 dB), the inter-stage gain error at
+ss_rc_low (0.59 % against 1 %) and the input switch's stress at the high
+supply (1.922 V against 1.95 V). No block needed a change for a crossing,
+so ``signoff/crossings.toml`` holds the crossings with the rows of section
+2 and no further case.
 
-A bench run of each kind costs, in CPU seconds with one ngspice thread:
-comparator 146 to 184, ota_ac 43 to 61, ota_loop 51 to 75, residue 36 to
-62 and switch_stress 8 to 11, so the whole configuration takes about 45
-CPU minutes (figures from the earlier crossings run; the last run took
-7.5 minutes on 8 cores). It is run by ``make crossings``, outside CI, which
-runs every other configuration in ``signoff/``.
+The standard-threshold input pair and loads raised the gain at
+fs_hot_high from 62.7 to 71.8 dB. The corrected loop-gain bench reads the
+common-mode margin 2 to 6 degrees lower than the earlier bench, whose
+Norton probe took the cut admittance as the drawn capacitors alone
+(section 4.11 of the failure notes).
+
+The whole configuration took 56.2 CPU minutes (3339.7 s user and 29.1 s
+system, Intel Xeon Processor at 2.00 GHz, 8 cores shared with other
+simulations) and 18.9 minutes with three cores. It is run by ``make
+crossings``, outside CI, which runs every other configuration in
+``signoff/``.
 
 5 Inter-stage gain under mismatch
 ---------------------------------
