@@ -286,11 +286,11 @@ crossings``, outside CI, which runs every other configuration in
 The inter-stage gain error under device mismatch is a make target,
 ``make gain-mismatch``, which runs the residue bench at tt with 10
 fixed-seed mismatch samples (``signoff sim signoff/fretta.toml residue
---corner tt --samples 10``, about 8 CPU minutes) on the drawn core at its
-final sizes, with the stage-1 comparator at its stage-1 sizes. The
-following table gives its result next to the nominal run of the same
-command. The nominal settling figure is the worse of -40 and 85 C, and the
-samples are at 27 C.
+--corner tt --samples 10``, 11.3 CPU minutes on the Intel Xeon Processor at
+2.00 GHz) on the drawn core at its final sizes, with the stage-1
+comparator at its stage-1 sizes. The following table gives its result next
+to the nominal run of the same command (commit 175d494). The nominal
+settling figure is the worse of -40 and 85 C, and the samples are at 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -301,17 +301,17 @@ samples are at 27 C.
      - 10 samples, range
      - Sigma
    * - Inter-stage gain error (%)
-     - 0.26
-     - 0.16 to 0.42
-     - 0.091
+     - 0.32
+     - 0.23 to 0.39
+     - 0.060
    * - Settling error at the end of the 1 us phase (LSB2)
-     - 0.023
-     - 0.008 to 0.027
-     - 0.006
+     - 0.036
+     - 0.011 to 0.023
+     - 0.003
    * - Residue amplifier current (uA)
      - 19.0
-     - 18.7 to 19.8
-     - 0.38
+     - 17.8 to 19.7
+     - 0.57
 
 The gain error stays under half of its 1 % limit in every sample, and the
 settling error well inside its 0.25 LSB2 limit.
