@@ -87,9 +87,14 @@ def run_deck(name, body_path, header, netlist, folder, wanted, control="", signe
     body = expand_includes(pathlib.Path(body_path).read_text(),
                            pathlib.Path(netlist).read_text(), folder, root)
     deck.write_text(deck_text(body, header, netlist, control))
+
+    # No time-out of its own. The bench's minutes limit the run, and signoff
+    # kills the whole process group when they run out.
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                            capture_output=True, text=True, timeout=1200)
+                            capture_output=True, text=True)
     (pathlib.Path(folder) / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode < 0:
+        raise ResultError(f"{name}: ngspice was killed by signal {-result.returncode}")
     if result.returncode != 0:
         raise ResultError(f"{name}: ngspice exited with {result.returncode}")
     if "simulation(s) aborted" in result.stdout + result.stderr:
@@ -98,7 +103,10 @@ def run_deck(name, body_path, header, netlist, folder, wanted, control="", signe
     for line in result.stdout.splitlines():
         match = _FIGURE.match(line)
         if match and match.group(1) in wanted:
-            value = float(match.group(2))
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                value = math.nan
             if not math.isfinite(value) or (value <= 0 and match.group(1) not in signed):
                 raise ResultError(f"{name}: {match.group(1)} = {match.group(2)}")
             figures[match.group(1)] = value

@@ -2,6 +2,8 @@
 # test_spicerun.py : tests of the deck assembly
 # ----------------------------------------------------------------------------
 
+import os
+
 import pytest
 
 from fretta import spicerun
@@ -52,3 +54,56 @@ def test_missing_project_include_fails(tmp_path):
     body = "* title\n.include spice/absent.spice\n.end\n"
     with pytest.raises(ResultError):
         spicerun.expand_includes(body, "", tmp_path, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Runs with a stand-in ngspice
+# ----------------------------------------------------------------------------
+
+def run_with(tmp_path, monkeypatch, script, wanted, signed=()):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    ngspice = bin_folder / "ngspice"
+    ngspice.write_text("#!/bin/sh\n" + script + "\n")
+    ngspice.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* title\n.end\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return spicerun.run_deck("bench", deck, "header.spice", netlist, folder, wanted, signed=signed)
+
+
+def test_figures_are_read_with_their_sign(tmp_path, monkeypatch):
+    script = "echo 'gain_db = 72.3'\necho 'offset_v = -1.5e-4'\necho 'other = 9'"
+    figures = run_with(tmp_path, monkeypatch, script, ["gain_db", "offset_v"], signed=["offset_v"])
+    assert figures == {"gain_db": 72.3, "offset_v": -1.5e-4}
+
+
+def test_negative_figure_not_signed_fails(tmp_path, monkeypatch):
+    with pytest.raises(ResultError, match="offset_v"):
+        run_with(tmp_path, monkeypatch, "echo 'offset_v = -1.5e-4'", ["offset_v"])
+
+
+def test_missing_figure_fails(tmp_path, monkeypatch):
+    with pytest.raises(ResultError, match="missing gain_db"):
+        run_with(tmp_path, monkeypatch, "echo 'other = 1'", ["gain_db"])
+
+
+def test_garbled_figure_fails(tmp_path, monkeypatch):
+    with pytest.raises(ResultError, match="gain_db = 7x"):
+        run_with(tmp_path, monkeypatch, "echo 'gain_db = 7x'", ["gain_db"])
+
+
+def test_killed_run_fails(tmp_path, monkeypatch):
+    script = "echo 'gain_db = 72.3'\nkill -9 $$"
+    with pytest.raises(ResultError, match="killed by signal 9"):
+        run_with(tmp_path, monkeypatch, script, ["gain_db"])
+
+
+def test_failed_run_fails_even_with_its_figures(tmp_path, monkeypatch):
+    script = "echo 'gain_db = 72.3'\nexit 1"
+    with pytest.raises(ResultError, match="exited with 1"):
+        run_with(tmp_path, monkeypatch, script, ["gain_db"])
