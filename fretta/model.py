@@ -119,10 +119,17 @@ def measure_parameters(header, netlist, folder, kelvin, noise_scale=1.0):
                           "plate2_f", "residue", "out_early", "out_late", "msb2_step")]
     names += ["comparator1_offset_v", "comparator2_offset_v"]
     path = run_deck("model_path", PATH_DECK, header, netlist, folder, names, signed=names)
-    comparator = run_deck("model_noise_comparator", COMPARATOR_NOISE_DECK, header, netlist,
-                          folder, ["comp_noise_uv"])
-    amplifier = run_deck("model_noise_ota", AMPLIFIER_NOISE_DECK, header, netlist, folder,
-                         ["ota_out_uv"])
+
+    # The noiseless model multiplies every noise figure by zero, so the
+    # noise decks are skipped for it
+    if noise_scale == 0:
+        comparator = {"comp_noise_uv": 0.0}
+        amplifier = {"ota_out_uv": 0.0}
+    else:
+        comparator = run_deck("model_noise_comparator", COMPARATOR_NOISE_DECK, header, netlist,
+                              folder, ["comp_noise_uv"])
+        amplifier = run_deck("model_noise_ota", AMPLIFIER_NOISE_DECK, header, netlist, folder,
+                             ["ota_out_uv"])
 
     parameters, checks = stage1_parameters(path)
     amplifier_parameters, amplifier_checks = residue_parameters(path)

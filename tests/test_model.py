@@ -202,6 +202,49 @@ def test_equal_residues_fail():
         model.residue_parameters(figures)
 
 
+def deck_runs(monkeypatch, noise_figures):
+    """Stand-in for run_deck that answers from a known circuit and logs the decks."""
+    decks = []
+    figures = path_figures()
+    figures.update({"comparator1_offset_v": -1.6e-4, "comparator2_offset_v": 1.6e-4})
+    figures.update(noise_figures)
+
+    def run_deck(name, body, header, netlist, folder, wanted, control="", signed=()):
+        decks.append(name)
+        missing = [item for item in wanted if item not in figures]
+        if missing:
+            raise ResultError(f"{name}: missing {', '.join(missing)}")
+        return {item: figures[item] for item in wanted}
+
+    monkeypatch.setattr(model, "run_deck", run_deck)
+    return decks
+
+
+def test_noiseless_parameters_skip_the_noise_decks(monkeypatch, tmp_path):
+    decks = deck_runs(monkeypatch, {"comp_noise_uv": 336.0, "ota_out_uv": 491.0})
+    quiet, _ = model.measure_parameters("h", "c", tmp_path, 300.15, noise_scale=0.0)
+    assert decks == ["model_path"]
+    noisy, _ = model.measure_parameters("h", "c", tmp_path, 300.15)
+    assert decks[1:] == ["model_path", "model_noise_comparator", "model_noise_ota"]
+
+    assert noisy["comparator1_noise"] == pytest.approx(336e-6)
+    assert noisy["comparator2_noise"] == pytest.approx(336e-6)
+    assert noisy["amp_noise"] == pytest.approx(491e-6)
+    assert (noisy["noise_scale"], quiet["noise_scale"]) == (1.0, 0.0)
+    noise = {"comparator1_noise", "comparator2_noise", "amp_noise", "noise_scale"}
+    for name in noise - {"noise_scale"}:
+        assert quiet[name] == 0
+    for name in set(model.PARAMETERS) - noise:
+        assert quiet[name] == noisy[name]
+    model.write_parameters(tmp_path / "quiet.txt", quiet)
+
+
+def test_noise_deck_without_its_figure_fails(monkeypatch, tmp_path):
+    deck_runs(monkeypatch, {"comp_noise_uv": 336.0})
+    with pytest.raises(ResultError, match="ota_out_uv"):
+        model.measure_parameters("h", "c", tmp_path, 300.15)
+
+
 # ----------------------------------------------------------------------------
 # Model in Icarus
 # ----------------------------------------------------------------------------
