@@ -232,6 +232,8 @@ its noise sources off, at the same inputs. ``model_error_lsb`` is the
 largest difference between the two codes over the eight levels. The
 start-up conversion is left out, because the model has no supply ramp, and
 mismatch samples skip the model, because no row judges agreement there.
+With the noise off, only ``model_path`` is run and the noise parameters are
+written as zero.
 The following table gives the codes of ``signoff sim signoff/fretta.toml
 levels --corner C --samples 0`` (extracted amplifier core, other blocks
 schematic), transistors first and model second.
