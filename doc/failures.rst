@@ -339,8 +339,8 @@ scratch deck that is not kept.
    points. Three attempts were recorded: a truncation tolerance of 7 (411 s
    at tt, codes unchanged), the same with KLU (315 to 372 s, codes unchanged
    at tt and ff), and a tolerance of 30 (3.6 minutes, rejected because four
-   codes at tt and two at ff moved by one). The second is kept, and the
-   5-minute aim stands open. A relative tolerance of 1e-3 was also tried on
+   codes at tt and two at ff moved by one). The second was kept, and 6.5
+   takes the run further. A relative tolerance of 1e-3 was also tried on
    a 52 us window and not adopted, because its Newton tolerance of about
    0.9 mV exceeds one LSB.
 
@@ -349,6 +349,46 @@ scratch deck that is not kept.
    conversions 60 to 70 us apart, so a few uV of difference in the sampled
    residue entered the settling figure. Both now come from one sample, with
    S2 opening after 1 us and again after 10 us.
+
+6.5 Levels runs over their share of CI
+   The eight levels runs stood above their share of 50 CPU minutes on the
+   slow host (architecture, section 7). On a 2.0 GHz Xeon a run at tt took
+   427 CPU s, of which 83 s went to the model's path and noise decks.
+   Its step log held 27,046 accepted and 7,727 rejected time points and
+   144,412 Newton iterations, and three quarters of the time went to device
+   evaluation. Of the 147 time points in each 1 us clock period, 126 fell
+   within 20 ns of a clock edge: on the 2 ns bridge ramps of clk1 and clk2
+   (a fifth of all points), while the comparator latches regenerated (a
+   seventh) and in the settling after them (two fifths, median step
+   175 ps). The latches' charges sit below chgtol, so with reltol = 1e-4
+   their truncation floor was 1e-18 C. The deck now sets chgtol = 3e-14 and
+   bypass = 1, and the noiseless model skips its noise decks. A run takes
+   232 CPU s at tt, 212 at ss and 242 at ff, model decks included, with
+   the codes at tt and ff unchanged and the power 0.08 and 0.05 uW higher
+   (levels with ``--samples 0``, extracted core). On the deck alone at tt,
+   which took 375 s with the step log's extra saves, bypass took 292 s,
+   bypass with chgtol = 3e-14 208 s, bypass with chgtol = 1e-13 151 s but
+   moved the power by -0.33 uW, and bypass with chgtol = 5e-14 195 s with
+   +0.45 uW. Gear integration was slower on a 52 us window (120 against
+   94 s), itl4 = 40 saved nothing there and abstol = 1e-10 saved 4 %.
+
+6.6 L3 at ff moved by the simulator's settings
+   At ff, bypass alone and chgtol = 3e-14 alone each read L3 as 1328, one
+   below the 1329 of the run before. L3's residue at ff sits within the
+   simulator's error of a decision threshold. A tighter run, chgtol = 1e-15
+   without bypass (557 CPU s at tt, 456 s at ff), read 1329 and every other
+   code as before at both corners, and so does the kept setting of bypass
+   with chgtol = 3e-14 (levels, ff, extracted core). The tighter run is the
+   reference to repeat when a change to the deck's options moves a code.
+
+6.7 Block powers following the charge tolerance
+   The dynamic powers of the comparators, the phase generator and the DACs
+   changed with chgtol while the codes held. At tt the comparators read
+   0.35 to 0.77 uW and the total 35.55 to 36.33 uW over chgtol = 1e-13 to
+   3e-14 with bypass, against 0.54 and 35.93 uW with chgtol = 1e-15 (levels,
+   tt, extracted core). These small block figures are resolved by the
+   transient to about 0.2 uW, and the total of the kept setting lies within
+   0.03 uW of the tighter run at tt and 0.001 uW at ff.
 
 7 Residue amplifier layout
 --------------------------
