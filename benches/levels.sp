@@ -140,12 +140,14 @@ xadc vinp vinn track
 * Most time points fall in the 20 ns after each clock edge, where the
 * comparator latches regenerate and reset. Their charges sit below chgtol,
 * so with reltol = 1e-4 their truncation floor was 1e-18 C. A chgtol of
-* 3e-14 raises it to 3e-18 C and leaves larger charges to reltol, and bypass
-* skips devices whose terminals did not move. Together they halve the time,
-* with the codes at tt and ff equal to a run with chgtol = 1e-15 without
-* bypass (levels, extracted core). Either alone moved L3 at ff by one, and
-* with bypass a chgtol of 1e-13 moved the power by 0.33 uW.
-.option xtrtol=7 klu bypass=1 chgtol=3e-14
+* 2e-14 doubles it and leaves larger charges to reltol, and bypass skips
+* devices whose terminals did not move. Together they cut the time by about
+* a third. The codes at tt and ff equal those of the run before and of a
+* run with chgtol = 1e-15 without bypass, and so do those of the second
+* mismatch sample at tt apart from its start-up conversion (levels,
+* extracted core). A chgtol of 3e-14 moved L1 of that sample, and bypass
+* alone moved L3 at ff.
+.option xtrtol=7 klu bypass=1 chgtol=2e-14
 .tran 100n 192u
 
 .control

@@ -353,42 +353,55 @@ scratch deck that is not kept.
 6.5 Levels runs over their share of CI
    The eight levels runs stood above their share of 50 CPU minutes on the
    slow host (architecture, section 7). On a 2.0 GHz Xeon a run at tt took
-   427 CPU s, of which 83 s went to the model's path and noise decks.
-   Its step log held 27,046 accepted and 7,727 rejected time points and
-   144,412 Newton iterations, and three quarters of the time went to device
-   evaluation. Of the 147 time points in each 1 us clock period, 126 fell
-   within 20 ns of a clock edge: on the 2 ns bridge ramps of clk1 and clk2
-   (a fifth of all points), while the comparator latches regenerated (a
-   seventh) and in the settling after them (two fifths, median step
-   175 ps). The latches' charges sit below chgtol, so with reltol = 1e-4
-   their truncation floor was 1e-18 C. The deck now sets chgtol = 3e-14 and
-   bypass = 1, and the noiseless model skips its noise decks. A run takes
-   232 CPU s at tt, 212 at ss and 242 at ff, model decks included, with
-   the codes at tt and ff unchanged and the power 0.08 and 0.05 uW higher
-   (levels with ``--samples 0``, extracted core). On the deck alone at tt,
-   which took 375 s with the step log's extra saves, bypass took 292 s,
-   bypass with chgtol = 3e-14 208 s, bypass with chgtol = 1e-13 151 s but
-   moved the power by -0.33 uW, and bypass with chgtol = 5e-14 195 s with
-   +0.45 uW. Gear integration was slower on a 52 us window (120 against
-   94 s), itl4 = 40 saved nothing there and abstol = 1e-10 saved 4 %.
+   427 CPU s, of which 83 s went to the model's path and noise decks, and a
+   mismatch sample about 470 s (two samples of one run, less its nominal).
+   The step log of the tt run held 27,046 accepted and 7,727 rejected time
+   points and 144,412 Newton iterations, and three quarters of the time went
+   to device evaluation. Of the 147 time points in each 1 us clock period,
+   126 fell within 20 ns of a clock edge: on the 2 ns bridge ramps of clk1
+   and clk2 (a fifth of all points), while the comparator latches regenerated
+   (a seventh) and in the settling after them (two fifths, median step 175
+   ps). The latches' charges sit below chgtol, so with reltol = 1e-4 their
+   truncation floor was 1e-18 C.
 
-6.6 L3 at ff moved by the simulator's settings
-   At ff, bypass alone and chgtol = 3e-14 alone each read L3 as 1328, one
-   below the 1329 of the run before. L3's residue at ff sits within the
-   simulator's error of a decision threshold. A tighter run, chgtol = 1e-15
-   without bypass (557 CPU s at tt, 456 s at ff), read 1329 and every other
-   code as before at both corners, and so does the kept setting of bypass
-   with chgtol = 3e-14 (levels, ff, extracted core). The tighter run is the
-   reference to repeat when a change to the deck's options moves a code.
+   Three attempts were recorded, each against a reference run with chgtol =
+   1e-15 and no bypass (6.6). Bypass alone kept the Newton iterations and cut
+   the deck at tt from 375 CPU s (with the step log's extra saves) to 292 s,
+   but moved L3 at ff. Bypass with chgtol = 3e-14 cut the iterations to
+   106,340 and the deck to 208 s, about 53 CPU minutes for the eight runs on
+   the slow host, but moved two codes of the second mismatch sample. Bypass
+   with chgtol = 2e-14 is kept: 116,168 iterations, and 315, 331 and 298 CPU
+   s at tt, ss and ff with the model's path deck and 239 s a sample, measured
+   beside three other runs, so about 36 minutes here and 63 on the slow host,
+   against the 50 of the share. The noiseless model now skips its noise
+   decks. Gear integration was slower on a 52 us window (120 against 94 s),
+   itl4 = 40 and a 250 ns step cap saved nothing there, abstol = 1e-10 saved
+   3 %, and a chgtol of 3e-14 on the model's path deck saved nothing and
+   moved its reads by up to 0.34 mV.
+
+6.6 Codes moved by the simulator's settings
+   Several codes sit within the simulator's error of a decision threshold. A
+   run with chgtol = 1e-15 and no bypass (557 CPU s at tt, 456 s at ff and
+   654 s for the second mismatch sample at tt) is the reference. Against it,
+   bypass alone read L3 at ff as 1328 against 1329, bypass with chgtol =
+   3e-14 read the sample's start-up conversion and L1 one code low (INL 0.73
+   against 0.88 LSB), xtrtol = 10 with bypass, chgtol = 3e-14 and abstol =
+   1e-10 read L3 at tt as 1334 against 1333, and the deck's earlier setting
+   read the sample's L6 one code high. Bypass with chgtol = 2e-14 matches the
+   reference at tt and ff and in the sample, except the sample's start-up
+   conversion, which reads one code low and sets its start-up figure to 0
+   against 1 (levels, tt, ff and tt sample 2, extracted core). The reference
+   is the run to repeat when a change to the deck's options moves a code.
 
 6.7 Block powers following the charge tolerance
    The dynamic powers of the comparators, the phase generator and the DACs
-   changed with chgtol while the codes held. At tt the comparators read
-   0.35 to 0.77 uW and the total 35.55 to 36.33 uW over chgtol = 1e-13 to
-   3e-14 with bypass, against 0.54 and 35.93 uW with chgtol = 1e-15 (levels,
-   tt, extracted core). These small block figures are resolved by the
-   transient to about 0.2 uW, and the total of the kept setting lies within
-   0.03 uW of the tighter run at tt and 0.001 uW at ff.
+   change with chgtol while the codes hold. At tt, with bypass, the
+   comparators read 0.35 to 0.77 uW and the total 35.55 to 36.33 uW over
+   chgtol = 1e-13 to 2e-14, against 0.54 and 35.93 uW in the reference
+   (levels, tt, extracted core). These block figures are resolved by the
+   transient to about 0.2 uW. The kept setting reads 35.77 uW at tt and 40.44
+   uW at ff, 0.11 and 0.02 uW below the runs before and 0.16 and 0.07 uW
+   below the reference.
 
 7 Residue amplifier layout
 --------------------------
