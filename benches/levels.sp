@@ -143,10 +143,10 @@ xadc vinp vinn track
 * 2e-14 doubles it and leaves larger charges to reltol, and bypass skips
 * devices whose terminals did not move. Together they cut the time by about
 * a third. The codes at tt and ff equal those of the run before and of a
-* run with chgtol = 1e-15 without bypass, and so do those of the second
-* mismatch sample at tt apart from its start-up conversion (levels,
-* extracted core). A chgtol of 3e-14 moved L1 of that sample, and bypass
-* alone moved L3 at ff.
+* run with chgtol = 1e-15 without bypass. In the second mismatch sample at
+* tt they equal those of the tighter run apart from the start-up conversion
+* (levels, extracted core). A chgtol of 3e-14 also moved L1 of that sample,
+* and bypass alone moved L3 at ff.
 .option xtrtol=7 klu bypass=1 chgtol=2e-14
 .tran 100n 192u
 
