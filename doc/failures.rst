@@ -371,13 +371,13 @@ scratch deck that is not kept.
    106,340 and the deck to 208 s, about 53 CPU minutes for the eight runs on
    the slow host, but moved two codes of the second mismatch sample. Bypass
    with chgtol = 2e-14 is kept: 116,168 iterations, and 315, 331 and 298 CPU
-   s at tt, ss and ff with the model's path deck and 239 s a sample, measured
-   beside three other runs, so about 36 minutes here and 63 on the slow host,
-   against the 50 of the share. The noiseless model now skips its noise
-   decks. Gear integration was slower on a 52 us window (120 against 94 s),
-   itl4 = 40 and a 250 ns step cap saved nothing there, abstol = 1e-10 saved
-   3 %, and a chgtol of 3e-14 on the model's path deck saved nothing and
-   moved its reads by up to 0.34 mV.
+   s at tt, ss and ff with the model's path deck and 239 to 290 s a sample,
+   measured beside other runs, so 36 to 40 minutes here and 63 to 70 on the
+   slow host at the levels ratio of 1.76, against the 50 of the share. The
+   noiseless model now skips its noise decks. Gear integration was slower on
+   a 52 us window (120 against 94 s), itl4 = 40 and a 250 ns step cap saved
+   nothing there, abstol = 1e-10 saved 3 %, and a chgtol of 3e-14 on the
+   model's path deck saved nothing and moved its reads by up to 0.34 mV.
 
 6.6 Codes moved by the simulator's settings
    Several codes sit within the simulator's error of a decision threshold. A
