@@ -137,7 +137,17 @@ xadc vinp vinn track
 * equal those with trtol = 1 and the default solver, and the power moved by
 * 0.1 uW or less (levels sim, schematic). A looser xtrtol of 30 moved four
 * codes at tt by one.
-.option xtrtol=7 klu
+* Most time points fall in the 20 ns after each clock edge, where the
+* comparator latches regenerate and reset. Their charges sit below chgtol,
+* so with reltol = 1e-4 their truncation floor was 1e-18 C. A chgtol of
+* 2e-14 doubles it and leaves larger charges to reltol, and bypass skips
+* devices whose terminals did not move. Together they cut the time by about
+* a third. The codes at tt and ff equal those of the run before and of a
+* run with chgtol = 1e-15 without bypass. In the second mismatch sample at
+* tt they equal those of the tighter run apart from the start-up conversion
+* (levels, extracted core). A chgtol of 3e-14 also moved L1 of that sample,
+* and bypass alone moved L3 at ff.
+.option xtrtol=7 klu bypass=1 chgtol=2e-14
 .tran 100n 192u
 
 .control

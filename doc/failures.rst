@@ -389,8 +389,8 @@ scratch deck that is not kept.
    points. Three attempts were recorded: a truncation tolerance of 7 (411 s
    at tt, codes unchanged), the same with KLU (315 to 372 s, codes unchanged
    at tt and ff), and a tolerance of 30 (3.6 minutes, rejected because four
-   codes at tt and two at ff moved by one). The second is kept, and the
-   5-minute aim stands open. A relative tolerance of 1e-3 was also tried on
+   codes at tt and two at ff moved by one). The second was kept, and 6.5
+   takes the run further. A relative tolerance of 1e-3 was also tried on
    a 52 us window and not adopted, because its Newton tolerance of about
    0.9 mV exceeds one LSB.
 
@@ -399,6 +399,59 @@ scratch deck that is not kept.
    conversions 60 to 70 us apart, so a few uV of difference in the sampled
    residue entered the settling figure. Both now come from one sample, with
    S2 opening after 1 us and again after 10 us.
+
+6.5 Levels runs over their share of CI
+   The eight levels runs stood above their share of 50 CPU minutes on the
+   slow host (architecture, section 7). On a 2.0 GHz Xeon a run at tt took
+   427 CPU s, of which 83 s went to the model's path and noise decks, and a
+   mismatch sample about 470 s (two samples of one run, less its nominal).
+   The step log of the tt run held 27,046 accepted and 7,727 rejected time
+   points and 144,412 Newton iterations, and three quarters of the time went
+   to device evaluation. Of the 147 time points in each 1 us clock period,
+   126 fell within 20 ns of a clock edge: on the 2 ns bridge ramps of clk1
+   and clk2 (a fifth of all points), while the comparator latches regenerated
+   (a seventh) and in the settling after them (two fifths, median step 175
+   ps). The latches' charges sit below chgtol, so with reltol = 1e-4 their
+   truncation floor was 1e-18 C.
+
+   Three attempts were recorded, each against a reference run with chgtol =
+   1e-15 and no bypass (6.6). Bypass alone kept the Newton iterations and cut
+   the deck at tt from 375 CPU s (with the step log's extra saves) to 292 s,
+   but moved L3 at ff. Bypass with chgtol = 3e-14 cut the iterations to
+   106,340 and the deck to 208 s, about 53 CPU minutes for the eight runs on
+   the slow host, but moved two codes of the second mismatch sample. Bypass
+   with chgtol = 2e-14 is kept: 116,168 iterations, and 315, 331 and 298 CPU
+   s at tt, ss and ff with the model's path deck and 239 to 290 s a sample,
+   measured beside other runs, so 36 to 40 minutes here and 63 to 70 on the
+   slow host at the levels ratio of 1.76, against the 50 of the share. The
+   noiseless model now skips its noise decks. Gear integration was slower on
+   a 52 us window (120 against 94 s), itl4 = 40 and a 250 ns step cap saved
+   nothing there, abstol = 1e-10 saved 3 %, and a chgtol of 3e-14 on the
+   model's path deck saved nothing and moved its reads by up to 0.34 mV.
+
+6.6 Codes moved by the simulator's settings
+   Several codes sit within the simulator's error of a decision threshold. A
+   run with chgtol = 1e-15 and no bypass (557 CPU s at tt, 456 s at ff and
+   654 s for the second mismatch sample at tt) is the reference. Against it,
+   bypass alone read L3 at ff as 1328 against 1329, bypass with chgtol =
+   3e-14 read the sample's start-up conversion and L1 one code low (INL 0.73
+   against 0.88 LSB), xtrtol = 10 with bypass, chgtol = 3e-14 and abstol =
+   1e-10 read L3 at tt as 1334 against 1333, and the deck's earlier setting
+   read the sample's L6 one code high. Bypass with chgtol = 2e-14 matches the
+   reference at tt and ff and in the sample, except the sample's start-up
+   conversion, which reads one code low and sets its start-up figure to 0
+   against 1 (levels, tt, ff and tt sample 2, extracted core). The reference
+   is the run to repeat when a change to the deck's options moves a code.
+
+6.7 Block powers following the charge tolerance
+   The dynamic powers of the comparators, the phase generator and the DACs
+   change with chgtol while the codes hold. At tt, with bypass, the
+   comparators read 0.35 to 0.77 uW and the total 35.55 to 36.33 uW over
+   chgtol = 1e-13 to 2e-14, against 0.54 and 35.93 uW in the reference
+   (levels, tt, extracted core). These block figures are resolved by the
+   transient to about 0.2 uW. The kept setting reads 35.77 uW at tt and 40.44
+   uW at ff, 0.11 and 0.02 uW below the runs before and 0.16 and 0.07 uW
+   below the reference.
 
 7 Residue amplifier layout
 --------------------------
