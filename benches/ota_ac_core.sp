@@ -106,7 +106,11 @@ iinjsn  0  xamp.sumn  dc 0 ac -0.5
 .control
 set num_threads=1
 save v(resp) v(resn) v(xamp.sump) v(xamp.sumn) v(xamp.ctrl)
-tran 2n 16u
+* The transient only finds the operating point, so its step is left to the
+* truncation error up to 50 ns. Against the 2 ns cap it took 27 CPU s
+* rather than 79, with gain_db and f3db_hz equal in every printed digit
+* (ota_ac at tt, 85 C, extracted core).
+tran 2n 16u 0 50n
 
 * Operating point found by the transient
 meas tran outp_amp  find v(resp) at=15.9u

@@ -132,7 +132,11 @@ cbridgen bridgen xamp.sumn  1e-18
 
 .control
 save v(resp) v(resn) v(xamp.sump) v(xamp.sumn) v(xamp.ctrl) v(vdd) v(gatep) v(gaten) v(gatec) vprobep#branch vproben#branch vprobec#branch
-tran 2n 16u
+* The transient only finds the operating points, so its step is left to the
+* truncation error up to 50 ns. Against the 2 ns cap it took 41 CPU s
+* rather than 96, with every margin, crossing and low-frequency gain equal
+* to five digits (tt, 85 C, extracted core).
+tran 2n 16u 0 50n
 
 * Operating points found by the transient
 meas tran vdd_v     find v(vdd) at=15.9u
