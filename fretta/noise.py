@@ -25,9 +25,8 @@ from fretta.spicerun import run_deck
 BOLTZMANN = 1.380649e-23
 
 SAMPLING_DECK = "benches/noise_sampling.sp"
-AMPLIFIER_DECK = "benches/noise_ota.sp"
+AMPLIFIER_DECK = "benches/noise_amp.sp"
 COMPARATOR_DECK = "benches/noise_comparator.sp"
-RESET_DECK = "benches/noise_reset.sp"
 
 # Cf reset switches: each joins a summing node to the output that its Cf
 # returns to, and its summing-node end moves to a port of the copy
@@ -84,6 +83,17 @@ def check_reset_bias(figures):
                               f"left {tran:.3f} V")
 
 
+def check_amplifier_bias(figures):
+    """Fail when the amplification .op left the summing node or the output
+    common mode away from the transient, as an .op that falls back to the
+    sources' values at time zero would."""
+    for name, tran_name in (("sump", "tie_sump_v"), ("out_cm", "out_cm_v")):
+        op, tran = figures[f"op_amp_{name}_v"], figures[tran_name]
+        if abs(op - tran) > OPERATING_POINT_TOLERANCE_V:
+            raise ResultError(f"amplification .op put {name} at {op:.3f} V, where the "
+                              f"transient left {tran:.3f} V")
+
+
 def quadrature(terms):
     """Root sum of squares of the contributors."""
     return math.sqrt(sum(value * value for value in terms.values()))
@@ -121,12 +131,13 @@ def main():
         text = pathlib.Path(netlist).read_text()
         copy.write_text(text + "\n" + reset_copy(text))
         bias = [f"{when}_{name}_v" for when in ("op", "tran") for name in ("sump", "out_cm", "out_dm")]
-        reset = run_deck("noise_reset", RESET_DECK, header, copy, folder,
-                         ["reset_charge_fc"] + bias, signed=["op_out_dm_v", "tran_out_dm_v"])
-        check_reset_bias(reset)
-        charges["reset_charge_fc"] = reset["reset_charge_fc"]
-        amplifier = run_deck("noise_ota", AMPLIFIER_DECK, header, netlist, folder,
-                             ["ota_out_uv", "ota_gain"])
+        bias += ["op_amp_sump_v", "tie_sump_v", "op_amp_out_cm_v", "out_cm_v"]
+        amplifier = run_deck("noise_amp", AMPLIFIER_DECK, header, copy, folder,
+                             ["reset_charge_fc", "ota_out_uv", "ota_gain"] + bias,
+                             signed=["op_out_dm_v", "tran_out_dm_v"])
+        check_reset_bias(amplifier)
+        check_amplifier_bias(amplifier)
+        charges["reset_charge_fc"] = amplifier["reset_charge_fc"]
         comparator = run_deck("noise_comparator", COMPARATOR_DECK, header, netlist,
                               folder, ["comp_noise_uv"])
         terms, total = estimate(kelvin, charges, amplifier, comparator)

@@ -124,3 +124,25 @@ def test_reset_bias_away_from_the_transient_fails(name, op, tran):
 
 def test_reset_bias_near_the_transient_passes():
     noise.check_reset_bias(BIAS)
+
+
+AMPLIFIER_BIAS = {"op_amp_sump_v": 0.9015, "tie_sump_v": 0.9015,
+                  "op_amp_out_cm_v": 0.9123, "out_cm_v": 0.9117}
+
+
+def test_amplifier_bias_near_the_transient_passes():
+    noise.check_amplifier_bias(AMPLIFIER_BIAS)
+
+
+@pytest.mark.parametrize("name, value", [("op_amp_out_cm_v", 0.9887), ("op_amp_sump_v", 0.0)])
+def test_amplifier_bias_from_sources_at_time_zero_fails(name, value):
+    # 0.9887 V is the output common mode of the .op that fell back to time zero
+    with pytest.raises(ResultError, match="amplification"):
+        noise.check_amplifier_bias(dict(AMPLIFIER_BIAS, **{name: value}))
+
+
+def test_amplifier_bias_without_the_transient_fails():
+    figures = dict(AMPLIFIER_BIAS)
+    del figures["out_cm_v"]
+    with pytest.raises(KeyError):
+        noise.check_amplifier_bias(figures)
