@@ -256,6 +256,50 @@ scratch deck that is not kept.
    61.9 dB for its current half (``signoff sim signoff/fretta.toml ota_loop
    --corner tt``, 85 C, extracted core), and 49.3 dB with ``--schematic``.
 
+4.12 Residue settling read low with 500 ns steps
+   The residue bench let the truncation error set its step up to 500 ns
+   between source edges. The output read 1 us into the amplification then
+   carried an integration error as large as the settling error it stands
+   for, while the output read after 10 us agreed within 10 uV. Gear
+   integration (0.051) and device bypass (0.071) moved ``settle_lsb`` as
+   well, in the other direction. The bench now caps the step at 50 ns and
+   loosens trtol from 7 to 40 to pay for the cap, in 28 % fewer Newton
+   iterations than before. The following table compares the three settings
+   on the same deck and netlist (residue, tt, extracted core; 27 C from
+   ngspice on the run folder's deck, -40 and 85 C with ``signoff sim``,
+   and the tight runs with ngspice on those decks).
+
+   ====================================  =====  ==========  ==============
+   Step settings                         Temp   settle_lsb  gain_error_pct
+   ====================================  =====  ==========  ==============
+   500 ns cap, trtol 7 (before)          27 C   0.0151      0.256
+   50 ns cap, trtol 40 (now)             27 C   0.0301      0.239
+   20 ns cap, trtol 1, reltol 1e-5       27 C   0.0329      0.230
+   500 ns cap, trtol 7 (before)          85 C   0.0227      0.194
+   50 ns cap, trtol 40 (now)             85 C   0.0539      0.134
+   20 ns cap, trtol 1, reltol 1e-5       85 C   0.0563      0.144
+   500 ns cap, trtol 7 (before)          -40 C  0.0185      0.242
+   50 ns cap, trtol 40 (now)             -40 C  0.0226      0.237
+   20 ns cap, trtol 1, reltol 1e-5       -40 C  0.0272      0.233
+   ====================================  =====  ==========  ==============
+
+   With trtol 7 a 100 ns cap read 0.0277 and 0.237 at 27 C, and a 50 ns
+   cap 0.0317 and 0.231, so the cap, not the truncation limit, sets the
+   read.
+
+4.13 Amplification .op fell back to time zero
+   When the amplifier noise and the Cf reset charge moved into one deck
+   (``benches/noise_amp.sp``), the amplification .op ran on the reset copy
+   of the netlist with the 1 mohm resistors joining each reset switch to its
+   summing node. The .op failed without a message and ngspice fell back to
+   the sources' values at time zero, so rst read 1.8 V, sample 0 V and the
+   output common mode 0.989 V, and ``ota_gain`` read 1.5e-11 (noise, tt,
+   85 C, extracted core). The joins now stay blocked by 1 F for every .op,
+   .ac and .noise, and fretta/noise.py fails the run when the amplification
+   .op leaves the summing node or the output common mode more than 50 mV
+   from the transient. ``ota_out_uv`` then read 547.943 uV and ``ota_gain``
+   8.33556, against 547.939 uV and 8.33551 from the separate amplifier deck.
+
 5 Comparator and input switch
 -----------------------------
 
