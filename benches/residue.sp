@@ -161,13 +161,9 @@ xcomp2  top2p top2n low cmp2p cmp2n vdd 0 comparator
 save v(top1p) v(top1n) v(top2p) v(top2n) v(resp) v(resn) i(vvdda) v(vdda)
 
 * Source edges are breakpoints, so the step is fine where the phases switch.
-* Between them the 50 ns cap holds the settling error read after 1 us,
-* which steps of up to 500 ns halved. The truncation limit is loosened to
-* pay for the cap. settle_lsb read 0.0301 and gain_error_pct 0.239 against
-* 0.0329 and 0.230 with trtol=1, reltol=1e-5 and a 20 ns cap, where the
-* 500 ns cap read 0.0151 and 0.256, in 28 % fewer iterations (tt, 27 C,
-* extracted core, doc/failures.rst 4.12).
-option trtol=40
+* Between them the truncation error sets it, up to the 50 ns cap. Steps of
+* up to 500 ns read settle_lsb at half its value, and a looser truncation
+* limit moved it at ff and -40 C (doc/failures.rst 4.12).
 tran 100n 52.6u 0 50n
 
 let v2 = v(top2p) - v(top2n)
