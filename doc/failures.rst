@@ -260,32 +260,33 @@ scratch deck that is not kept.
    The residue bench let the truncation error set its step up to 500 ns
    between source edges. The output read 1 us into the amplification then
    carried an integration error as large as the settling error it stands
-   for, while the output read after 10 us agreed within 10 uV. Gear
-   integration (0.051) and device bypass (0.071) moved ``settle_lsb`` as
-   well, in the other direction. The bench now caps the step at 50 ns and
-   loosens trtol from 7 to 40 to pay for the cap, in 28 % fewer Newton
-   iterations than before. The following table compares the three settings
-   on the same deck and netlist (residue, tt, extracted core; 27 C from
-   ngspice on the run folder's deck, -40 and 85 C with ``signoff sim``,
-   and the tight runs with ngspice on those decks).
+   for, while the output read after 10 us agreed within 10 uV. At tt
+   ``settle_lsb`` read half the value of a run with trtol 1, reltol 1e-5
+   and a 20 ns cap, and at 85 C 0.40 of it. Gear integration (0.051) and
+   device bypass (0.071) moved it as well at tt and 27 C. The bench now caps
+   the step at 50 ns, which costs about 7 % more Newton iterations. A looser
+   truncation limit to pay for the cap (trtol 20 or 40) agreed at tt but
+   read 0.0018 and 0.0058 against 0.0209 at ff and -40 C, and
+   ``gain_error_pct`` 0.670 against 0.606 with trtol 40, so the default
+   trtol of 7 is kept. The following table gives the reads on the same
+   decks and netlist (residue, extracted core; before and now with
+   ``signoff sim``, except ff before, and the tight runs, which are ngspice
+   on the run folder's deck with the step settings changed).
 
-   ====================================  =====  ==========  ==============
-   Step settings                         Temp   settle_lsb  gain_error_pct
-   ====================================  =====  ==========  ==============
-   500 ns cap, trtol 7 (before)          27 C   0.0151      0.256
-   50 ns cap, trtol 40 (now)             27 C   0.0301      0.239
-   20 ns cap, trtol 1, reltol 1e-5       27 C   0.0329      0.230
-   500 ns cap, trtol 7 (before)          85 C   0.0227      0.194
-   50 ns cap, trtol 40 (now)             85 C   0.0539      0.134
-   20 ns cap, trtol 1, reltol 1e-5       85 C   0.0563      0.144
-   500 ns cap, trtol 7 (before)          -40 C  0.0185      0.242
-   50 ns cap, trtol 40 (now)             -40 C  0.0226      0.237
-   20 ns cap, trtol 1, reltol 1e-5       -40 C  0.0272      0.233
-   ====================================  =====  ==========  ==============
+   ===========  ==================  ==================  ==================
+   Corner       500 ns cap          50 ns cap (now)     20 ns cap, trtol 1,
+                (before)                                reltol 1e-5
+   ===========  ==================  ==================  ==================
+   tt, 27 C     0.0151, 0.256 %     0.0317, 0.231 %     0.0329, 0.230 %
+   tt, -40 C    0.0185, 0.242 %     0.0225, 0.235 %     0.0272, 0.233 %
+   tt, 85 C     0.0227, 0.194 %     0.0529, 0.147 %     0.0563, 0.144 %
+   ff, -40 C    0.0220, 0.610 %     0.0245, 0.607 %     0.0209, 0.606 %
+   ff, 85 C     0.0215, 0.359 %     0.0339, 0.341 %     0.0350, 0.335 %
+   ===========  ==================  ==================  ==================
 
-   With trtol 7 a 100 ns cap read 0.0277 and 0.237 at 27 C, and a 50 ns
-   cap 0.0317 and 0.231, so the cap, not the truncation limit, sets the
-   read.
+   Each cell gives ``settle_lsb`` (LSB2) and ``gain_error_pct``. With trtol
+   7 a 100 ns cap read 0.0277 and 0.237 % at tt and 27 C, so the cap, not
+   the truncation limit, sets the read there.
 
 4.13 Amplification .op fell back to time zero
    When the amplifier noise and the Cf reset charge moved into one deck
