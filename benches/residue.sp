@@ -161,8 +161,10 @@ xcomp2  top2p top2n low cmp2p cmp2n vdd 0 comparator
 save v(top1p) v(top1n) v(top2p) v(top2n) v(resp) v(resn) i(vvdda) v(vdda)
 
 * Source edges are breakpoints, so the step is fine where the phases switch.
-* Between them the truncation error sets it, up to the 500 ns cap.
-tran 100n 52.6u 0 500n
+* Between them the truncation error sets it, up to the 50 ns cap. Steps of
+* up to 500 ns read settle_lsb at half its value, and a looser truncation
+* limit moved it at ff and -40 C (doc/failures.rst 4.12).
+tran 100n 52.6u 0 50n
 
 let v2 = v(top2p) - v(top2n)
 let v1 = v(top1p) - v(top1n)

@@ -272,6 +272,51 @@ scratch deck that is not kept.
    61.9 dB for its current half (``signoff sim signoff/fretta.toml ota_loop
    --corner tt``, 85 C, extracted core), and 49.3 dB with ``--schematic``.
 
+4.12 Residue settling read low with 500 ns steps
+   The residue bench let the truncation error set its step up to 500 ns
+   between source edges. The output read 1 us into the amplification then
+   carried an integration error as large as the settling error it stands
+   for, while the output read after 10 us agreed within 10 uV. At tt
+   ``settle_lsb`` read half the value of a run with trtol 1, reltol 1e-5
+   and a 20 ns cap, and at 85 C 0.40 of it. Gear integration (0.051) and
+   device bypass (0.071) moved it as well at tt and 27 C. The bench now caps
+   the step at 50 ns, which costs about 7 % more Newton iterations. A looser
+   truncation limit to pay for the cap (trtol 20 or 40) agreed at tt but
+   read 0.0018 and 0.0058 against 0.0209 at ff and -40 C, and
+   ``gain_error_pct`` 0.670 against 0.606 with trtol 40, so the default
+   trtol of 7 is kept. The following table gives the reads on the same
+   decks and netlist (residue, extracted core; before and now with
+   ``signoff sim``, except ff before, and the tight runs, which are ngspice
+   on the run folder's deck with the step settings changed).
+
+   ===========  ==================  ==================  ==================
+   Corner       500 ns cap          50 ns cap (now)     20 ns cap, trtol 1,
+                (before)                                reltol 1e-5
+   ===========  ==================  ==================  ==================
+   tt, 27 C     0.0151, 0.256 %     0.0317, 0.231 %     0.0329, 0.230 %
+   tt, -40 C    0.0185, 0.242 %     0.0225, 0.235 %     0.0272, 0.233 %
+   tt, 85 C     0.0227, 0.194 %     0.0529, 0.147 %     0.0563, 0.144 %
+   ff, -40 C    0.0220, 0.610 %     0.0245, 0.607 %     0.0209, 0.606 %
+   ff, 85 C     0.0215, 0.359 %     0.0339, 0.341 %     0.0350, 0.335 %
+   ===========  ==================  ==================  ==================
+
+   Each cell gives ``settle_lsb`` (LSB2) and ``gain_error_pct``. With trtol
+   7 a 100 ns cap read 0.0277 and 0.237 % at tt and 27 C, so the cap, not
+   the truncation limit, sets the read there.
+
+4.13 Amplification .op fell back to time zero
+   When the amplifier noise and the Cf reset charge moved into one deck
+   (``benches/noise_amp.sp``), the amplification .op ran on the reset copy
+   of the netlist with the 1 mohm resistors joining each reset switch to its
+   summing node. The .op failed without a message and ngspice fell back to
+   the sources' values at time zero, so rst read 1.8 V, sample 0 V and the
+   output common mode 0.989 V, and ``ota_gain`` read 1.5e-11 (noise, tt,
+   85 C, extracted core). The joins now stay blocked by 1 F for every .op,
+   .ac and .noise, and fretta/noise.py fails the run when the amplification
+   .op leaves the summing node or the output common mode more than 50 mV
+   from the transient. ``ota_out_uv`` then read 547.943 uV and ``ota_gain``
+   8.33556, against 547.939 uV and 8.33551 from the separate amplifier deck.
+
 5 Comparator and input switch
 -----------------------------
 
