@@ -54,8 +54,9 @@ The following table lists the blocks. Each is one SPICE subcircuit in
        unit on its own control line, Cu1 = 31 fF MIM
      - schematic
    * - residue_amp
-     - S1, Cf = 8 Cu1 with its reset, two-stage Miller OTA with NMOS input,
-       switched-capacitor CMFB, power-on precharge
+     - S1, Cf = 8 Cu1 with its reset, two-stage Miller OTA with a
+       standard-threshold NMOS input pair, switched-capacitor CMFB, power-on
+       precharge
      - extracted layout
    * - residue_phases
      - Receivers of the amplifier's phases, Cf-reset gating, precharge drive,
@@ -341,7 +342,9 @@ common-centroid array ringed by dummies, the input pair is common-centroid
 in one block of 8 um fingers, the loads and the output stage are
 interleaved with dummies, and the mirror units sit in one row. The Cf units
 contact their top plates over a fifth of their width to keep the fringe
-capacitance of each unit small, and the two sides' tracks are kept apart. The inner nets that benches probe (sump, sumn, ctrl, v1p, v1n) are
+capacitance of each unit small, and the two halves' tracks mirror each
+other, so that each output lies between the tail and a vss track at the
+same spacing. The inner nets that benches probe (sump, sumn, ctrl, v1p, v1n) are
 labelled on metal in the top cell. The picture below is made from the GDS
 by ``make picture``.
 
@@ -376,6 +379,10 @@ datasheet.
 - rst_n is released asynchronously to clk, and the logic has no reset
   synchroniser. The SDC treats rst_n as asynchronous, so no recovery or
   removal check is made, and a release near a clock edge is not covered.
+- The common-mode loop gain of ``ota_loop`` lies close to the negative
+  real axis between about 100 Hz and 10 kHz in every phase, which is not
+  explained. The common-mode margin is read at the loop's crossing near
+  1 MHz, far above that band.
 - The static capacitor mismatch of the SNDR budget needs a full-code
   linearity record, which is later work.
 - Noise is an estimate from .noise and sampled charge, because ngspice has

@@ -1,13 +1,15 @@
 .. ----------------------------------------------------------------------------
 .. datasheet_figures.rst : generated datasheet figures, do not edit
 .. ----------------------------------------------------------------------------
-.. Written by fretta/datasheet.py (make datasheet) from /work/ci9/build/signoff/fretta
-.. and the plots beside it. Edit the script, never this file.
+.. Written by fretta/datasheet.py (make datasheet) from build/signoff/fretta
+.. and build/signoff/residue_amp, both at commit f7391d0ea88339b9b2e7c08bba0227cab21a6088
+.. with residue_amp.gds 49336d99360ef68c, and the plots beside
+.. them. Edit the script, never this file.
 
 .. begin run
 
-The run's verdict is OPEN, and it is not a release.
-The following table gives each check of the run as its report (``/work/ci9/build/signoff/fretta/report.json``) holds it.
+The run's verdict is PASS, and it is not a release.
+The following table gives each check of the run as its report (``build/signoff/fretta/report.json``) holds it.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +22,8 @@ The following table gives each check of the run as its report (``/work/ci9/build
      - pass
      - files: pass; limits: pass
    * - spec
-     - open
-     - levels\_tt: pass; levels: pass; levels\_mismatch: pass; startup: pass; power: pass; ota\_gain: pass; ota\_pm: pass; cm\_pm: pass; settling: pass; noise: pass; sndr: pass; agreement: pass; logic\_bench: pass; logic\_setup: pass; logic\_hold: pass; logic\_route: pass; interstage\_gain: pass; fullscale: pass; switch\_stress: pass; comparator\_offset: pass; amplifier\_offset: fail
+     - pass
+     - levels\_tt: pass; levels: pass; levels\_mismatch: pass; startup: pass; power: pass; ota\_gain: pass; ota\_pm: pass; cm\_pm: pass; settling: pass; noise: pass; sndr: pass; agreement: pass; logic\_bench: pass; logic\_setup: pass; logic\_hold: pass; logic\_route: pass; interstage\_gain: pass; fullscale: pass; switch\_stress: pass; comparator\_offset: pass; amplifier\_offset: pass
    * - faults
      - pass
      - fault\_circuit: pass; fault\_logic: pass; fault\_model\_figure: pass
@@ -34,8 +36,9 @@ The run notes the following about what it left out or estimated:
 - spec: bootstrap\_switch, sar\_dac1, residue\_phases, comparator, sar\_dac2: simulated from the SPICE netlist, with no layout extracted.
 - spec: power: the specification sets the power limit at the typical corner.
 - spec: sar\_dac1, comparator, residue\_phases, sar\_dac2: simulated from the SPICE netlist, with no layout extracted.
+- spec: sar\_dac1, residue\_phases, comparator, sar\_dac2: simulated from the SPICE netlist, with no layout extracted.
 - spec: bootstrap\_switch, sar\_dac1, comparator, residue\_phases, sar\_dac2: simulated from the SPICE netlist, with no layout extracted.
-- spec: stretch row sndr\_stretch, missed on the schematic: 68.23 dB (at least 70) at ff; 3 values from 68.23 to 70.53, 2 outside.
+- spec: stretch row sndr\_stretch, missed on the schematic: 68 dB (at least 70) at ff; 3 values from 68 to 70.45, 2 outside.
 - spec: logic\_bench: logic simulation has no process corner, so it is run once.
 - spec: logic\_setup: the flow times its own slow and fast Liberty corners in one run.
 - spec: logic\_hold: the flow times its own slow and fast Liberty corners in one run.
@@ -43,7 +46,7 @@ The run notes the following about what it left out or estimated:
 - spec: bootstrap\_switch, sar\_dac1, comparator: simulated from the SPICE netlist, with no layout extracted.
 - spec: not run, as no row uses them: stage1\_hold, comparator.
 - spec: commands that simulate no corner: logic (the logic runs in Icarus around the model with ideal parameters, where no process, supply or temperature corner applies), flow (the flow times the logic at its own slow and fast Liberty corners in one run, and routing has no process corner).
-- spec: the project's own commands, whose figures are taken as printed: levels, noise, model, logic, flow, switch\_stress.
+- spec: the project's own commands, whose figures are taken as printed: levels, ota\_loop, noise, model, logic, flow, switch\_stress.
 
 .. end run
 
@@ -71,7 +74,7 @@ the row, and pending marks a row on the project's list of open items.
      - Bench
    * - Eight levels, largest error from the endpoint line
      - at most 2 LSB
-     - 0.54
+     - 0.64
      - 0.57
      - 0.99
      - met
@@ -87,9 +90,9 @@ the row, and pending marks a row on the project's list of open items.
      - levels
    * - Power while converting
      - at most 90 uW
-     - 35.9
-     - (33.9)
-     - (40.5)
+     - 35.8
+     - (33.8)
+     - (40.3)
      - met
      - schematic, residue_amp extracted
      - levels
@@ -103,17 +106,17 @@ the row, and pending marks a row on the project's list of open items.
      - levels
    * - Inter-stage gain error seen by stage 2 (project row)
      - at most 1 %
-     - 0.26
-     - 0.12
-     - 0.36
+     - 0.32
+     - 0.23
+     - 0.69
      - met
      - schematic, residue_amp extracted
      - residue
    * - Input-referred noise at 85 C, estimate from .noise
      - at most 200 uV
-     - 111.2
-     - 103.2
-     - 119.3
+     - 136.5
+     - 119.9
+     - 153.5
      - met
      - schematic, residue_amp extracted
      - noise
@@ -127,49 +130,49 @@ the row, and pending marks a row on the project's list of open items.
      - switch_stress
    * - Residue amplifier DC gain
      - at least 60 dB
-     - 72.3
-     - 73.5
-     - 67.9
+     - 77.6
+     - 77.7
+     - 75.7
      - met
      - schematic, residue_amp extracted
      - ota_ac
    * - Phase margin, worse of amplification and reset
      - at least 60 deg
-     - 68.1
-     - 65.7
-     - 63.5
+     - 68.3
+     - 65.4
+     - 63.1
      - met
      - schematic, residue_amp extracted
      - ota_loop
    * - Common-mode phase margin, worse of amplification and reset
      - at least 60 deg
-     - 73.4
-     - 74.9
-     - 72.8
+     - 70.1
+     - 71.9
+     - 68.2
      - met
      - schematic, residue_amp extracted
      - ota_loop
    * - Residue settling error at the end of the 1 us phase
      - at most 0.25 LSB2
-     - 0.023
-     - 0.119
-     - 0.022
+     - 0.075
+     - 0.214
+     - 0.027
      - met
      - schematic, residue_amp extracted
      - residue
    * - SNDR, -1 dBFS tone near Nyquist (model)
      - at least 66 dB
-     - 69.8
+     - 69.6
      - 70.5
-     - 68.2
+     - 68.0
      - met
      - model
      - model
    * - SNDR stretch goal, gates nothing (model)
      - at least 70 dB
-     - 69.8
+     - 69.6
      - 70.5
-     - 68.2
+     - 68.0
      - stretch, gates nothing
      - model
      - model
@@ -210,64 +213,64 @@ the amplification phase.
      - Current (uA)
    * - ``ff_temp_-40``
      - extracted
-     - 74.3
-     - 85.3
-     - 64.9
-     - 73.9
-     - 78.8
+     - 79.0
+     - 84.0
+     - 64.6
+     - 69.9
+     - 73.1
      - 1.46
-     - 0.022
+     - 0.009
      - 19.0
    * - ``ff_temp_85``
      - extracted
-     - 67.9
-     - 84.3
-     - 63.5
-     - 72.8
-     - 77.1
-     - 1.11
-     - 0.021
-     - 19.2
+     - 75.7
+     - 83.0
+     - 63.1
+     - 68.2
+     - 71.5
+     - 1.06
+     - 0.027
+     - 19.1
    * - ``ss_temp_-40``
      - extracted
-     - 73.6
-     - 96.9
-     - 65.7
-     - 78.0
-     - 84.7
-     - 1.21
-     - 0.057
-     - 19.0
+     - 78.2
+     - 95.7
+     - 65.4
+     - 74.5
+     - 79.6
+     - 1.23
+     - 0.067
+     - 18.9
    * - ``ss_temp_85``
      - extracted
-     - 73.5
-     - 89.4
-     - 75.0
-     - 74.9
-     - 81.9
-     - 0.95
-     - 0.119
+     - 77.7
+     - 88.3
+     - 77.6
+     - 71.9
+     - 77.7
+     - 0.88
+     - 0.214
      - 19.0
    * - ``tt_temp_-40``
      - extracted
-     - 74.1
-     - 88.3
-     - 68.1
-     - 75.9
-     - 82.0
-     - 1.32
-     - 0.018
-     - 19.0
+     - 78.7
+     - 87.1
+     - 68.3
+     - 72.2
+     - 76.6
+     - 1.33
+     - 0.013
+     - 18.9
    * - ``tt_temp_85``
      - extracted
+     - 77.6
+     - 85.0
      - 72.3
-     - 85.9
-     - 71.3
-     - 73.4
-     - 79.4
-     - 1.04
-     - 0.023
-     - 19.1
+     - 70.1
+     - 74.8
+     - 0.96
+     - 0.075
+     - 19.0
 
 .. end amplifier
 
@@ -291,17 +294,17 @@ and the sample range is that of the figures the samples printed.
      - Netlist
    * - Stage-1 comparator offset, 3 sigma (project row)
      - -4.5 to 4.5 mV
-     - -2.96 / +2.31
+     - -2.93 / +2.29
      - 30
      - -1.68 to 1.52
      - met
      - schematic, residue_amp extracted
    * - Amplifier offset at the stage-2 input, 3 sigma (project row)
      - -3.75 to 3.75 mV
-     - -5.27 / +4.59
+     - -2.86 / +2.46
      - 30
-     - -4.55 to 1.90
-     - missed, pending
+     - -2.28 to 1.17
+     - met
      - schematic, residue_amp extracted
 
 The following table gives the eight levels under mismatch at tt, each
@@ -315,15 +318,15 @@ met, levels bench, schematic, residue_amp extracted).
    * - Run folder
      - Largest error (LSB)
    * - ``tt_sample_1``
-     - 0.64
-   * - ``tt_sample_2``
-     - 0.88
-   * - ``tt_sample_3``
      - 0.61
+   * - ``tt_sample_2``
+     - 0.54
+   * - ``tt_sample_3``
+     - 0.84
    * - ``tt_sample_4``
-     - 0.88
+     - 0.54
    * - ``tt_sample_5``
-     - 0.64
+     - 0.92
 
 .. end mismatch
 
@@ -344,21 +347,21 @@ are printed by the model bench without a row of their own.
      - Bench, run folder
    * - SNDR (dB)
      - model
-     - 69.8
+     - 69.6
      - 70.5
-     - 68.2
+     - 68.0
      - model, ``spec/model/CORNER``
    * - SFDR (dB)
      - model
-     - 75.5
-     - 77.9
-     - 71.8
+     - 75.3
+     - 77.5
+     - 71.6
      - model, ``spec/model/CORNER``
    * - ENOB (bit)
      - model
-     - 11.31
-     - 11.42
-     - 11.04
+     - 11.28
+     - 11.41
+     - 11.00
      - model, ``spec/model/CORNER``
    * - Largest code difference from the transistors (LSB)
      - model against transistors
@@ -379,17 +382,17 @@ are printed by the model bench without a row of their own.
 .. figure:: datasheet_loop_gain.png
    :width: 80 %
 
-   Loop gain of the residue amplifier in its three phases, differential (solid) and common mode (dashed), at tt and the temperature of its least phase margin. The dashed red line is the phase for 60 degrees of margin. ota_loop bench, ``/work/ci9/build/signoff/fretta/spec/ota_loop/tt_temp_-40``, extracted residue_amp.
+   Loop gain of the residue amplifier in its three phases, differential (solid) and common mode (dashed), at tt and the temperature of its least phase margin. Each loop is cut at the gates that start its forward path (the input pair, and the CMFB device), so Cf, the sense capacitors and every wiring capacitance around them stay in the loop, and the voltage and current injections of Tian's method are combined. At 1 kHz the differential loop in amplification reads 54.2 dB, its voltage half 57.8 dB and its current half 63.3 dB (dotted and dash-dotted). The phase is drawn so that it reads the margin less 180 degrees where the gain falls through 0 dB, and the dashed red line is the phase for 60 degrees of margin. ota_loop bench, ``build/signoff/fretta/spec/ota_loop/tt_temp_-40``, extracted residue_amp.
 
 .. figure:: datasheet_settling.png
    :width: 80 %
 
-   Stage-2 top plate during the 1 us amplification and after S2 opens (dotted line), and its distance from the value that stage 2 holds after 10 us of amplification, with the specification's 0.25 LSB2. Until S2 opens the distance also holds the charge that S2 injects as it opens, which both held values share. The dots are the judged settling figures, read 0.45 us after S2 opens. residue bench at tt, ``/work/ci9/build/signoff/fretta/spec/residue/tt``, extracted residue_amp.
+   Stage-2 top plate during the 1 us amplification and after S2 opens (dotted line), and its distance from the 10 us amplification of the same sample at the same time before and after its own S2 opening, so that both sides of the comparison hold S2's charge step or neither does. The dashed red line is the specification's 0.25 LSB2, and the dots are the judged settling figures, read 0.45 us after S2 opens. residue bench at tt and 85 C, ``build/signoff/fretta/spec/residue/tt_temp_85``, extracted residue_amp.
 
 .. figure:: datasheet_spectrum.png
    :width: 80 %
 
-   Output spectrum of the real-number model at tt, -1 dBFS tone near 25 kHz, 4096 conversions (model bench, ``/work/ci9/build/signoff/fretta/spec/model/tt``).
+   Output spectrum of the real-number model at tt, -1 dBFS tone near 25 kHz, 4096 conversions (model bench, ``build/signoff/fretta/spec/model/tt``).
 
 .. end plots
 
@@ -415,9 +418,9 @@ residue_amp.
      - 81.5
    * - Residue amplifier, divided by G
      - 100
-     - 65.7
-     - 60.9
-     - 69.9
+     - 74.5
+     - 69.2
+     - 79.6
    * - Stage-2 sampling, divided by G
      - 18
      - 13.3
@@ -425,19 +428,24 @@ residue_amp.
      - 14.3
    * - Stage-2 comparator, divided by G
      - 50
-     - 46.7
+     - 46.6
      - 42.8
-     - 50.0
+     - 49.8
    * - Bootstrapped switch and references
      - 40
      - not in the estimate
      - not in the estimate
      - not in the estimate
+   * - Cf reset, charge left on the summing nodes
+     - not in the plan
+     - 70.9
+     - 51.4
+     - 88.8
    * - Total
      - 139
-     - 111.2
-     - 103.2
-     - 119.3
+     - 136.5
+     - 119.9
+     - 153.5
 
 The following table gives the errors of a stage-1 decision in mV at the
 stage-1 input, which the redundancy corrects up to half a stage-1 LSB
@@ -453,10 +461,10 @@ stage-1 input, which the redundancy corrects up to half a stage-1 LSB
      - Measured
    * - Stage-1 comparator offset, 3 sigma
      - 6
-     - 2.96 (comparator_offset)
+     - 2.93 (comparator_offset)
    * - Residue amplifier offset, 3 sigma
      - 5
-     - 5.27 (amplifier_offset)
+     - 2.86 (amplifier_offset)
    * - Comparator and sampling noise, 4 sigma
      - 4
      - not measured
@@ -483,10 +491,10 @@ mismatch needs a full-code linearity record, which is later work.
      - by the LSB
    * - Noise
      - 139
-     - 119.3 (noise, worst corner)
+     - 153.5 (noise, worst corner)
    * - Inter-stage gain error of 1 %
      - 90
-     - 0.36 % (residue, worst corner)
+     - 0.69 % (residue, worst corner)
    * - Capacitor mismatch, static
      - 100
      - not measured
@@ -495,7 +503,7 @@ mismatch needs a full-code linearity record, which is later work.
      - not yet measured (model)
    * - Total, SNDR 68.1 dB
      - 248
-     - SNDR 68.2 dB (model, worst corner)
+     - SNDR 68.0 dB (model, worst corner)
 
 The following table gives the power budget at tt in uW against the levels
 bench, extracted residue_amp, and the flow's estimate for the logic. The
@@ -511,7 +519,7 @@ plan counted the phase receivers with the amplifier.
      - Bench, run folder
    * - Residue amplifier with CMFB
      - 40
-     - 32.84
+     - 32.75
      - levels, ``spec/levels/tt``
    * - Bias current
      - 4
@@ -519,19 +527,19 @@ plan counted the phase receivers with the amplifier.
      - levels, ``spec/levels/tt``
    * - Two comparators
      - 2
-     - 0.49
+     - 0.63
      - levels, ``spec/levels/tt``
    * - DAC drivers and reference charge
      - 2
-     - 0.19
+     - 0.15
      - levels, ``spec/levels/tt``
    * - Bootstrapped switches
      - 1
-     - 0.01
+     - -0.01
      - levels, ``spec/levels/tt``
    * - Phase receivers (residue_phases)
      -  
-     - 0.52
+     - 0.48
      - levels, ``spec/levels/tt``
    * - Logic at 1 MHz
      - 5
@@ -539,7 +547,7 @@ plan counted the phase receivers with the amplifier.
      - flow, routed netlist
    * - Total
      - 54
-     - 41.85
+     - 41.80
      - levels and flow
 
 .. end budgets
@@ -560,31 +568,31 @@ gives shows a negative figure. The specification's limit binds at tt only.
      - ss
      - ff
    * - bootstrap_switch (vdd_switch)
-     - 0.01
-     - 0.04
-     - 0.40
+     - -0.01
+     - 0.03
+     - 0.43
    * - sar_dac1 (vdd_dac1)
      - 0.02
-     - 0.00
+     - 0.02
      - 0.68
    * - comparators (vdd_comp)
-     - 0.49
-     - 0.49
-     - 0.95
+     - 0.63
+     - 0.51
+     - 0.89
    * - residue_phases (vdd_phases)
-     - 0.52
-     - 0.40
-     - 1.10
+     - 0.48
+     - 0.41
+     - 1.11
    * - residue_amp (vdd_amp)
-     - 32.84
-     - 31.02
-     - 34.71
+     - 32.75
+     - 30.92
+     - 34.54
    * - sar_dac2 (vdd_dac2)
-     - 0.01
-     - 0.01
-     - 0.56
+     - -0.03
+     - -0.01
+     - 0.59
    * - vrefp
-     - 0.21
+     - 0.22
      - 0.24
      - 0.19
    * - vrefn
@@ -592,17 +600,17 @@ gives shows a negative figure. The specification's limit binds at tt only.
      - -0.06
      - -0.04
    * - vcm
+     - 0.00
      - -0.00
-     - -0.00
-     - -0.01
+     - 0.02
    * - ibias
      - 1.82
      - 1.73
      - 1.91
    * - Total
-     - 35.88
-     - 33.86
-     - 40.46
+     - 35.83
+     - 33.79
+     - 40.32
    * - Logic, flow estimate
      - 5.97
      -  
@@ -655,7 +663,7 @@ corner of its own in these benches, so each is run once.
 .. begin layout
 
 The following table gives the checks of the drawn core's own run
-(``/work/ci9/build/signoff/residue_amp``, verdict PASS).
+(``build/signoff/residue_amp``, verdict PASS).
 
 .. list-table::
    :header-rows: 1
@@ -684,11 +692,11 @@ The following table gives the checks of the drawn core's own run
    * - pex
      - residue_amp
      - pass
-     - 719.1 fF and 0 resistors of wiring in build/signoff/residue\_amp/netlists/residue\_amp.spice
+     - 735.1 fF and 0 resistors of wiring in build/signoff/residue\_amp/netlists/residue\_amp.spice
    * - spec
      - ota_gain
      - pass
-     - 67.8942 dB (at least 60) at ff temp=85; 6 values from 67.894 to 74.257
+     - 75.748 dB (at least 60) at ff temp=85; 6 values from 75.748 to 78.972
    * - spec
      - corners
      - pass
@@ -706,9 +714,9 @@ The run notes the following about what it left out or estimated:
 - spec: decks with kit devices that are in no layout: ota\_ac (6).
 - spec: mismatch was not simulated.
 
-Area of the drawn core: 15564 um2.
+Area of the drawn core: 15671 um2.
 
-Extracted wiring capacitance: 719 fF.
+Extracted wiring capacitance: 735 fF.
 
 The following table gives the open-loop DC gain of the extracted core
 alone at each corner and temperature (ota_ac bench of that run).
@@ -721,22 +729,22 @@ alone at each corner and temperature (ota_ac bench of that run).
      - DC gain (dB)
      - Netlist
    * - ``tt_temp_-40``
-     - 74.1
+     - 78.7
      - extracted
    * - ``tt_temp_85``
-     - 72.3
+     - 77.6
      - extracted
    * - ``ss_temp_-40``
-     - 73.6
+     - 78.2
      - extracted
    * - ``ss_temp_85``
-     - 73.5
+     - 77.7
      - extracted
    * - ``ff_temp_-40``
-     - 74.3
+     - 79.0
      - extracted
    * - ``ff_temp_85``
-     - 67.9
+     - 75.7
      - extracted
 
 .. end layout
@@ -752,9 +760,13 @@ The following table lists the project's open items (``signoff/pending``).
    * - Item
      - Reason
    * - ``levels_cpu``
-     - a levels run takes 4.2 (tt), 6.4 (ss) and 5.6 (ff) CPU minutes for the converter against the 5-minute aim, and 6.7 at tt with the model's parameter decks that follow it (signoff sim, extracted core); three recorded attempts at the deck (truncation tolerance 7, then with KLU, then tolerance 30, which moved codes) in doc/failures.rst
-   * - ``fretta:spec:amplifier_offset``
-     - 3 sigma -5.27/+4.59 mV against +-3.75 mV with the 32/1.9 pair and 3/6 loads (mismatch, 30 samples, tt, extracted core); the same seeds read -3.63/+3.82 mV before the stage-1 comparator was resized, which moved the amplifier's draws; three recorded attempts with larger pairs left the reset-phase margin at 35 to 57 degrees
+     - the eight levels runs of CI took 37.2 CPU minutes together on a 2.0 GHz Xeon (Intel Xeon Processor @ 2.00GHz, 8 runs side by side as in CI, signoff sim of the CI commit f7391d0, extracted core), 65.4 on the slow host at the levels ratio of 1.76, against a share of 50; a run was cut by about a third with codes unchanged at tt and ff; three recorded attempts at the deck (bypass, which moved L3 at ff; bypass with chgtol 3e-14, which moved two codes of a mismatch sample; bypass with chgtol 2e-14, kept) and a fourth (reltol 2e-4, 10 to 16 % less, power moved 0.26 uW) in the failure notes, sections 6.5 and 6.6
+   * - ``amplifier_benches_cpu``
+     - residue, ota\_ac and ota\_loop (6 runs each) took 13.9 CPU minutes together on the same host and commit, 24.5 on the slow host against a share of 21; the ota\_ac and ota\_loop pre-transients were cut from a 2 ns to a 50 ns step cap with unchanged figures, inter-stage gain moved to the temperature ends to save three residue runs, and the residue bench keeps its 50 ns cap because a 500 ns cap read the settling error at half its converged value (failure notes, section 4.12)
+   * - ``mismatch_cpu``
+     - the 30 mismatch samples took 10.1 CPU minutes together on the same host and commit (20 CPU s a sample side by side, 14 s alone), 17.9 on the slow host against a share of 15; the bench was not changed in this round
+   * - ``flow_cpu``
+     - the flow took 6.4 CPU minutes on the same host (369 s user and 15 s system, flow/run.py alone, CI commit f7391d0), 11.3 on the slow host against a share of 10; the stock flow was not changed in this round
 
 Every row that failed in this run is on that list.
 

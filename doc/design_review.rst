@@ -12,7 +12,10 @@ Findings R1 to R10 come from the review of the plan against the
 specification before any circuit was designed, worked by hand. R11 and R12
 come from a second reading of the plan, and both held for it. R13 to R24
 come from the review of the first transistor circuit and of the changed
-plan. The table gives each finding with its failing case, severity, the fix that was taken
+plan. R25 to R31 come from the review of the whole converter, and R34 from
+the review of the plan for the steps beyond the specification. Rows for
+R28 to R30, R32, R33 and R35 to R38 are added with the work that answers
+them. The table gives each finding with its failing case, severity, the fix that was taken
 into the design, and the run or test that now covers it. Parts of a cover
 that are not built yet stay open in ``signoff/pending``.
 
@@ -248,3 +251,77 @@ that are not built yet stay open in ``signoff/pending``.
      - sump, sumn, ctrl, v1p and v1n are labelled on metal in the top cell
        of ``residue_amp``.
      - ``layout_cf_swap`` fault, caught by ``lvs``.
+   * - R25
+     - On the slow host, with two other simulations running, the levels runs
+       passed the bench's 16-minute limit, seven locked rows gave no value
+       and ``signoff run`` ended in ERROR. fretta/spicerun.py kept a second
+       limit of its own.
+     - serious
+     - The levels deck runs with device bypass and a charge tolerance of
+       2e-14, whose codes match a tighter reference run at tt and ff, which
+       cuts a run by about a third, and the noiseless model skips its noise
+       decks. Every bench's time-out is at least three times its CPU time
+       on the slow host (levels and flow 36 minutes, residue 8, model 10,
+       the rest 30), and fretta/spicerun.py keeps no limit of its own. The
+       levels runs still stand above their share of CI, listed in
+       ``signoff/pending``.
+     - CPU table of the README with its host, and the ``minutes`` of each
+       bench in ``signoff/*.toml``; ``tests/test_spicerun.py``.
+   * - R26
+     - ota_loop applied Tian's probe as a Norton equivalent across Cf alone,
+       while the extracted core holds about 10 fF of wiring between each
+       summing node and its output. The amplification loop gain read a flat
+       29.5 dB where about 50 dB is real, and the common-mode margin about
+       6 degrees high.
+     - moderate
+     - ota_loop is a command bench that copies the netlist under test with
+       the gates of the input pair and of the CMFB device on ports of their
+       own, and closes each loop there through series probes, so that every
+       element of the return path stays in the loop. It prints the voltage
+       and current halves beside the loop gain: 49.7, 52.1 and 61.9 dB at
+       1 kHz (tt, 85 C, extracted core, first amplifier).
+     - Rows ``ota_pm`` and ``cm_pm`` at every corner and both temperatures;
+       ``tests/test_loop_gain.py``; the datasheet's loop-gain plot.
+   * - R27
+     - The amplifier offset row read 3 sigma -5.27/+4.59 mV against
+       +-3.75 mV, after three attempts that only enlarged the low-threshold
+       pair, and the extracted core's halves were wired differently.
+     - serious
+     - The input pair, the loads and their diode are standard-threshold
+       devices at the same sizes, which cuts the offset at the stage-2 input
+       to 3 sigma -2.86/+2.46 mV (mismatch, 30 samples, tt, extracted core). The two halves'
+       tracks are mirrored in the layout. With no mismatch drawn the
+       extracted core reads -0.051 mV.
+     - Row ``amplifier_offset``, and ``ota_pm`` and ``cm_pm`` on the
+       corrected loop-gain bench.
+   * - R31
+     - Smaller faults: the SDC's gate-pin multicycles were warned about as no
+       endpoint, the datasheet tied the drawn-core run to no converter run,
+       the settling plot compared values before and after S2 opened, the
+       noise estimate left out the Cf reset, and ``make sim`` also ran the
+       five mismatch samples. The model's items are answered with the model.
+     - minor
+     - The multicycles name the pin with ``-through`` (removing them left
+       -500 ns of setup slack, so they were not inert), and flow/run.py
+       fails on any SDC warning. ``make signoff`` stamps each run with its
+       commit and GDS digest, and ``make datasheet`` refuses runs whose
+       stamps differ. The settling plot compares the 1 us and 10 us runs at
+       the same time from S2 opening. The noise estimate adds the charge that
+       the Cf reset leaves on the summing nodes, from .noise. ``make sim``
+       passes ``--samples 0``.
+     - ``flow`` bench and ``tests/test_flow.py``; ``tests/test_stamp.py``
+       and ``tests/test_datasheet.py``; ``noise`` row and
+       ``tests/test_noise.py``; the Makefile.
+   * - R34
+     - Scaled to the slow host, the CI took about 229 CPU minutes against
+       150, before the planned steps add their share.
+     - serious
+     - The plan's CPU shares on the slow host. The amplifier benches'
+       pre-transients are capped at 50 ns, the noise bench shares one
+       transient, and the inter-stage gain row runs at the ends of the
+       temperature range, which takes three residue runs out of CI. The
+       whole ``.ci/run`` took 77.8 CPU minutes on a 2.0 GHz Xeon, about 137
+       on the slow host against 180. The levels runs, the amplifier benches,
+       the mismatch samples and the flow stand above their shares, listed in
+       ``signoff/pending``.
+     - CPU time of ``.ci/run`` in the README, scaled to the slow host.

@@ -153,6 +153,10 @@ scratch deck that is not kept.
    capacitor 56.7 degrees. The 32/1.9 pair with a 16.1 um Miller capacitor
    keeps 64.8 degrees at ff and 85 C, where 15.2 um left 58.6.
 
+3.9 Loads in triode at ff
+   Loads of 2/6 went into triode at ff and 85 C and left 64.2 dB of gain
+   (ota_ac, schematic). At 3/6 the gain is 67.7 dB there.
+
 3.10 Amplifier offset figure moved by another block's sizes
    The extracted core read 3 sigma -3.63/+3.82 mV (mismatch, CI run). With
    the stage-1 comparator resized (5.10) and nothing in the amplifier
@@ -161,10 +165,6 @@ scratch deck that is not kept.
    amplifier's devices therefore depend on the devices ahead of them in the
    netlist, and a 30-sample figure of this row is uncertain by at least that
    much. The row stays missed and pending.
-
-3.9 Loads in triode at ff
-   Loads of 2/6 went into triode at ff and 85 C and left 64.2 dB of gain
-   (ota_ac, schematic). At 3/6 the gain is 67.7 dB there.
 
 3.11 Offset of the low-threshold pair and loads
    The low-threshold pair (5.46 mV um of threshold matching) and loads
@@ -473,6 +473,14 @@ scratch deck that is not kept.
    a 52 us window (120 against 94 s), itl4 = 40 and a 250 ns step cap saved
    nothing there, abstol = 1e-10 saved 3 %, and a chgtol of 3e-14 on the
    model's path deck saved nothing and moved its reads by up to 0.34 mV.
+
+   A fourth setting was tried with the standard-threshold amplifier: the
+   kept options with reltol = 2e-4 in the levels deck. It took 250 and
+   244 CPU s at tt and ff against 278 and 289 s for the kept deck, run side
+   by side, with every code equal, but moved the power by 0.26 and 0.21 uW.
+   At about 56 CPU minutes on the slow host it would still miss the share,
+   so it was not adopted (levels, tt and ff, ``--samples 0``, extracted
+   core, Intel Xeon Processor at 2.00 GHz).
 
 6.6 Codes moved by the simulator's settings
    Several codes sit within the simulator's error of a decision threshold. A

@@ -184,9 +184,9 @@ corrected by the redundancy in any case.
 
 The model bench converts a -1 dBFS tone of 2039 cycles in 4096 samples
 (24.89 kHz) and takes SNDR, SFDR and ENOB from an FFT without a window. The
-following table gives its figures from ``signoff sim signoff/fretta.toml
-model --corner C``, with parameters from the extracted amplifier core and
-the schematics of the other blocks.
+following table gives its figures from the CI run (``signoff run
+signoff/fretta.toml`` on a clean clone), with parameters from the extracted
+amplifier core and the schematics of the other blocks.
 
 .. list-table::
    :header-rows: 1
@@ -199,19 +199,19 @@ the schematics of the other blocks.
      - ff
    * - sndr_db
      - at least 66 (70 stretch)
-     - 69.83
-     - 70.53
-     - 68.23
+     - 69.64
+     - 70.45
+     - 68.00
    * - sfdr_db
      -
-     - 75.48
-     - 77.88
-     - 71.82
+     - 75.35
+     - 77.52
+     - 71.59
    * - enob
      -
-     - 11.31
-     - 11.42
-     - 11.04
+     - 11.28
+     - 11.41
+     - 11.00
 
 The stretch row (70 dB) is met at ss only. The planted fault
 ``fault_model_figure`` draws the two quarter units of each Cx at the whole
@@ -234,9 +234,9 @@ start-up conversion is left out, because the model has no supply ramp, and
 mismatch samples skip the model, because no row judges agreement there.
 With the noise off, only ``model_path`` is run and the noise parameters are
 written as zero.
-The following table gives the codes of ``signoff sim signoff/fretta.toml
-levels --corner C --samples 0`` (extracted amplifier core, other blocks
-schematic), transistors first and model second.
+The following table gives the codes of the levels bench in the CI run
+(extracted amplifier core, other blocks schematic), transistors first and
+model second.
 
 .. list-table::
    :header-rows: 1
@@ -264,7 +264,7 @@ schematic), transistors first and model second.
      - 856
      - 855
    * - L3
-     - 1333
+     - 1334
      - 1333
      - 1337
      - 1337

@@ -58,6 +58,10 @@ SETTLING_OPENS_US = 1.0
 SETTLED_OPENS_US  = 10.0
 SETTLING_READ_US  = 1.45
 
+# The settling row runs at both ends of the temperature range, and 85 C
+# settles more slowly at tt
+SETTLING_PLACE = "tt_temp_85"
+
 DECIMALS = {"LSB": 2, "uW": 1, "Vpp": 3, "dB": 1, "deg": 1, "LSB2": 3, "%": 2,
             "uV": 1, "V": 3, "mV": 2, "ns": 2, "": 0}
 
@@ -1071,11 +1075,11 @@ def settling_curves(short, settled, start):
 
 
 def plot_settling(run, path, plots_from):
-    place = "tt"
+    place = SETTLING_PLACE
     files = [name.format(window=window) for window in SETTLING_WINDOWS
              for name in (SETTLING_FILE, SETTLED_FILE)]
     if not run.run_folder("residue", place).is_dir():
-        return None, "No settling plot: the run holds no residue run at tt."
+        return None, f"No settling plot: the run holds no residue run ``spec/residue/{place}``."
     folder = data_folder(run, "residue", place, files, plots_from)
     if folder is None:
         return None, (f"No settling plot: the residue run ``spec/residue/{place}`` holds "
@@ -1111,7 +1115,7 @@ def plot_settling(run, path, plots_from):
                   f"that both sides of the comparison hold S2's charge step or neither "
                   f"does. The dashed red line is the specification's 0.25 LSB2, and the "
                   f"dots are the judged settling figures, read {read_at - SETTLING_OPENS_US:g} "
-                  f"us after S2 opens. residue bench at tt, "
+                  f"us after S2 opens. residue bench at tt and 85 C, "
                   f"{source_words(run, folder, 'residue', place)}, {netlist_of(folder)} "
                   f"residue_amp.")
 

@@ -370,3 +370,11 @@ def test_loop_plot_without_the_halves_fails(tmp_path):
     (folder / "command.log").write_text("loop_amp_db = 49.54\n")
     with pytest.raises(DatasheetError, match="dm_tv_mag"):
         datasheet.plot_loop_gain(run, tmp_path / "loop.png", None)
+
+
+def test_settling_plot_needs_the_residue_run_at_tt_and_85_c(tmp_path):
+    run = small_run(tmp_path)
+    (tmp_path / "spec" / "residue" / "tt").mkdir(parents=True)
+    path, note = datasheet.plot_settling(run, tmp_path / "settling.png", None)
+    assert path is None
+    assert "spec/residue/tt_temp_85" in note

@@ -21,13 +21,13 @@ The leaf blocks are hand-written SPICE subcircuits, one a file in `spice/`. `spi
 | bootstrap_switch | Bootstrapped nfet_01v8 input switch with a 0.4 pF MIM boost capacitor, one a side. The devices driven by the boosted gate sit in an isolated p-well on the boost capacitor's bottom plate, so no terminal pair of any device exceeds 1.95 V. | schematic |
 | sar_dac1 | 64 Cu1 a side (7 unary segments of 8, binary 4 2 1, dummy) plus a half unit on its own line, Cu1 = 31 fF MIM, with the unit fringe of the drawn Cf as an estimated load | schematic |
 | residue_phases | Receivers of the amplifier's phases from the logic, the Cf-reset gating, the precharge drive and the CMFB non-overlap gates | schematic |
-| residue_amp | S1, Cf = 8 Cu1 with reset, two-stage Miller OTA with NMOS input, switched-capacitor CMFB, power-on precharge | drawn, `layout/residue_amp.tcl` |
+| residue_amp | S1, Cf = 8 Cu1 with reset, two-stage Miller OTA with a standard-threshold NMOS input pair, switched-capacitor CMFB, power-on precharge | drawn, `layout/residue_amp.tcl` |
 | comparator | NMOS-input StrongARM with NAND latch, used in both stages; stage 1 passes a larger pair and latch for its offset | schematic |
 | sar_dac2 | S2 transmission gates, 3 + 4 bit attenuation DAC with Cu2 = 31 fF (the stage-1 unit), Cx = 24 Cu2 less the top-plate parasitic, top-plate clear | schematic |
 
 `spice/sar_dac1.spice` and `spice/sar_dac2.spice` are written by the scripts in `spice/generators/`. Each block has its own supply port in `spice/fretta_analog.spice`, so that the levels bench reads the power of each.
 
-The residue amplifier is drawn by a Magic Tcl script from the kit's device generators, with the 16 Cf units in a common-centroid array ringed by dummies, the input pair common-centroid, the loads and the output stage interleaved with dummies, and the mirror units in one row. Every bench that holds it simulates its extracted netlist. The picture below is made from the GDS by `make picture` (`layout/render.py`).
+The residue amplifier is drawn by a Magic Tcl script from the kit's device generators, with the 16 Cf units in a common-centroid array ringed by dummies, the input pair common-centroid, the loads and the output stage interleaved with dummies, the mirror units in one row, and the two halves' tracks mirrored so that each output lies between the tail and a vss track at the same spacing. Every bench that holds it simulates its extracted netlist. The picture below is made from the GDS by `make picture` (`layout/render.py`).
 
 ![residue_amp layout](doc/residue_amp_layout.png)
 
@@ -47,93 +47,112 @@ The reference span is 1.1 V rather than 1 V. The stage-1 top-plate parasitics (s
 
 ## 2 Results
 
-The following table gives the figures of the converter from the CI run, that is `signoff run signoff/fretta.toml` as `make test` calls it on a clean clone, whose figures are in `build/signoff/fretta/report.json` and `build/signoff/fretta/spec/values.csv`. In every bench that holds it the residue amplifier is its extracted layout, and every other block is its schematic (transistors with junction areas and estimated wire loads). The amplifier rows give the worse of -40 and 85 C at each corner.
+The following table gives the figures of the converter from the CI run, that is `signoff run signoff/fretta.toml` as `make test` calls it on a clean clone of commit f7391d0 (SIGNOFF PASS, 21 of 21 rows and 3 of 3 planted faults), whose figures are in `build/signoff/fretta/report.json` and `build/signoff/fretta/spec/values.csv`. In every bench that holds it the residue amplifier is its extracted layout, and every other block is its schematic (transistors with junction areas and estimated wire loads). The amplifier rows and the inter-stage gain give the worse of -40 and 85 C at each corner. The phase margins come from the loop-gain bench that cuts each loop at the gates where its forward path starts, in a copy of the netlist under test, so that every parasitic of the return path stays in the loop. At tt and 85 C its amplification loop gain reads 53.1 dB at 1 kHz on the extracted core, with 56.1 dB for its voltage half and 63.2 dB for its current half, and 51.6 to 54.2 dB over the corners.
 
 | Row | Limit | tt | ss | ff | Netlist, bench |
 |---|---|---|---|---|---|
-| Eight levels, largest error from the endpoint line | at most 2 LSB | 0.54 | 0.57 | 0.99 | extracted core, levels |
-| Eight levels, 5 mismatch samples at tt | at most 2 LSB | worst 0.88 | | | extracted core, levels |
+| Eight levels, largest error from the endpoint line | at most 2 LSB | 0.64 | 0.57 | 0.99 | extracted core, levels |
+| Eight levels, 5 mismatch samples at tt | at most 2 LSB | worst 0.92 | | | extracted core, levels |
 | First conversion after the supply ramp against the second | at most 2 LSB | 1 | 1 | 1 | extracted core, levels |
-| Power while converting, logic excluded | at most 90 uW | 35.9 | (33.9) | (40.5) | extracted core, levels |
+| Power while converting, logic excluded | at most 90 uW | 35.8 | (33.8) | (40.3) | extracted core, levels |
 | Span of the endpoint line (project row) | at least 2 Vpp | 2.083 | 2.096 | 2.067 | extracted core, levels |
-| Residue amplifier DC gain | at least 60 dB | 72.3 | 73.5 | 67.9 | extracted core, ota_ac |
-| Phase margin, worse of amplification and reset | at least 60 deg | 68.1 | 65.7 | 63.5 | extracted core, ota_loop |
-| Common-mode phase margin, same conditions | at least 60 deg | 73.4 | 74.9 | 72.8 | extracted core, ota_loop |
-| Residue settling error at the end of the 1 us phase | at most 0.25 LSB2 | 0.023 | 0.119 | 0.022 | extracted core, residue |
-| Inter-stage gain error seen by stage 2 (project row) | at most 1 % | 0.26 | 0.12 | 0.36 | extracted core, residue |
-| Input-referred noise at 85 C, estimate from .noise | at most 200 uV | 111.2 | 103.2 | 119.3 | extracted core, noise |
+| Residue amplifier DC gain | at least 60 dB | 77.6 | 77.7 | 75.7 | extracted core, ota_ac |
+| Phase margin, worse of amplification and reset | at least 60 deg | 68.3 | 65.4 | 63.1 | extracted core, ota_loop |
+| Common-mode phase margin, same conditions | at least 60 deg | 70.1 | 71.9 | 68.2 | extracted core, ota_loop |
+| Residue settling error at the end of the 1 us phase | at most 0.25 LSB2 | 0.075 | 0.214 | 0.027 | extracted core, residue |
+| Inter-stage gain error seen by stage 2 (project row) | at most 1 % | 0.32 | 0.23 | 0.69 | extracted core, residue |
+| Input-referred noise at 85 C, estimate from .noise | at most 200 uV | 136.5 | 119.9 | 153.5 | extracted core, noise |
 | Largest voltage across an input-switch device (project row) | at most 1.95 V | 1.83 | 1.89 | 1.92 | schematic, switch_stress |
-| Stage-1 comparator offset, 3 sigma of 30 samples (project row) | within +-4.5 mV | -2.96 / +2.31 | | | extracted core, mismatch |
-| Amplifier offset at the stage-2 input, 3 sigma of 30 samples (project row) | within +-3.75 mV | -5.27 / +4.59 | | | extracted core, mismatch (missed) |
-| SNDR, -1 dBFS tone at 24.89 kHz | at least 66 dB (70 dB stretch) | 69.83 | 70.53 | 68.23 | model, parameters from the extracted core, model |
-| SFDR and ENOB of the same tone (not bound) | | 75.5 dB, 11.31 | 77.9 dB, 11.42 | 71.8 dB, 11.04 | model, model |
+| Stage-1 comparator offset, 3 sigma of 30 samples (project row) | within +-4.5 mV | -2.93 / +2.29 | | | extracted core, mismatch |
+| Amplifier offset at the stage-2 input, 3 sigma of 30 samples (project row) | within +-3.75 mV | -2.86 / +2.46 | | | extracted core, mismatch |
+| SNDR, -1 dBFS tone at 24.89 kHz | at least 66 dB (70 dB stretch) | 69.64 | 70.45 | 68.00 | model, parameters from the extracted core, model |
+| SFDR and ENOB of the same tone (not bound) | | 75.4 dB, 11.28 | 77.5 dB, 11.41 | 71.6 dB, 11.00 | model, model |
 | Model codes against the transistors at the eight levels | at most 2 LSB | 2 | 1 | 1 | model against extracted core, levels |
 | Logic bench and Icarus reset test failures | 0 | 0 | | | model with ideal parameters, logic |
 | Setup and hold slack of the routed logic, 5 % derate | at least 0 ns | 5.51 / 0.20 | | | routed netlist, slow and fast Liberty, flow |
 | Routing violations of the logic | 0 | 0 | | | routed netlist, flow |
 
-The power row binds at tt only, and the ss and ff figures in parentheses come from the same runs. The SNDR stretch row (70 dB) is met at ss only and gates nothing. The agreement row is met at tt with no margin, and the cause of its last code is not found (section 4.10 of `doc/failures.rst`). The amplifier's offset row is missed and stands in `signoff/pending` with its figure after three recorded attempts (section 3 of `doc/failures.rst`); the same seeds read -3.63/+3.82 mV before the stage-1 comparator was resized, because the draws that reach the amplifier follow the devices ahead of it in the netlist. The drawn core alone, between kit MIM capacitors equal to its source and load, passes `signoff run signoff/residue_amp.toml`: zero DRC errors in KLayout and Magic, an LVS match, and an open-loop gain of 67.9 dB at its worst (ff, 85 C) on the extracted netlist. The four planted faults are caught: the input switch's body left on vss fails `switch_stress`, the Cx quarter units drawn whole fail `sndr` at every corner, S2 opening with S1 fails the logic bench, and a Cf unit drawn on the wrong side fails LVS.
+The power row binds at tt only, and the ss and ff figures in parentheses come from the same runs. The SNDR stretch row (70 dB) is met at ss only and gates nothing. The agreement row is met at tt with no margin, and the cause of its last code is not found (section 4.10 of `doc/failures.rst`). The settling row has its least margin at ss and 85 C (0.214 against 0.25 LSB2). That figure is read with a 50 ns step cap, because the earlier 500 ns cap read the settling error at about half its converged value (section 4.12 of `doc/failures.rst`). The inter-stage gain row is judged at both ends of the temperature range at each corner, as the other amplifier rows are. The amplifier's offset row is met since the input pair, the loads and their diode became standard-threshold devices at the same sizes (section 3.11 of `doc/failures.rst`). With no mismatch drawn the extracted core reads an offset of -0.051 mV (`signoff sim signoff/fretta.toml mismatch --corner tt --samples 0`), the part that only the layout's asymmetry makes. The drawn core alone, between kit MIM capacitors equal to its source and load, passes `signoff run signoff/residue_amp.toml`: zero DRC errors in KLayout and Magic, an LVS match, and an open-loop gain of 75.7 dB at its worst (ff, 85 C) on the extracted netlist. The four planted faults are caught: the input switch's body left on vss fails `switch_stress`, the Cx quarter units drawn whole fail `sndr` at every corner, S2 opening with S1 fails the logic bench, and a Cf unit drawn on the wrong side fails LVS.
 
 The following table gives the power at tt by supply, from the same levels run. The analog blocks add up to the power row. The logic runs in Icarus and draws nothing there, so its figure is the flow's estimate on the routed netlist at tt with a 1 MHz clock and a stated switching activity (flow bench, CI run), which errs high because it counts the gated clocks as always running.
 
 | Supply | uW |
 |---|---|
-| residue_amp | 32.84 |
+| residue_amp | 32.75 |
 | ibias | 1.82 |
-| residue_phases | 0.52 |
-| comparators | 0.49 |
+| comparators | 0.63 |
+| residue_phases | 0.48 |
 | vrefp, vrefn, vcm | 0.16 |
-| sar_dac1, sar_dac2, bootstrap_switch | 0.04 |
-| Analog total (power row) | 35.88 |
+| sar_dac1, sar_dac2, bootstrap_switch | -0.02 |
+| Analog total (power row) | 35.83 |
 | Logic, estimate from the routed netlist | 5.98 |
-| Converter total | 41.86 |
+| Converter total | 41.80 |
 
-Of the 111.2 uV of noise at tt and 85 C, stage-1 sampling gives 75 uV, the residue amplifier 66 uV, the stage-2 comparator 47 uV and stage-2 sampling 13 uV (noise bench, CI run). The sampling terms come from the integrated .noise of the charge that each tracking network takes on, which holds every parasitic of the switches and plates. The kit's channel noise of a switch in triode makes that charge read low, so these terms read high. The estimate leaves out the stage-1 comparator, whose noise the redundancy absorbs, and the noise of the references.
+The run resolves the small dynamic powers to about 0.2 uW a block, because the levels deck's charge tolerance, chosen for its CPU time, moves them by that much while the codes hold (section 6.7 of `doc/failures.rst`). The three smallest supplies therefore sum to a figure slightly below zero.
+
+Of the 136.5 uV of noise at tt and 85 C, stage-1 sampling gives 75 uV, the residue amplifier 75 uV, the charge that the Cf reset leaves on the summing nodes 71 uV, the stage-2 comparator 47 uV and stage-2 sampling 13 uV (noise bench, CI run). The sampling terms come from the integrated .noise of the charge that each tracking network takes on, which holds every parasitic of the switches and plates. The Cf reset term is integrated in the same way and also holds the amplifier's own noise in the reset phase, which the opening reset freezes on the summing nodes. The kit's channel noise of a switch in triode makes that charge read low, so these terms read high. The estimate leaves out the stage-1 comparator, whose noise the redundancy absorbs, and the noise of the references.
 
 `doc/datasheet.rst` gives the converter as a datasheet, with its figures and plots generated from the CI run by `make datasheet`, and `doc/model.rst` describes the real-number model and its parameters.
 
-The crossed corners (ff hot at 1.71 V, ss hot at 1.89 V, sf and fs at both temperature ends, passives against transistors) were run outside CI on each block's shortest bench with the final sizes and the extracted residue amplifier (`make crossings`, SIGNOFF PASS), and every row held. `doc/corners.rst` gives the figures. The comparator and stage1_hold benches are not run by `signoff`, because no row names them. They serve the design work (the stage-1 sample, step and hold of section 6 of `doc/failures.rst`).
+The crossed corners (ff hot at 1.71 V, ss hot at 1.89 V, sf and fs at both temperature ends, passives against transistors) were run outside CI on each block's shortest bench with the final sizes, the extracted residue amplifier and the loop-gain bench cut at the gates (`make crossings`, SIGNOFF PASS, 56 CPU minutes), and every row held. `doc/corners.rst` gives the figures. The comparator and stage1_hold benches are not run by `signoff`, because no row names them. They serve the design work (the stage-1 sample, step and hold of section 6 of `doc/failures.rst`).
 
 ### 2.1 CPU time
 
-The whole `.ci/run` took 122.4 CPU minutes (121.1 user and 1.3 system) and 20.8 minutes on 8 cores, on a clean clone with HOME empty, which is about 61 minutes on 2 cores. Three earlier runs with the same circuits and benches took 112.4, 118.0 and 128.8 CPU minutes (the last with a logic bench that stopped early on a parameter file), so CPU time varies by about 15 % from run to run against the budget of 150. The following table gives the CPU time of one run of each bench with one ngspice thread, model loading included, as measured with `time signoff sim signoff/fretta.toml BENCH --corner C`.
+Every CPU figure below was measured on an Intel Xeon Processor at 2.00 GHz (`lscpu`: "Intel(R) Xeon(R) Processor @ 2.00GHz", 8 cores, one thread a core). The slowest host seen, a 2.0 GHz Xeon of the same name, ran `signoff sim signoff/fretta.toml levels --corner tt --samples 0` in 751 CPU s where this host ran the same commit (8e6a940) in 427 s, so figures here are scaled by 1.76 to that host.
 
-| Bench | Runs in CI | CPU time a run |
-|---|---|---|
-| levels | 8 (tt, ss, ff, and 5 mismatch samples at tt, which skip the model) | 4.2 to 6.4 min for the converter, 6.7 min at tt with the model's decks |
-| residue | 9 (each corner at -40 C, 85 C and its own temperature) | 36 to 49 s |
-| ota_ac | 6 | 43 to 61 s |
-| ota_loop | 6 | 51 to 75 s |
-| noise | 3 | 40 s |
-| model | 3, and 3 more for the planted fault | 98 s |
-| mismatch | 30 samples at tt | 16.5 to 18.2 s a sample |
-| switch_stress | 3, and 3 more for the planted fault | 6 to 11 s |
-| logic | 1, and 1 more for the planted fault | 23 s |
-| flow | 1 | 5.5 min |
-| residue_amp.toml, whole | 1 | 76 to 96 s |
+The whole `.ci/run` took 77.8 CPU minutes (76.7 user and 1.2 system) and 15.2 minutes on 8 cores, on a clean clone of commit f7391d0 with HOME empty. That is about 137 CPU minutes on the slow host, against 180, or about 69 minutes on 2 cores of that speed. The following table gives each part of it, measured with `time signoff sim signoff/fretta.toml BENCH ...` on the same commit with all of a part's runs side by side on 8 cores, as CI runs them, against its share on the slow host.
 
-The levels run aims at 5 CPU minutes and stands above it after three recorded attempts (section 6 of `doc/failures.rst`). A mismatch sample aims at 20 CPU seconds. Three samples (3, 15 and 22 at tt, extracted core, stage-1 comparator at its stage-1 sizes) took 16.5 to 18.2 CPU s each, rerun alone with ngspice and the start-up file that `signoff` writes, of which about 7 s is the loading of the kit's models.
+| Part | Runs | CPU minutes here | Slow host | Share on the slow host |
+|---|---|---|---|---|
+| levels (tt, ss, ff with the model's path deck; five samples at tt without) | 8 | 37.2 | 65.4 | 50 (missed) |
+| mismatch | 30 | 10.1 | 17.9 | 15 (missed) |
+| model, and its planted fault | 3 + 3 | 7.8 (3.9 measured for three runs) | 13.7 | 14 |
+| residue, ota_ac, ota_loop | 18 | 13.9 | 24.5 | 21 (missed) |
+| noise, switch_stress, logic, and their faults | 7 + 4 | 3.6 (2.9 measured without the faults) | 6.3 | 8 |
+| flow (`python3 flow/run.py` alone) | 1 | 6.4 | 11.3 | 10 (missed) |
+| residue_amp.toml (DRC, LVS, extraction, ota_gain on the core, layout fault) | 1 cell | 1.3 | 2.2 | 20 |
+| set-up, builds, layout, pytest | | not measured apart | | 20 |
+
+The parts, each measured on its own, add up to 80.3 CPU minutes, slightly more than the whole run. The four parts that miss their shares stand in `signoff/pending` with these figures. The levels run was cut by about a third, with the codes at tt and ff unchanged, by device bypass and a charge tolerance of 2e-14 in its deck, and its noiseless model no longer runs the noise decks (sections 6.5 to 6.7 of `doc/failures.rst`). The amplifier benches' pre-transients are capped at 50 ns in place of 2 ns, with every figure unchanged, and the noise bench runs one transient for the amplifier and the Cf reset. The inter-stage gain row is judged at both ends of the temperature range, which takes three residue runs out of CI. The run-to-run spread of CPU time on a shared machine is 10 to 20 %.
+
+The following table gives the CPU time of one run of each bench with one ngspice thread, model loading included. Figures measured beside other runs read high by up to 20 %.
+
+| Bench | Runs in CI | CPU time a run | Time-out (`minutes`) |
+|---|---|---|---|
+| levels | 8 (tt, ss, ff, and 5 mismatch samples at tt, which skip the model) | 4.7 min on average side by side, up to 5.5 min at ss | 36 |
+| residue | 6 (each corner at -40 and 85 C) | 62 to 65 s | 8 |
+| ota_ac | 6 | 31 s | 30 |
+| ota_loop | 6 | 50 to 53 s | 30 |
+| noise | 3 | 36 to 49 s | 30 |
+| model | 3, and 3 more for the planted fault | 78 s side by side, 69 to 85 s alone | 10 |
+| mismatch | 30 samples at tt | 20 s side by side, 14 s alone | 30 |
+| switch_stress | 3, and 3 more for the planted fault | 9 s | 30 |
+| logic | 1, and 1 more for the planted fault | 16 s | 30 |
+| flow | 1 | 6.4 min | 36 |
+| residue_amp.toml, whole | 1 | 75 s | 30 for each bench |
+
+Every time-out is at least three times the bench's CPU time on the slow host, and `fretta/spicerun.py` keeps no time-out of its own, so a run that `signoff` stops fails as a time-out.
 
 ## 3 Set-up and use
 
-Two commands do all the set-up on a fresh machine and run the work. The first runs the main job, the whole ADC converting eight levels at the typical corner; the second runs the tests.
+Two commands do all the set-up on a fresh machine and run the work. The first runs the main job, one nominal run of the whole ADC converting eight levels at the typical corner; the second runs the tests.
 
 ```
 make sim
 make test
 ```
 
-Both install the Python packages of `requirements.txt`, build the logic and draw the residue amplifier (`make layout`, which writes `build/layout/residue_amp.gds`) first. The benches that run the real-number model compile it in their own run folders. `make sim` then runs `signoff sim signoff/fretta.toml levels --corner tt`. `make test` runs the pytest tests, then `signoff run` on every configuration in `signoff/` but the crossed corners, and prints `signoff/pending`. Continuous integration runs `.ci/run`, which also installs the Debian packages and then calls `make test`.
+Both install the Python packages of `requirements.txt`, build the logic and draw the residue amplifier (`make layout`, which writes `build/layout/residue_amp.gds`) first. The benches that run the real-number model compile it in their own run folders. `make sim` then runs `signoff sim signoff/fretta.toml levels --corner tt --samples 0`, which leaves out the five mismatch samples. `make test` runs the pytest tests, then `signoff run` on every configuration in `signoff/` but the crossed corners, and prints `signoff/pending`. It writes a stamp (the commit and the digest of the residue amplifier's GDS) into each configuration's run folder. Continuous integration runs `.ci/run`, which also installs the Debian packages and then calls `make test`.
 
 Other targets serve the design work:
 
 | Target | Action |
 |---|---|
-| `make datasheet` | Rebuilds `doc/datasheet_figures.rst` and the `doc/datasheet_*.png` plots from the last sign-off run in `build/signoff` (run `make test` first); fails when `build/signoff/fretta/report.json` is missing |
+| `make datasheet` | Rebuilds `doc/datasheet_figures.rst` and the `doc/datasheet_*.png` plots from the last sign-off run in `build/signoff` (run `make test` first); fails when `build/signoff/fretta/report.json` is missing, and refuses a drawn-core run and a converter run whose stamps are missing or name another commit or GDS digest |
 | `make flow` | Takes the logic through the kit's stock OpenROAD flow (sky130hd) and prints its slack, routing violations and power estimate |
 | `make logic-bench` | Runs the logic's self-checking bench around the model and the Icarus reset test |
-| `make crossings` | Runs the crossed corners (about 45 CPU minutes), recorded in `doc/corners.rst` |
-| `make gain-mismatch` | Runs the inter-stage gain error under mismatch (about 8 CPU minutes), recorded in `doc/corners.rst` |
+| `make crossings` | Runs the crossed corners (about 56 CPU minutes), recorded in `doc/corners.rst` |
+| `make gain-mismatch` | Runs the inter-stage gain error under mismatch (about 11 CPU minutes), recorded in `doc/corners.rst` |
 | `make picture` | Renders the layout picture |
 
 `signoff run` judges the GDS as it stands, so run `make layout` after a change to the layout script.
@@ -149,12 +168,12 @@ The project needs these tools of the machine image: ngspice 45 with XSPICE and t
 | rtl/ | SAR logic in SystemVerilog |
 | model/ | Real-number SystemVerilog model of the analog path around the logic |
 | flow/ | OpenROAD flow script of the logic, with its SDC and settings |
-| benches/ | ngspice testbenches: levels, ota_ac, ota_ac_core, ota_loop, residue, mismatch, switch_stress, stage1_hold, comparator, the model's parameter deck and the noise decks |
-| fretta/ | Measurement scripts in Python (levels, noise, switch stress, model, logic, datasheet) and the helpers that run their decks |
+| benches/ | ngspice testbenches: levels, ota_ac, ota_ac_core, ota_loop (run by `fretta/loop_gain.py` on a copy of the netlist cut at the gates), residue, mismatch, switch_stress, stage1_hold, comparator, the model's parameter deck and the noise decks |
+| fretta/ | Measurement scripts in Python (levels, loop gain, noise, switch stress, model, logic, datasheet, run stamps) and the helpers that run their decks and copy cells |
 | tests/ | pytest tests of the measurement scripts with their cases, the logic's testbenches and the planted faults |
 | signoff/ | Sign-off configurations, locked limits and the pending list |
 | doc/ | Datasheet, real-number model, design review table, design failures, crossed corners and the plots |
 
 ## 5 Open items
 
-Two items of `signoff/pending` are missed after three recorded attempts each: the amplifier's offset under mismatch and the levels run's CPU aim. `make test` prints the list. `signoff run` names a configuration SIGNOFF OPEN when every failure is on that list, and only SIGNOFF PASS is signed off.
+Every locked row and every project row is met, and both configurations end SIGNOFF PASS. Four items of `signoff/pending` remain, all of them CI parts above their CPU shares on the slow host: the levels runs (after three recorded attempts and a fourth), the amplifier benches, the mismatch samples and the flow. `make test` prints the list. `signoff run` names a configuration SIGNOFF OPEN when every failure is on that list, and only SIGNOFF PASS is signed off.
