@@ -165,9 +165,9 @@ that are not built yet stay open in ``signoff/pending``.
        3/6, and the Miller capacitor to hold the reset-phase margin. The
        stage-1 comparator takes a 32/1 pair and 4/1 latch devices, while
        stage 2 keeps the small pair that Cx is trimmed against.
-     - Project rows ``comparator_offset`` (met) and ``amplifier_offset``
-       (missed, pending after three recorded attempts) on the ``mismatch``
-       bench; ``ota_pm`` and ``cm_pm``.
+     - Project rows ``comparator_offset`` and ``amplifier_offset`` on the
+       ``mismatch`` bench, both met (the second since R27); ``ota_pm`` and
+       ``cm_pm``.
    * - R15
      - The input switch's gate rose above vdd at the start of tracking,
        50,000 times a second, and no row bound device voltages.
