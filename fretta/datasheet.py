@@ -13,7 +13,7 @@ import tomllib
 
 import numpy as np
 
-from fretta import levels, loop_gain, model, stamp
+from fretta import levels, loop_gain, model, results, stamp
 from fretta.results import ResultError, read_results
 
 # ----------------------------------------------------------------------------
@@ -166,27 +166,7 @@ def netlist_of(folder):
 
 def read_columns(path, names, least=2):
     """Named columns of a data file with a header line, as float arrays."""
-    path = pathlib.Path(path)
-    try:
-        lines = [line for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error}") from error
-    if not lines:
-        raise DatasheetError(f"{path} is empty")
-    header = lines[0].split()
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise DatasheetError(f"{path}: no column {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise DatasheetError(f"{path}:{number}: {len(fields)} fields, not {len(header)}")
-        rows.append([number_from(field, f"{path}:{number}") for field in fields])
-    if len(rows) < least:
-        raise DatasheetError(f"{path}: {len(rows)} data lines, fewer than {least}")
-    table = np.array(rows)
-    return {name: table[:, header.index(name)] for name in names}
+    return results.read_columns(path, names, least, DatasheetError)
 
 
 def read_limits(paths):

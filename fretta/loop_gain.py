@@ -18,7 +18,7 @@ import sys
 import numpy as np
 
 from fretta.cellcopy import copy_cell, is_mosfet
-from fretta.results import ResultError
+from fretta.results import ResultError, read_columns
 from fretta.spicerun import run_deck
 
 DECK = "benches/ota_loop.sp"
@@ -73,31 +73,7 @@ def cut_copy(netlist, cell=CELL, copy=COPY, cuts=CUTS):
 
 def read_halves(path):
     """Frequency and the four complex halves of one phase's data file."""
-    path = pathlib.Path(path)
-    try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise ResultError(f"cannot read {path}: {error}") from error
-    if not lines:
-        raise ResultError(f"{path} is empty")
-    header = lines[0]
-    missing = [name for name in ("frequency",) + HALF_COLUMNS if name not in header]
-    if missing:
-        raise ResultError(f"{path}: no column {', '.join(missing)}")
-    rows = []
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(header):
-            raise ResultError(f"{path}:{number}: {len(fields)} fields, not {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise ResultError(f"{path}:{number}: not a number") from error
-    if len(rows) < 2:
-        raise ResultError(f"{path}: {len(rows)} data lines")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise ResultError(f"{path}: a value is not finite")
-    column = {name: table[:, header.index(name)] for name in header}
+    column = read_columns(path, ("frequency",) + HALF_COLUMNS)
     if np.any(np.diff(column["frequency"]) <= 0):
         raise ResultError(f"{path}: frequency does not rise")
     halves = {"frequency": column["frequency"]}

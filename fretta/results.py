@@ -3,7 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import math
+import pathlib
 import re
+
+import numpy as np
 
 _LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+?)\s*$")
 
@@ -47,3 +50,41 @@ def scalar(values, name):
     if len(values[name]) != 1:
         raise ResultError(f"{name} should hold one number, not {len(values[name])}")
     return values[name][0]
+
+
+def read_columns(path, names, least=2, error=ResultError):
+    """Named columns of a data file with a header line, as float arrays.
+
+    Every field of every line must be a finite number. Failures raise
+    error, so that a caller can keep its own error class.
+    """
+    path = pathlib.Path(path)
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+    except OSError as problem:
+        raise error(f"cannot read {path}: {problem}") from problem
+    if not lines:
+        raise error(f"{path} is empty")
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise error(f"{path}: no column {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise error(f"{path}:{number}: {len(fields)} fields, not {len(header)}")
+        row = []
+        for field in fields:
+            try:
+                value = float(field)
+            except ValueError as problem:
+                raise error(f"{path}:{number}: {field!r} is not a number") from problem
+            if not math.isfinite(value):
+                raise error(f"{path}:{number}: {field!r} is not finite")
+            row.append(value)
+        rows.append(row)
+    if len(rows) < least:
+        raise error(f"{path}: {len(rows)} data lines, fewer than {least}")
+    table = np.array(rows)
+    return {name: table[:, header.index(name)] for name in names}
