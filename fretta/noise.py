@@ -38,6 +38,11 @@ RESET_NETLIST = "reset_cells.spice"
 # The reset-phase operating point must sit where the transient left it
 OPERATING_POINT_TOLERANCE_V = 0.05
 
+# Node, its .op figure and its transient figure, in each phase's check
+RESET_BIAS = [(name, f"op_{name}_v", f"tran_{name}_v") for name in ("sump", "out_cm", "out_dm")]
+AMPLIFIER_BIAS = [("sump", "op_amp_sump_v", "tie_sump_v"),
+                  ("out_cm", "op_amp_out_cm_v", "out_cm_v")]
+
 
 def sampled_capacitance(charge, kelvin):
     """Capacitance a side whose differential sampled charge is charge rms."""
@@ -73,25 +78,26 @@ def reset_noise(reset_charge, stage1_charge, kelvin):
     return reset_charge / sampled_capacitance(stage1_charge, kelvin)
 
 
-def check_reset_bias(figures):
-    """Fail when the reset-phase .op left the summing node or the outputs away
-    from the transient, as the dead state at 0 V would."""
-    for name in ("sump", "out_cm", "out_dm"):
-        op, tran = figures[f"op_{name}_v"], figures[f"tran_{name}_v"]
+def check_bias(figures, phase, pairs):
+    """Fail when an .op left a node away from the transient. pairs holds
+    (node, .op figure, transient figure)."""
+    for name, op_name, tran_name in pairs:
+        op, tran = figures[op_name], figures[tran_name]
         if abs(op - tran) > OPERATING_POINT_TOLERANCE_V:
-            raise ResultError(f"reset .op put {name} at {op:.3f} V, where the transient "
-                              f"left {tran:.3f} V")
+            raise ResultError(f"{phase} .op put {name} at {op:.3f} V, where the "
+                              f"transient left {tran:.3f} V")
+
+
+def check_reset_bias(figures):
+    """The reset-phase .op against the transient, which the dead state at
+    0 V would fail."""
+    check_bias(figures, "reset", RESET_BIAS)
 
 
 def check_amplifier_bias(figures):
-    """Fail when the amplification .op left the summing node or the output
-    common mode away from the transient, as an .op that falls back to the
-    sources' values at time zero would."""
-    for name, tran_name in (("sump", "tie_sump_v"), ("out_cm", "out_cm_v")):
-        op, tran = figures[f"op_amp_{name}_v"], figures[tran_name]
-        if abs(op - tran) > OPERATING_POINT_TOLERANCE_V:
-            raise ResultError(f"amplification .op put {name} at {op:.3f} V, where the "
-                              f"transient left {tran:.3f} V")
+    """The amplification .op against the transient, which an .op that falls
+    back to the sources' values at time zero would fail."""
+    check_bias(figures, "amplification", AMPLIFIER_BIAS)
 
 
 def quadrature(terms):
@@ -130,8 +136,7 @@ def main():
         copy = pathlib.Path(folder) / RESET_NETLIST
         text = pathlib.Path(netlist).read_text()
         copy.write_text(text + "\n" + reset_copy(text))
-        bias = [f"{when}_{name}_v" for when in ("op", "tran") for name in ("sump", "out_cm", "out_dm")]
-        bias += ["op_amp_sump_v", "tie_sump_v", "op_amp_out_cm_v", "out_cm_v"]
+        bias = [figure for _, op, tran in RESET_BIAS + AMPLIFIER_BIAS for figure in (op, tran)]
         amplifier = run_deck("noise_amp", AMPLIFIER_DECK, header, copy, folder,
                              ["reset_charge_fc", "ota_out_uv", "ota_gain"] + bias,
                              signed=["op_out_dm_v", "tran_out_dm_v"])
