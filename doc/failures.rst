@@ -317,6 +317,29 @@ scratch deck that is not kept.
    from the transient. ``ota_out_uv`` then read 547.943 uV and ``ota_gain``
    8.33556, against 547.939 uV and 8.33551 from the separate amplifier deck.
 
+4.14 Noise estimate without the Cf reset
+   The noise estimate added the sampled charge of the stage-1 and stage-2
+   tracking networks but not the charge that the Cf reset leaves on the
+   summing nodes when it opens, so it read 111.2 uV at tt and 85 C (noise,
+   extracted core, CI run before the change) where the circuit carries more.
+   The noise bench now integrates .noise of the reset switches' current on a
+   copy of the netlist with their summing-node ends on ports, and refers that
+   charge to the input through the stage-1 capacitance. It reads 70.9 uV at
+   tt and 85 C, not the 25 uV of a kT/C estimate, because it also holds the
+   amplifier's own noise in the reset phase, which the opening reset freezes
+   on the summing nodes. The total reads 136.5 uV (noise, tt, 85 C,
+   extracted core, CI run of f7391d0), within the 200 uV row.
+
+4.15 Settling plot showing S2's charge step
+   The datasheet's settling plot took the 1 us waveform before S2 opened
+   against the settled value after S2 opened, so S2's charge step of about
+   0.2 LSB2 showed as settling error just inside the 0.25 LSB2 limit. The
+   residue bench now writes the 10 us run's window as well, and the plot
+   compares the two at the same time from each one's own S2 opening, where
+   both hold the step. At 0.99 us the plotted error reads 0.004 LSB2 where
+   it read about 0.20 (residue, tt, extracted core). ``settle_lsb`` already
+   read both values 0.45 us after their own S2 opening and is unchanged.
+
 5 Comparator and input switch
 -----------------------------
 
