@@ -100,7 +100,7 @@ The crossed corners (ff hot at 1.71 V, ss hot at 1.89 V, sf and fs at both tempe
 
 Every CPU figure below was measured on an Intel Xeon Processor at 2.00 GHz (`lscpu`: "Intel(R) Xeon(R) Processor @ 2.00GHz", 8 cores, one thread a core). The slowest host seen, a 2.0 GHz Xeon of the same name, ran `signoff sim signoff/fretta.toml levels --corner tt --samples 0` in 751 CPU s where this host ran the same commit (8e6a940) in 427 s, so figures here are scaled by 1.76 to that host.
 
-The whole `.ci/run` took 77.8 CPU minutes (76.7 user and 1.2 system) and 15.2 minutes on 8 cores, on a clean clone of commit f7391d0 with HOME empty, and 90.0 CPU minutes (88.7 user and 1.3 system) and 17.4 minutes on a clean clone of commit 5f7c46a, with the same figures. That is about 137 to 158 CPU minutes on the slow host, against 180, or about 69 to 79 minutes on 2 cores of that speed. The following table gives each part of it, measured with `time signoff sim signoff/fretta.toml BENCH ...` on the same commit with all of a part's runs side by side on 8 cores, as CI runs them, against its share on the slow host.
+The whole `.ci/run` took 77.8 CPU minutes (76.7 user and 1.2 system) and 15.2 minutes on 8 cores, on a clean clone of commit f7391d0 with HOME empty, 90.0 CPU minutes (88.7 user and 1.3 system) and 17.4 minutes on a clean clone of commit 5f7c46a, and 87.8 CPU minutes (86.6 user and 1.3 system) and 17.7 minutes on a clean clone of commit 1e2b7c0, all three with the same figures. That is about 137 to 158 CPU minutes on the slow host, against 180, or about 69 to 79 minutes on 2 cores of that speed. The following table gives each part of it, measured with `time signoff sim signoff/fretta.toml BENCH ...` on the same commit with all of a part's runs side by side on 8 cores, as CI runs them, against its share on the slow host.
 
 | Part | Runs | CPU minutes here | Slow host | Share on the slow host |
 |---|---|---|---|---|
