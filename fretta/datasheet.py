@@ -5,7 +5,6 @@
 import argparse
 import csv
 import json
-import math
 import pathlib
 import re
 import sys
@@ -109,13 +108,7 @@ def read_values(path):
 
 def number_from(text, where):
     """A finite float, or an error naming where the text came from."""
-    try:
-        value = float(text)
-    except ValueError as error:
-        raise DatasheetError(f"{where}: {text!r} is not a number") from error
-    if not math.isfinite(value):
-        raise DatasheetError(f"{where}: {text!r} is not finite")
-    return value
+    return results.finite_number(text, where, DatasheetError)
 
 
 _PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")

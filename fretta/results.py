@@ -52,6 +52,17 @@ def scalar(values, name):
     return values[name][0]
 
 
+def finite_number(text, where, error=ResultError):
+    """A finite float, or error naming where the text came from."""
+    try:
+        value = float(text)
+    except ValueError as problem:
+        raise error(f"{where}: {text!r} is not a number") from problem
+    if not math.isfinite(value):
+        raise error(f"{where}: {text!r} is not finite")
+    return value
+
+
 def read_columns(path, names, least=2, error=ResultError):
     """Named columns of a data file with a header line, as float arrays.
 
@@ -74,16 +85,7 @@ def read_columns(path, names, least=2, error=ResultError):
         fields = line.split()
         if len(fields) != len(header):
             raise error(f"{path}:{number}: {len(fields)} fields, not {len(header)}")
-        row = []
-        for field in fields:
-            try:
-                value = float(field)
-            except ValueError as problem:
-                raise error(f"{path}:{number}: {field!r} is not a number") from problem
-            if not math.isfinite(value):
-                raise error(f"{path}:{number}: {field!r} is not finite")
-            row.append(value)
-        rows.append(row)
+        rows.append([finite_number(field, f"{path}:{number}", error) for field in fields])
     if len(rows) < least:
         raise error(f"{path}: {len(rows)} data lines, fewer than {least}")
     table = np.array(rows)
