@@ -94,15 +94,16 @@ vsample1 sample_1  sample_0  pulse(0 {vdd} {t1+3u}   {edge} {edge} {1u-edge}   {
 vsample  sample_s  sample_1  pulse(0 {vdd} {t1+7u}   {edge} {edge} {6u-edge}   {frame} 3)
 
 * CMFB phases: cmfb1 is the clock's high half in cycles 10 to 18 of the
-* first conversion and in cycles 0 to 2 of each frame, and cmfb2 is its
-* complement.
+* first conversion and on rise 0 after it, as the logic runs the CMFB until
+* its first amplification is over, then in cycles 1 and 2 of each frame,
+* the cycles before amplification. cmfb2 is its complement.
 vcmfb1_a cmfb1_a   0         pulse(0 {vdd} 12u       {edge} {edge} {0.5u-edge} 1u      9)
-vcmfb1_0 cmfb1_0   cmfb1_a   pulse(0 {vdd} {t1}      {edge} {edge} {0.5u-edge} {frame} 3)
+vcmfb1_0 cmfb1_0   cmfb1_a   pulse(0 {vdd} {t1}      {edge} {edge} {0.5u-edge} {frame} 1)
 vcmfb1_1 cmfb1_1   cmfb1_0   pulse(0 {vdd} {t1+1u}   {edge} {edge} {0.5u-edge} {frame} 3)
 vcmfb1   cmfb1_s   cmfb1_1   pulse(0 {vdd} {t1+2u}   {edge} {edge} {0.5u-edge} {frame} 3)
 vcmfb2_h cmfb2_h   0         pwl(0 0 10u {vdd})
 vcmfb2_a cmfb2_a   cmfb2_h   pulse(0 {-vdd} 12u      {edge} {edge} {0.5u-edge} 1u      9)
-vcmfb2_0 cmfb2_0   cmfb2_a   pulse(0 {-vdd} {t1}     {edge} {edge} {0.5u-edge} {frame} 3)
+vcmfb2_0 cmfb2_0   cmfb2_a   pulse(0 {-vdd} {t1}     {edge} {edge} {0.5u-edge} {frame} 1)
 vcmfb2_1 cmfb2_1   cmfb2_0   pulse(0 {-vdd} {t1+1u}  {edge} {edge} {0.5u-edge} {frame} 3)
 vcmfb2   cmfb2_s   cmfb2_1   pulse(0 {-vdd} {t1+2u}  {edge} {edge} {0.5u-edge} {frame} 3)
 

@@ -18,6 +18,8 @@ module fretta_model (
     output logic        rst,
     output logic        sample,
     output logic        clear,
+    output logic        cmfb1,
+    output logic        cmfb2,
     output logic        clk1,
     output logic        clk2,
     output logic [10:0] ctrl1,
@@ -26,8 +28,6 @@ module fretta_model (
 
     logic comp1;
     logic comp2;
-    logic cmfb1;
-    logic cmfb2;
     real  held1;
     real  top1;
     real  residue;

@@ -88,6 +88,7 @@ module fretta_sar (
     logic enable1;
     logic enable2;
     logic enable_cmfb;
+    logic started;
 
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -98,6 +99,7 @@ module fretta_sar (
             enable1     <= 1'b0;
             enable2     <= 1'b0;
             enable_cmfb <= 1'b0;
+            started     <= 1'b0;
         end else begin
             track_reg   <= (cycle <= 5'd11);
             rst_reg     <= (cycle <= 5'd17);
@@ -105,7 +107,9 @@ module fretta_sar (
             clear_end   <= (cycle == 5'd18);
             enable1     <= (cycle >= 5'd12) && (cycle <= 5'd17);
             enable2     <= (cycle <= 5'd6);
-            enable_cmfb <= (cycle != 5'd18);
+            enable_cmfb <= started ? (cycle >= 5'd13) && (cycle <= 5'd17)
+                                   : (cycle != 5'd18);
+            started     <= started | (cycle == LAST_CYCLE);
         end
 
 
@@ -220,6 +224,12 @@ module fretta_sar (
     assign clear  = (clear_rise & ~clear_end) | ~rst_n;
 
     // Each enable changes only while clk is low, so the gated clocks are clean.
+    // After the first amplification the CMFB is clocked only in the five
+    // cycles before each amplification, which clear 87 % of a common-mode
+    // error. No refresh edge then falls on rise 0, where S2 opens, and its
+    // drivers idle for 15 cycles. Until then it runs in every cycle but 19,
+    // so that the outputs reach vcm from the precharge in time for the
+    // first conversion.
     assign clk1   = clk & enable1 & rst_n;
     assign clk2   = clk & enable2 & rst_n;
     assign cmfb1  = clk & enable_cmfb & rst_n;

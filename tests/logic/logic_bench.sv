@@ -49,14 +49,14 @@ module logic_bench;
     logic        rst_n = 1'b0;
     real         vin   = 0.0;
     logic [11:0] dout;
-    logic        valid, track, amp, rst, sample, clear, clk1, clk2;
+    logic        valid, track, amp, rst, sample, clear, cmfb1, cmfb2, clk1, clk2;
     logic [10:0] ctrl1;
     logic [6:0]  ctrl2;
 
     fretta_model dut (
         .clk(clk), .rst_n(rst_n), .vin(vin), .dout(dout), .valid(valid),
         .track(track), .amp(amp), .rst(rst), .sample(sample), .clear(clear),
-        .clk1(clk1), .clk2(clk2), .ctrl1(ctrl1), .ctrl2(ctrl2)
+        .cmfb1(cmfb1), .cmfb2(cmfb2), .clk1(clk1), .clk2(clk2), .ctrl1(ctrl1), .ctrl2(ctrl2)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -82,6 +82,22 @@ module logic_bench;
             armed <= 0;
         else if (cycle == 10)
             armed <= 1;
+
+    // The CMFB clock runs in every cycle but 19 until the falling edge of
+    // cycle 0 after the first amplification, then in cycles 14 to 18 only
+    bit amplified = 0;
+    bit cmfb_gated = 0;
+
+    always @(negedge clk or negedge rst_n)
+        if (!rst_n) begin
+            amplified  <= 0;
+            cmfb_gated <= 0;
+        end else begin
+            if (cycle == 19)
+                amplified <= 1;
+            if (amplified)
+                cmfb_gated <= 1;
+        end
 
     // ------------------------------------------------------------------------
     // Failure log
@@ -158,10 +174,12 @@ module logic_bench;
         return (half >= first) && (half <= last);
     endfunction
 
-    localparam int PHASES = 8;
+    localparam int PHASES = 10;
 
     function automatic string phase_name(input int index);
         case (index)
+            9:       return "cmfb1";
+            8:       return "cmfb2";
             7:       return "sample";
             6:       return "amp";
             5:       return "rst";
@@ -179,6 +197,7 @@ module logic_bench;
     task check_phases();
         int half;
         bit high;
+        bit cmfb;
         logic [PHASES-1:0] phases;
         logic [PHASES-1:0] wanted;
         high = (clk === 1'b1);
@@ -188,8 +207,11 @@ module logic_bench;
         // S2 closes with S1 on rise 19 and opens alone on rise 0. The Cf
         // reset, the DAC return and tracking follow on fall 0. Comparator
         // clocks run in cycles 1 to 7 (stage 2) and 13 to 18 (stage 1).
-        phases = {sample, amp, rst, track, clear, clk1, clk2, valid};
-        wanted = {between(half, 38, 39),
+        cmfb = high && (cmfb_gated ? between(cycle, 14, 18) : cycle != 19);
+        phases = {cmfb1, cmfb2, sample, amp, rst, track, clear, clk1, clk2, valid};
+        wanted = {cmfb,
+                  !cmfb,
+                  between(half, 38, 39),
                   between(half, 38, 39) || half == 0,
                   between(half, 1, 36),
                   between(half, 1, 24),
@@ -236,9 +258,9 @@ module logic_bench;
     // ------------------------------------------------------------------------
 
     task check_known();
-        if ((^{dout, valid, track, amp, rst, sample, clear, clk1, clk2, ctrl1, ctrl2}) === 1'bx)
-            fail($sformatf("unknown output: dout %b valid %b track %b amp %b rst %b sample %b clear %b clk1 %b clk2 %b ctrl1 %b ctrl2 %b",
-                           dout, valid, track, amp, rst, sample, clear, clk1, clk2, ctrl1, ctrl2));
+        if ((^{dout, valid, track, amp, rst, sample, clear, clk1, clk2, cmfb1, cmfb2, ctrl1, ctrl2}) === 1'bx)
+            fail($sformatf("unknown output: dout %b valid %b track %b amp %b rst %b sample %b clear %b clk1 %b clk2 %b cmfb1 %b cmfb2 %b ctrl1 %b ctrl2 %b",
+                           dout, valid, track, amp, rst, sample, clear, clk1, clk2, cmfb1, cmfb2, ctrl1, ctrl2));
     endtask
 
     always @(clk) begin
@@ -253,7 +275,7 @@ module logic_bench;
     // Every output moves on a clock edge, or when rst_n moves
     real reset_moved = -1.0;
 
-    always @(dout, valid, track, amp, rst, sample, clear, clk1, clk2, ctrl1, ctrl2)
+    always @(dout, valid, track, amp, rst, sample, clear, clk1, clk2, cmfb1, cmfb2, ctrl1, ctrl2)
         if ($realtime > 0.0 && rst_n && $realtime != reset_moved
             && $realtime - PERIOD / 2 * $floor($realtime / (PERIOD / 2)) != 0.0)
             fail("an output moved between clock edges");
