@@ -40,3 +40,14 @@ export CTS_BUF_LIST       = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
 export SKIP_CTS_REPAIR_TIMING = 1
 export FRETTA_SDC         = $(FRETTA_ROOT)/flow/fretta_sar.sdc
 export POST_CTS_TCL       = $(FRETTA_ROOT)/flow/post_cts.tcl
+
+# ----------------------------------------------------------------------------
+# Routing
+# ----------------------------------------------------------------------------
+
+# The router takes the pin access that global route has already stored in the
+# database instead of computing it a second time. That pass was 82 s of the
+# 346 s run (flow, AMD EPYC), and the routing comes out the same. The list
+# replaces all of ORFS's own arguments, so its defaults are repeated, and it
+# also applies when antenna repair reruns the router, which has not been needed.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
