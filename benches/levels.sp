@@ -22,9 +22,9 @@
 * of the half-LSB1 range, and a stage-1 offset beyond 0.25 mV either way
 * takes one of them past it, so the redundancy is exercised at every corner.
 * At the 2.083 Vpp span that this run measures at tt (extracted core), L1,
-* L2, L3, L6, L7 and L8 read codes 93, 865, 1333, 2820, 3292 and 4006,
+* L2, L3, L6, L7 and L8 read codes 93, 865, 1334, 2820, 3292 and 4007,
 * which put them at D1 = 1, 13, 20, 44, 51 and 62 with stage-1 residues of
-* -3, +1, +21, -28, -4 and +6 LSB (D1 = code div 64, residue = code - 64 D1
+* -3, +1, +22, -28, -4 and +7 LSB (D1 = code div 64, residue = code - 64 D1
 * - 32).
 
 .param level1 = -0.993994
@@ -138,16 +138,14 @@ xadc vinp vinn track
 * 0.1 uW or less (levels sim, schematic). A looser xtrtol of 30 moved four
 * codes at tt by one.
 * Most time points fall in the 20 ns after each clock edge, where the
-* comparator latches regenerate and reset. Their charges sit below chgtol,
-* so with reltol = 1e-4 their truncation floor was 1e-18 C. A chgtol of
-* 2e-14 doubles it and leaves larger charges to reltol, and bypass skips
-* devices whose terminals did not move. Together they cut the time by about
-* a third. The codes at tt and ff equal those of the run before and of a
-* run with chgtol = 1e-15 without bypass. In the second mismatch sample at
-* tt they equal those of the tighter run apart from the start-up conversion
-* (levels, extracted core). A chgtol of 3e-14 also moved L1 of that sample,
-* and bypass alone moved L3 at ff.
-.option xtrtol=7 klu bypass=1 chgtol=2e-14
+* comparator latches regenerate and reset, and the charge tolerance sets
+* their step. An LSB is about 1 fC on the stage-1 top plates and on the
+* stage-2 array, so chgtol must stay near it. Against runs with chgtol =
+* 1e-15 and with 2e-16, 2e-14 read codes up to 2 apart in six of the eight
+* runs (1.96 LSB at ss against 0.57), and device bypass moved a code at L4
+* of two mismatch samples (0.54 LSB against 1.19). 5e-15 without bypass
+* reads the codes of the tighter runs (levels, extracted core).
+.option xtrtol=7 klu chgtol=5e-15
 .tran 100n 192u
 
 .control

@@ -211,16 +211,24 @@ implements this table, and the whole-converter testbench runs it.
    * - rise 13 to 18
      - Stage-1 decisions 0 to 5, sar_dac1 updated on each following fall
      - clk1, comp1, ctrl1
+   * - rise 14 to 18
+     - CMFB refresh, one phase pair a cycle
+     - cmfb1, cmfb2
    * - fall 18
      - Final sar_dac1 update with the half unit out, Cf reset and clear
-       released, CMFB clock stopped
-     - ctrl1, rst, clear, cmfb1
+       released
+     - ctrl1, rst, clear
    * - rise 19
      - S1 and S2 close, and the residue is amplified for one cycle
      - amp, sample
 
 Tracking lasts 12 us, and the code of a sample is ready 15.5 cycles after the
-sample is taken. The CMFB is clocked in every cycle but cycle 19. The first
+sample is taken. The CMFB is clocked in cycles 14 to 18 only, so no refresh
+edge falls on rise 0 where S2 opens, and its phase drivers idle for the
+rest of the frame. Each cycle clears about a third of a common-mode error.
+From the release of rst_n until the first amplification is over it is
+clocked in every cycle but cycle 19, to bring the outputs from the
+precharge to vcm in time for the first conversion. The first
 rising edge after the release of rst_n starts cycle 10, so the first track
 phase runs from fall 10 and no conversion is left half done. The
 non-overlap of S1 and S2 inside one edge comes from transistor delays in

@@ -257,16 +257,20 @@ that are not built yet stay open in ``signoff/pending``.
        and ``signoff run`` ended in ERROR. fretta/spicerun.py kept a second
        limit of its own.
      - serious
-     - The levels deck runs with device bypass and a charge tolerance of
-       2e-14, whose codes match a tighter reference run at tt and ff, which
-       cuts a run by about a third, and the noiseless model skips its noise
-       decks. Every bench's time-out is at least three times its CPU time
+     - The levels deck runs with a charge tolerance of 5e-15 and no device
+       bypass, whose codes equal those of runs with 1e-15 and 2e-16 at ss,
+       ff and in the samples that moved. Bypass with 2e-14, taken first,
+       moved codes in six of the eight runs by up to 2 (failure note 6.8).
+       The logic clocks the CMFB only in the five cycles before each
+       amplification, which took 18 % of the time points out of a run, and
+       the noiseless model skips its noise decks. Every bench's time-out is at least three times its CPU time
        on the slow host (levels and flow 36 minutes, residue 8, model 10,
        the rest 30), and fretta/spicerun.py keeps no limit of its own. The
        levels runs still stand above their share of CI, listed in
        ``signoff/pending``.
      - CPU table of the README with its host, and the ``minutes`` of each
-       bench in ``signoff/*.toml``; ``tests/test_spicerun.py``.
+       bench in ``signoff/*.toml``; ``tests/test_spicerun.py``; the
+       ``logic`` bench checks the CMFB clock's cycles in every conversion.
    * - R26
      - ota_loop applied Tian's probe as a Norton equivalent across Cf alone,
        while the extracted core holds about 10 fF of wiring between each

@@ -505,6 +505,21 @@ scratch deck that is not kept.
    so it was not adopted (levels, tt and ff, ``--samples 0``, extracted
    core, Intel Xeon Processor at 2.00 GHz).
 
+   A time-point count by cycle of the frame then showed where the rest
+   went (levels, tt, extracted core, AMD EPYC). Cycle 19, the only one
+   without a CMFB clock pulse, took 53 points against 100 to 135 in the
+   others, and in the quiet cycles each CMFB edge cost about 30 points in
+   the non-overlap gates of residue_phases. The logic now clocks the CMFB
+   only in cycles 14 to 18 once the first amplification is over, which
+   cut the time points of a run by 18 % and its CPU time by 12 % (242
+   against 275 s alone), and the phase generator's power from 0.48 to
+   0.15 uW at tt. At ss, with the charge tolerance of 6.8, the codes equal
+   those that the earlier logic read. The extracted core adds 28 % to a
+   run against its schematic, most of it in the 38 unit fingers of the
+   nfet mirrors and the ten dummies, which Magic extracts as devices of
+   their own. The charge tolerance that 6.8 then required costs about
+   half as much again, so the eight runs still stand above their share.
+
 6.6 Codes moved by the simulator's settings
    Several codes sit within the simulator's error of a decision threshold. A
    run with chgtol = 1e-15 and no bypass (557 CPU s at tt, 456 s at ff and
@@ -518,6 +533,8 @@ scratch deck that is not kept.
    conversion, which reads one code low and sets its start-up figure to 0
    against 1 (levels, tt, ff and tt sample 2, extracted core). The reference
    is the run to repeat when a change to the deck's options moves a code.
+   This check covered three of the eight runs, and the setting it kept
+   failed in the others (6.8).
 
 6.7 Block powers following the charge tolerance
    The dynamic powers of the comparators, the phase generator and the DACs
@@ -528,6 +545,27 @@ scratch deck that is not kept.
    transient to about 0.2 uW. The kept setting reads 35.77 uW at tt and 40.44
    uW at ff, 0.11 and 0.02 uW below the runs before and 0.16 and 0.07 uW
    below the reference.
+
+6.8 Codes moved by the charge tolerance and by bypass
+   Once the CMFB clock ran only before amplification (6.5), the levels run at
+   ss read 1.96 LSB against 0.57 before, with codes up to 2 apart. A run
+   with chgtol = 1e-15 and no bypass read the codes of the earlier run, and
+   the same deck with chgtol = 2e-14 and no bypass read the 1.96 LSB again,
+   so the charge tolerance moved them and the CMFB clock did not. Against
+   such runs at all eight levels runs, the kept setting of 6.5 (bypass,
+   chgtol = 2e-14) moved codes in six, by up to 2. It read the figures
+   worse at ss and in the first and fifth samples (1.04 against 0.73 and
+   1.24 against 0.92 LSB) and better at ff (0.87 against 0.99). The
+   earlier check had
+   covered tt, ff and one sample only (6.6). An LSB is about 1 fC on the
+   stage-1 top plates and on the stage-2 array, and 2e-14 lets the step
+   control pass charge errors well above it where the comparators decide.
+   Bypass with chgtol = 5e-15 read L4 of the third and fourth samples one
+   code apart from runs with 1e-15 and with 2e-16, both without bypass,
+   which agree, and the fourth sample at 0.54 LSB against 1.19. chgtol =
+   5e-15 without bypass reads the codes of those runs at ss, ff and in both
+   samples, and is kept (levels, extracted core, AMD EPYC). It costs about
+   half as much again as the setting it replaces.
 
 7 Residue amplifier layout
 --------------------------
