@@ -138,7 +138,9 @@ sizes (32/1 pair, 4/1 latch devices).
 Every figure below comes from one run of ``make crossings`` (``signoff run
 signoff/crossings.toml``, SIGNOFF PASS, 7 of 7 rows) on the design of
 commit 175d494. All blocks are schematic except residue_amp, which is the extracted
-layout. The following table gives the comparator, the input switch and the
+layout. The run came before the logic clocked the CMFB only in the five
+cycles before each amplification, which changes the residue bench's CMFB
+pulses, and was not repeated since. The following table gives the comparator, the input switch and the
 stage-2 DAC.
 
 .. list-table::
@@ -289,7 +291,8 @@ fixed-seed mismatch samples (``signoff sim signoff/fretta.toml residue
 --corner tt --samples 10``, 11.3 CPU minutes on the Intel Xeon Processor at
 2.00 GHz) on the drawn core at its final sizes, with the stage-1
 comparator at its stage-1 sizes. The following table gives its result next
-to the nominal run of the same command (commit 175d494). The nominal
+to the nominal run of the same command (commit 175d494, before the CMFB
+clock change, not repeated since). The nominal
 settling figure is the worse of -40 and 85 C, and the samples are at 27 C.
 
 .. list-table::

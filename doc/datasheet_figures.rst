@@ -2,8 +2,8 @@
 .. datasheet_figures.rst : generated datasheet figures, do not edit
 .. ----------------------------------------------------------------------------
 .. Written by fretta/datasheet.py (make datasheet) from build/signoff/fretta
-.. and build/signoff/residue_amp, both at commit f7391d0ea88339b9b2e7c08bba0227cab21a6088
-.. with residue_amp.gds 49336d99360ef68c, and the plots beside
+.. and build/signoff/residue_amp, both at commit 7c5840ff4a871d28edf9665b0c0b3cbf47b6012e
+.. with residue_amp.gds efa76e8feed2f001, and the plots beside
 .. them. Edit the script, never this file.
 
 .. begin run
@@ -26,7 +26,7 @@ The following table gives each check of the run as its report (``build/signoff/f
      - levels\_tt: pass; levels: pass; levels\_mismatch: pass; startup: pass; power: pass; ota\_gain: pass; ota\_pm: pass; cm\_pm: pass; settling: pass; noise: pass; sndr: pass; agreement: pass; logic\_bench: pass; logic\_setup: pass; logic\_hold: pass; logic\_route: pass; interstage\_gain: pass; fullscale: pass; switch\_stress: pass; comparator\_offset: pass; amplifier\_offset: pass
    * - faults
      - pass
-     - fault\_circuit: pass; fault\_logic: pass; fault\_model\_figure: pass
+     - fault\_logic: pass; fault\_circuit: pass; fault\_model\_figure: pass
 
 The checks logic, liberty, arcs, reference, rebuilt, goals had nothing to judge in this configuration.
 
@@ -74,7 +74,7 @@ the row, and pending marks a row on the project's list of open items.
      - Bench
    * - Eight levels, largest error from the endpoint line
      - at most 2 LSB
-     - 0.64
+     - 0.61
      - 0.57
      - 0.99
      - met
@@ -90,9 +90,9 @@ the row, and pending marks a row on the project's list of open items.
      - levels
    * - Power while converting
      - at most 90 uW
-     - 35.8
-     - (33.8)
-     - (40.3)
+     - 35.5
+     - (33.5)
+     - (39.9)
      - met
      - schematic, residue_amp extracted
      - levels
@@ -108,7 +108,7 @@ the row, and pending marks a row on the project's list of open items.
      - at most 1 %
      - 0.32
      - 0.23
-     - 0.69
+     - 0.70
      - met
      - schematic, residue_amp extracted
      - residue
@@ -154,9 +154,9 @@ the row, and pending marks a row on the project's list of open items.
      - ota_loop
    * - Residue settling error at the end of the 1 us phase
      - at most 0.25 LSB2
-     - 0.075
-     - 0.214
-     - 0.027
+     - 0.070
+     - 0.213
+     - 0.024
      - met
      - schematic, residue_amp extracted
      - residue
@@ -219,7 +219,7 @@ the amplification phase.
      - 69.9
      - 73.1
      - 1.46
-     - 0.009
+     - 0.002
      - 19.0
    * - ``ff_temp_85``
      - extracted
@@ -229,7 +229,7 @@ the amplification phase.
      - 68.2
      - 71.5
      - 1.06
-     - 0.027
+     - 0.024
      - 19.1
    * - ``ss_temp_-40``
      - extracted
@@ -239,7 +239,7 @@ the amplification phase.
      - 74.5
      - 79.6
      - 1.23
-     - 0.067
+     - 0.066
      - 18.9
    * - ``ss_temp_85``
      - extracted
@@ -249,7 +249,7 @@ the amplification phase.
      - 71.9
      - 77.7
      - 0.88
-     - 0.214
+     - 0.213
      - 19.0
    * - ``tt_temp_-40``
      - extracted
@@ -259,7 +259,7 @@ the amplification phase.
      - 72.2
      - 76.6
      - 1.33
-     - 0.013
+     - 0.008
      - 18.9
    * - ``tt_temp_85``
      - extracted
@@ -269,7 +269,7 @@ the amplification phase.
      - 70.1
      - 74.8
      - 0.96
-     - 0.075
+     - 0.070
      - 19.0
 
 .. end amplifier
@@ -318,13 +318,13 @@ met, levels bench, schematic, residue_amp extracted).
    * - Run folder
      - Largest error (LSB)
    * - ``tt_sample_1``
-     - 0.61
+     - 0.73
    * - ``tt_sample_2``
      - 0.54
    * - ``tt_sample_3``
      - 0.84
    * - ``tt_sample_4``
-     - 0.54
+     - 1.19
    * - ``tt_sample_5``
      - 0.92
 
@@ -494,7 +494,7 @@ mismatch needs a full-code linearity record, which is later work.
      - 153.5 (noise, worst corner)
    * - Inter-stage gain error of 1 %
      - 90
-     - 0.69 % (residue, worst corner)
+     - 0.70 % (residue, worst corner)
    * - Capacitor mismatch, static
      - 100
      - not measured
@@ -519,7 +519,7 @@ plan counted the phase receivers with the amplifier.
      - Bench, run folder
    * - Residue amplifier with CMFB
      - 40
-     - 32.75
+     - 32.76
      - levels, ``spec/levels/tt``
    * - Bias current
      - 4
@@ -527,27 +527,27 @@ plan counted the phase receivers with the amplifier.
      - levels, ``spec/levels/tt``
    * - Two comparators
      - 2
-     - 0.63
+     - 0.54
      - levels, ``spec/levels/tt``
    * - DAC drivers and reference charge
      - 2
-     - 0.15
+     - 0.23
      - levels, ``spec/levels/tt``
    * - Bootstrapped switches
      - 1
-     - -0.01
+     - 0.04
      - levels, ``spec/levels/tt``
    * - Phase receivers (residue_phases)
      -  
-     - 0.48
+     - 0.15
      - levels, ``spec/levels/tt``
    * - Logic at 1 MHz
      - 5
-     - 5.97
+     - 5.38
      - flow, routed netlist
    * - Total
      - 54
-     - 41.80
+     - 40.93
      - levels and flow
 
 .. end budgets
@@ -568,51 +568,51 @@ gives shows a negative figure. The specification's limit binds at tt only.
      - ss
      - ff
    * - bootstrap_switch (vdd_switch)
-     - -0.01
-     - 0.03
-     - 0.43
+     - 0.04
+     - 0.04
+     - 0.41
    * - sar_dac1 (vdd_dac1)
-     - 0.02
-     - 0.02
+     - 0.04
+     - 0.01
      - 0.68
    * - comparators (vdd_comp)
-     - 0.63
-     - 0.51
-     - 0.89
+     - 0.54
+     - 0.50
+     - 1.01
    * - residue_phases (vdd_phases)
-     - 0.48
-     - 0.41
-     - 1.11
+     - 0.15
+     - 0.12
+     - 0.62
    * - residue_amp (vdd_amp)
-     - 32.75
-     - 30.92
-     - 34.54
+     - 32.76
+     - 30.93
+     - 34.59
    * - sar_dac2 (vdd_dac2)
-     - -0.03
+     - 0.03
      - -0.01
-     - 0.59
+     - 0.57
    * - vrefp
-     - 0.22
+     - 0.21
      - 0.24
-     - 0.19
+     - 0.18
    * - vrefn
      - -0.05
      - -0.06
      - -0.04
    * - vcm
-     - 0.00
      - -0.00
-     - 0.02
+     - -0.00
+     - -0.00
    * - ibias
      - 1.82
      - 1.73
      - 1.91
    * - Total
-     - 35.83
-     - 33.79
-     - 40.32
+     - 35.54
+     - 33.50
+     - 39.93
    * - Logic, flow estimate
-     - 5.97
+     - 5.38
      -  
      -  
 
@@ -644,7 +644,7 @@ corner of its own in these benches, so each is run once.
      - flow
    * - Worst hold slack, slow and fast Liberty, 5 % derate
      - at least 0 ns
-     - 0.20
+     - 0.21
      - met
      - flow
    * - Routing and DRC violations
@@ -654,7 +654,7 @@ corner of its own in these benches, so each is run once.
      - flow
    * - Power at 1 MHz, estimate from the routed netlist (uW)
      -  
-     - 5.97
+     - 5.38
      -  
      - flow
 
@@ -760,13 +760,11 @@ The following table lists the project's open items (``signoff/pending``).
    * - Item
      - Reason
    * - ``levels_cpu``
-     - the eight levels runs of CI took 37.2 CPU minutes together on a 2.0 GHz Xeon (Intel Xeon Processor @ 2.00GHz, 8 runs side by side as in CI, signoff sim of the CI commit f7391d0, extracted core), 65.4 on the slow host at the levels ratio of 1.76, against a share of 50; a run was cut by about a third with codes unchanged at tt and ff; three recorded attempts at the deck (bypass, which moved L3 at ff; bypass with chgtol 3e-14, which moved two codes of a mismatch sample; bypass with chgtol 2e-14, kept) and a fourth (reltol 2e-4, 10 to 16 % less, power moved 0.26 uW) in the failure notes, sections 6.5 and 6.6
+     - the eight levels runs with the model's path decks took 52.7 CPU minutes (3138 s user, 25 s system) on an AMD EPYC host, two at a time as on the 2-core target (signoff sim -j 2, levels deck of 5e-15 charge tolerance without bypass), 75.7 on the slow host at the levels ratio of 1.44, against a share of 50; the CMFB clock now runs only before amplification (18 % fewer time points), but the deck's earlier charge tolerance of 2e-14 with bypass moved codes in six of the eight runs, and the converged setting costs about 1.4 times as much (failure notes, sections 6.5, 6.6 and 6.8)
    * - ``amplifier_benches_cpu``
-     - residue, ota\_ac and ota\_loop (6 runs each) took 13.9 CPU minutes together on the same host and commit, 24.5 on the slow host against a share of 21; the ota\_ac and ota\_loop pre-transients were cut from a 2 ns to a 50 ns step cap with unchanged figures, inter-stage gain moved to the temperature ends to save three residue runs, and the residue bench keeps its 50 ns cap because a 500 ns cap read the settling error at half its converged value (failure notes, section 4.12)
+     - residue, ota\_ac and ota\_loop (18 runs) took 15.3 CPU minutes (911 s user, 9 s system) on the same host, two at a time with up to seven other simulations beside them, 22.0 on the slow host against a share of 21; not changed since the figure before, apart from the residue bench's CMFB pulses, which follow the logic
    * - ``mismatch_cpu``
-     - the 30 mismatch samples took 10.1 CPU minutes together on the same host and commit (20 CPU s a sample side by side, 14 s alone), 17.9 on the slow host against a share of 15; the bench was not changed in this round
-   * - ``flow_cpu``
-     - the flow took 6.4 CPU minutes on the same host (369 s user and 15 s system, flow/run.py alone, CI commit f7391d0), 11.3 on the slow host against a share of 10; the stock flow was not changed in this round
+     - the 30 mismatch samples took 12.0 CPU minutes (709 s user, 10 s system) on the same host, two at a time with two other simulations beside them (24 CPU s a sample), 17.2 on the slow host against a share of 15; the bench was not changed
 
 Every row that failed in this run is on that list.
 

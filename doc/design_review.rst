@@ -324,9 +324,9 @@ that are not built yet stay open in ``signoff/pending``.
        pre-transients are capped at 50 ns, the noise bench shares one
        transient, and the inter-stage gain row runs at the ends of the
        temperature range, which takes three residue runs out of CI. The
-       whole ``.ci/run`` took 77.8 and 90.0 CPU minutes on two clean-clone
-       runs on a 2.0 GHz Xeon, about 137 to 158 on the slow host against
-       180. The levels runs, the amplifier benches,
-       the mismatch samples and the flow stand above their shares, listed in
-       ``signoff/pending``.
+       flow's router reuses the stored pin access. The whole ``.ci/run``
+       took 115.3 CPU minutes on a clean clone on an AMD EPYC host, with the
+       levels deck's converged charge tolerance, about 166 on the slow host
+       against 180. The levels runs, the amplifier benches and the mismatch
+       samples stand above their shares, listed in ``signoff/pending``.
      - CPU time of ``.ci/run`` in the README, scaled to the slow host.

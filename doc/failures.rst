@@ -565,7 +565,12 @@ scratch deck that is not kept.
    which agree, and the fourth sample at 0.54 LSB against 1.19. chgtol =
    5e-15 without bypass reads the codes of those runs at ss, ff and in both
    samples, and is kept (levels, extracted core, AMD EPYC). It costs about
-   half as much again as the setting it replaces.
+   half as much again as the setting it replaces. The model's path deck,
+   with bypass and the default chgtol of 1e-14, reads its held plates and
+   residues within 25 uV of a run with 1e-15 at tt (0.05 LSB at the
+   input), and its amplified outputs within 0.2 mV, so it was left as it
+   is. Without bypass the mismatch bench reads the same comparator offsets
+   in its first three samples and amplifier offsets within 11 uV.
 
 7 Residue amplifier layout
 --------------------------

@@ -299,7 +299,7 @@ model second.
      - 3303
      - 3304
    * - L8
-     - 4006
+     - 4007
      - 4008
      - 3994
      - 3995
@@ -313,7 +313,7 @@ model second.
      - 1
      -
 
-At tt the model reads 2 codes high at L7 and L8, which is the limit of the
+At tt the model reads 2 codes high at L7 and 1 at L8, the first the limit of the
 agreement row. A scratch copy of the parameter deck that walked the stage-1
 array through the SAR trial codes of L8 with the comparator clocked left the
 plates within 65 uV (0.13 LSB) of a direct step to the final code, and

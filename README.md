@@ -47,48 +47,48 @@ The reference span is 1.1 V rather than 1 V. The stage-1 top-plate parasitics (s
 
 ## 2 Results
 
-The following table gives the figures of the converter from the CI run, that is `signoff run signoff/fretta.toml` as `make test` calls it on a clean clone of commit f7391d0 (SIGNOFF PASS, 21 of 21 rows and 3 of 3 planted faults), whose figures are in `build/signoff/fretta/report.json` and `build/signoff/fretta/spec/values.csv`. In every bench that holds it the residue amplifier is its extracted layout, and every other block is its schematic (transistors with junction areas and estimated wire loads). The amplifier rows and the inter-stage gain give the worse of -40 and 85 C at each corner. The phase margins come from the loop-gain bench that cuts each loop at the gates where its forward path starts, in a copy of the netlist under test, so that every parasitic of the return path stays in the loop. At tt and 85 C its amplification loop gain reads 53.1 dB at 1 kHz on the extracted core, with 56.1 dB for its voltage half and 63.2 dB for its current half, and 51.6 to 54.2 dB over the corners.
+The following table gives the figures of the converter from the CI run, that is `signoff run signoff/fretta.toml` as `make test` calls it on a clean clone of commit 7c5840f (SIGNOFF PASS, 21 of 21 rows and 3 of 3 planted faults), whose figures are in `build/signoff/fretta/report.json` and `build/signoff/fretta/spec/values.csv`. In every bench that holds it the residue amplifier is its extracted layout, and every other block is its schematic (transistors with junction areas and estimated wire loads). The amplifier rows and the inter-stage gain give the worse of -40 and 85 C at each corner. The phase margins come from the loop-gain bench that cuts each loop at the gates where its forward path starts, in a copy of the netlist under test, so that every parasitic of the return path stays in the loop. At tt and 85 C its amplification loop gain reads 53.1 dB at 1 kHz on the extracted core, with 56.1 dB for its voltage half and 63.2 dB for its current half, and 51.6 to 54.2 dB over the corners.
 
 | Row | Limit | tt | ss | ff | Netlist, bench |
 |---|---|---|---|---|---|
-| Eight levels, largest error from the endpoint line | at most 2 LSB | 0.64 | 0.57 | 0.99 | extracted core, levels |
-| Eight levels, 5 mismatch samples at tt | at most 2 LSB | worst 0.92 | | | extracted core, levels |
+| Eight levels, largest error from the endpoint line | at most 2 LSB | 0.61 | 0.57 | 0.99 | extracted core, levels |
+| Eight levels, 5 mismatch samples at tt | at most 2 LSB | worst 1.19 | | | extracted core, levels |
 | First conversion after the supply ramp against the second | at most 2 LSB | 1 | 1 | 1 | extracted core, levels |
-| Power while converting, logic excluded | at most 90 uW | 35.8 | (33.8) | (40.3) | extracted core, levels |
+| Power while converting, logic excluded | at most 90 uW | 35.5 | (33.5) | (39.9) | extracted core, levels |
 | Span of the endpoint line (project row) | at least 2 Vpp | 2.083 | 2.096 | 2.067 | extracted core, levels |
 | Residue amplifier DC gain | at least 60 dB | 77.6 | 77.7 | 75.7 | extracted core, ota_ac |
 | Phase margin, worse of amplification and reset | at least 60 deg | 68.3 | 65.4 | 63.1 | extracted core, ota_loop |
 | Common-mode phase margin, same conditions | at least 60 deg | 70.1 | 71.9 | 68.2 | extracted core, ota_loop |
-| Residue settling error at the end of the 1 us phase | at most 0.25 LSB2 | 0.075 | 0.214 | 0.027 | extracted core, residue |
-| Inter-stage gain error seen by stage 2 (project row) | at most 1 % | 0.32 | 0.23 | 0.69 | extracted core, residue |
+| Residue settling error at the end of the 1 us phase | at most 0.25 LSB2 | 0.070 | 0.213 | 0.024 | extracted core, residue |
+| Inter-stage gain error seen by stage 2 (project row) | at most 1 % | 0.32 | 0.23 | 0.70 | extracted core, residue |
 | Input-referred noise at 85 C, estimate from .noise | at most 200 uV | 136.5 | 119.9 | 153.5 | extracted core, noise |
 | Largest voltage across an input-switch device (project row) | at most 1.95 V | 1.83 | 1.89 | 1.92 | schematic, switch_stress |
 | Stage-1 comparator offset, 3 sigma of 30 samples (project row) | within +-4.5 mV | -2.93 / +2.29 | | | extracted core, mismatch |
 | Amplifier offset at the stage-2 input, 3 sigma of 30 samples (project row) | within +-3.75 mV | -2.86 / +2.46 | | | extracted core, mismatch |
 | SNDR, -1 dBFS tone at 24.89 kHz | at least 66 dB (70 dB stretch) | 69.64 | 70.45 | 68.00 | model, parameters from the extracted core, model |
-| SFDR and ENOB of the same tone (not bound) | | 75.4 dB, 11.28 | 77.5 dB, 11.41 | 71.6 dB, 11.00 | model, model |
+| SFDR and ENOB of the same tone (not bound) | | 75.3 dB, 11.28 | 77.5 dB, 11.41 | 71.6 dB, 11.00 | model, model |
 | Model codes against the transistors at the eight levels | at most 2 LSB | 2 | 1 | 1 | model against extracted core, levels |
 | Logic bench and Icarus reset test failures | 0 | 0 | | | model with ideal parameters, logic |
 | Setup and hold slack of the routed logic, 5 % derate | at least 0 ns | 5.51 / 0.20 | | | routed netlist, slow and fast Liberty, flow |
 | Routing violations of the logic | 0 | 0 | | | routed netlist, flow |
 
-The power row binds at tt only, and the ss and ff figures in parentheses come from the same runs. The SNDR stretch row (70 dB) is met at ss only and gates nothing. The agreement row is met at tt with no margin, and the cause of its last code is not found (section 4.10 of `doc/failures.rst`). The settling row has its least margin at ss and 85 C (0.214 against 0.25 LSB2). That figure is read with a 50 ns step cap, because the earlier 500 ns cap read the settling error at about half its converged value (section 4.12 of `doc/failures.rst`). The inter-stage gain row is judged at both ends of the temperature range at each corner, as the other amplifier rows are. The amplifier's offset row is met since the input pair, the loads and their diode became standard-threshold devices at the same sizes (section 3.11 of `doc/failures.rst`). With no mismatch drawn the extracted core reads an offset of -0.051 mV (`signoff sim signoff/fretta.toml mismatch --corner tt --samples 0`), the part that only the layout's asymmetry makes. The drawn core alone, between kit MIM capacitors equal to its source and load, passes `signoff run signoff/residue_amp.toml`: zero DRC errors in KLayout and Magic, an LVS match, and an open-loop gain of 75.7 dB at its worst (ff, 85 C) on the extracted netlist. The four planted faults are caught: the input switch's body left on vss fails `switch_stress`, the Cx quarter units drawn whole fail `sndr` at every corner, S2 opening with S1 fails the logic bench, and a Cf unit drawn on the wrong side fails LVS.
+The power row binds at tt only, and the ss and ff figures in parentheses come from the same runs. The SNDR stretch row (70 dB) is met at ss only and gates nothing. The agreement row is met at tt with no margin, and the cause of its last code is not found (section 4.10 of `doc/failures.rst`). The worst mismatch sample of the levels rows reads 1.19 LSB with the levels deck's converged charge tolerance, which the earlier setting read as 1.23 and bypass with 5e-15 as 0.54 (section 6.8). The settling row has its least margin at ss and 85 C (0.213 against 0.25 LSB2). That figure is read with a 50 ns step cap, because the earlier 500 ns cap read the settling error at about half its converged value (section 4.12 of `doc/failures.rst`). The inter-stage gain row is judged at both ends of the temperature range at each corner, as the other amplifier rows are. The amplifier's offset row is met since the input pair, the loads and their diode became standard-threshold devices at the same sizes (section 3.11 of `doc/failures.rst`). With no mismatch drawn the extracted core reads an offset of -0.051 mV (`signoff sim signoff/fretta.toml mismatch --corner tt --samples 0`), the part that only the layout's asymmetry makes. The drawn core alone, between kit MIM capacitors equal to its source and load, passes `signoff run signoff/residue_amp.toml`: zero DRC errors in KLayout and Magic, an LVS match, and an open-loop gain of 75.7 dB at its worst (ff, 85 C) on the extracted netlist. The four planted faults are caught: the input switch's body left on vss fails `switch_stress`, the Cx quarter units drawn whole fail `sndr` at every corner, S2 opening with S1 fails the logic bench, and a Cf unit drawn on the wrong side fails LVS.
 
 The following table gives the power at tt by supply, from the same levels run. The analog blocks add up to the power row. The logic runs in Icarus and draws nothing there, so its figure is the flow's estimate on the routed netlist at tt with a 1 MHz clock and a stated switching activity (flow bench, CI run), which errs high because it counts the gated clocks as always running.
 
 | Supply | uW |
 |---|---|
-| residue_amp | 32.75 |
+| residue_amp | 32.76 |
 | ibias | 1.82 |
-| comparators | 0.63 |
-| residue_phases | 0.48 |
+| comparators | 0.54 |
+| residue_phases | 0.15 |
 | vrefp, vrefn, vcm | 0.16 |
-| sar_dac1, sar_dac2, bootstrap_switch | -0.02 |
-| Analog total (power row) | 35.83 |
-| Logic, estimate from the routed netlist | 5.98 |
-| Converter total | 41.80 |
+| sar_dac1, sar_dac2, bootstrap_switch | 0.11 |
+| Analog total (power row) | 35.54 |
+| Logic, estimate from the routed netlist | 5.38 |
+| Converter total | 40.93 |
 
-The run resolves the small dynamic powers to about 0.2 uW a block, because the levels deck's charge tolerance, chosen for its CPU time, moves them by that much while the codes hold (section 6.7 of `doc/failures.rst`). The three smallest supplies therefore sum to a figure slightly below zero.
+The phase generator draws 0.15 uW, against 0.48 uW while the CMFB was clocked in every cycle. The earlier charge tolerance of 2e-14 moved the small dynamic powers by up to 0.2 uW a block (section 6.7 of `doc/failures.rst`), and the three smallest supplies summed to slightly below zero. With 5e-15 they read 0.11 uW.
 
 Of the 136.5 uV of noise at tt and 85 C, stage-1 sampling gives 75 uV, the residue amplifier 75 uV, the charge that the Cf reset leaves on the summing nodes 71 uV, the stage-2 comparator 47 uV and stage-2 sampling 13 uV (noise bench, CI run). The sampling terms come from the integrated .noise of the charge that each tracking network takes on, which holds every parasitic of the switches and plates. The Cf reset term is integrated in the same way and also holds the amplifier's own noise in the reset phase, which the opening reset freezes on the summing nodes. The kit's channel noise of a switch in triode makes that charge read low, so these terms read high. The estimate leaves out the stage-1 comparator, whose noise the redundancy absorbs, and the noise of the references.
 
@@ -98,38 +98,38 @@ The crossed corners (ff hot at 1.71 V, ss hot at 1.89 V, sf and fs at both tempe
 
 ### 2.1 CPU time
 
-Every CPU figure below was measured on an Intel Xeon Processor at 2.00 GHz (`lscpu`: "Intel(R) Xeon(R) Processor @ 2.00GHz", 8 cores, one thread a core). The slowest host seen, a 2.0 GHz Xeon of the same name, ran `signoff sim signoff/fretta.toml levels --corner tt --samples 0` in 751 CPU s where this host ran the same commit (8e6a940) in 427 s, so figures here are scaled by 1.76 to that host.
+The CPU figures below were measured on an AMD EPYC host (`lscpu`: "AMD EPYC", 8 cores, one thread a core), except where a figure names the earlier Intel Xeon Processor at 2.00 GHz. The slowest host seen, a 2.0 GHz Xeon, ran `signoff sim signoff/fretta.toml levels --corner tt --samples 0` in 751 CPU s, where the AMD EPYC host ran the same commit (8e6a940) in 523 s (519 user and 4 system) and the earlier Xeon in 427 s. Figures here are therefore scaled by 1.44 to that host, and the earlier Xeon's by 1.76. Small decks ran relatively slower on the AMD EPYC host than the levels deck (a mismatch sample took 24 CPU s against 14 s on the earlier Xeon), so the one ratio is an estimate for them.
 
-The whole `.ci/run` took 77.8 CPU minutes (76.7 user and 1.2 system) and 15.2 minutes on 8 cores, on a clean clone of commit f7391d0 with HOME empty, 90.0 CPU minutes (88.7 user and 1.3 system) and 17.4 minutes on a clean clone of commit 5f7c46a, and 87.8 CPU minutes (86.6 user and 1.3 system) and 17.7 minutes on a clean clone of commit 1e2b7c0, all three with the same figures. That is about 137 to 158 CPU minutes on the slow host, against 180, or about 69 to 79 minutes on 2 cores of that speed. The following table gives each part of it, measured with `time signoff sim signoff/fretta.toml BENCH ...` on the same commit with all of a part's runs side by side on 8 cores, as CI runs them, against its share on the slow host.
+The whole `.ci/run` took 115.3 CPU minutes (6836.9 s user and 80.1 s system) and 18.3 minutes on 8 cores, on a clean clone of commit 7c5840f with HOME empty. That is about 166 CPU minutes on the slow host, against 180, or about 83 minutes on 2 cores of that speed. The following table gives each part of it against its share on the slow host. Each part was measured with `time signoff sim -j 2 signoff/fretta.toml BENCH ...` with the benches as committed, two runs at a time as on the 2-core target. Runs side by side on all 8 cores of this host read up to a third higher.
 
 | Part | Runs | CPU minutes here | Slow host | Share on the slow host |
 |---|---|---|---|---|
-| levels (tt, ss, ff with the model's path deck; five samples at tt without) | 8 | 37.2 | 65.4 | 50 (missed) |
-| mismatch | 30 | 10.1 | 17.9 | 15 (missed) |
-| model, and its planted fault | 3 + 3 | 7.8 (3.9 measured for three runs) | 13.7 | 14 |
-| residue, ota_ac, ota_loop | 18 | 13.9 | 24.5 | 21 (missed) |
-| noise, switch_stress, logic, and their faults | 7 + 4 | 3.6 (2.9 measured without the faults) | 6.3 | 8 |
-| flow (`python3 flow/run.py` alone) | 1 | 6.4 | 11.3 | 10 (missed) |
-| residue_amp.toml (DRC, LVS, extraction, ota_gain on the core, layout fault) | 1 cell | 1.3 | 2.2 | 20 |
+| levels (tt, ss, ff with the model's path deck; five samples at tt without) | 8 | 52.7 | 75.7 | 50 (missed) |
+| mismatch | 30 | 12.0, with two other runs beside it | 17.2 | 15 (missed) |
+| model, and its planted fault | 3 + 3 | 7.8 on the earlier Xeon | 13.7 | 14 |
+| residue, ota_ac, ota_loop | 18 | 15.3, with up to seven other runs beside it | 22.0 | 21 (missed) |
+| noise, switch_stress, logic, and their faults | 7 + 4 | 3.6 on the earlier Xeon | 6.3 | 8 |
+| flow (`python3 flow/run.py` alone) | 1 | 4.6 to 4.7 | 6.6 to 6.7 | 10 |
+| residue_amp.toml (DRC, LVS, extraction, ota_gain on the core, layout fault) | 1 cell | 1.3 on the earlier Xeon | 2.2 | 20 |
 | set-up, builds, layout, pytest | | not measured apart | | 20 |
 
-The parts, each measured on its own, add up to 80.3 CPU minutes, slightly more than the whole run. The four parts that miss their shares stand in `signoff/pending` with these figures. The levels run was cut by about a third, with the codes at tt and ff unchanged, by device bypass and a charge tolerance of 2e-14 in its deck, and its noiseless model no longer runs the noise decks (sections 6.5 to 6.7 of `doc/failures.rst`). The amplifier benches' pre-transients are capped at 50 ns in place of 2 ns, with every figure unchanged, and the noise bench runs one transient for the amplifier and the Cf reset. The inter-stage gain row is judged at both ends of the temperature range, which takes three residue runs out of CI. The run-to-run spread of CPU time on a shared machine is 10 to 20 %.
+The three parts that miss their shares stand in `signoff/pending` with these figures. The logic clocks the CMFB only in the five cycles before each amplification, which took 18 % of the time points out of a levels run (section 6.5 of `doc/failures.rst`). The levels deck's earlier charge tolerance of 2e-14 with device bypass moved codes by up to 2 in six of the eight runs, and the deck now runs with 5e-15 and no bypass, whose codes equal those of tighter runs in all eight, at about 1.4 times the CPU time (section 6.8). The flow's detailed router reuses the pin access that global route has stored, which took about a fifth off the flow with the same routing. The amplifier benches' pre-transients are capped at 50 ns, the noise bench runs one transient for the amplifier and the Cf reset, and the inter-stage gain row is judged at both ends of the temperature range, as before.
 
-The following table gives the CPU time of one run of each bench with one ngspice thread, model loading included. Figures measured beside other runs read high by up to 20 %.
+The following table gives the CPU time of one run of each bench with one ngspice thread, model loading included.
 
 | Bench | Runs in CI | CPU time a run | Time-out (`minutes`) |
 |---|---|---|---|
-| levels | 8 (tt, ss, ff, and 5 mismatch samples at tt, which skip the model) | 4.7 min on average side by side, up to 5.5 min at ss | 36 |
-| residue | 6 (each corner at -40 and 85 C) | 62 to 65 s | 8 |
-| ota_ac | 6 | 31 s | 30 |
-| ota_loop | 6 | 50 to 53 s | 30 |
-| noise | 3 | 36 to 49 s | 30 |
-| model | 3, and 3 more for the planted fault | 78 s side by side, 69 to 85 s alone | 10 |
-| mismatch | 30 samples at tt | 20 s side by side, 14 s alone | 30 |
-| switch_stress | 3, and 3 more for the planted fault | 9 s | 30 |
-| logic | 1, and 1 more for the planted fault | 16 s | 30 |
-| flow | 1 | 6.4 min | 36 |
-| residue_amp.toml, whole | 1 | 75 s | 30 for each bench |
+| levels | 8 (tt, ss, ff, and 5 mismatch samples at tt, which skip the model) | 6.6 min on average, two at a time, model's path deck included at tt, ss and ff | 40 |
+| residue | 6 (each corner at -40 and 85 C) | 63 s at tt, two at a time | 8 |
+| ota_ac | 6 | 31 s on the earlier Xeon | 30 |
+| ota_loop | 6 | 50 to 53 s on the earlier Xeon | 30 |
+| noise | 3 | 36 to 49 s on the earlier Xeon | 30 |
+| model | 3, and 3 more for the planted fault | 69 to 85 s alone on the earlier Xeon | 10 |
+| mismatch | 30 samples at tt | 24 s, two at a time | 30 |
+| switch_stress | 3, and 3 more for the planted fault | 9 s on the earlier Xeon | 30 |
+| logic | 1, and 1 more for the planted fault | 16 s on the earlier Xeon | 30 |
+| flow | 1 | 4.6 to 4.7 min | 36 |
+| residue_amp.toml, whole | 1 | 75 s on the earlier Xeon | 30 for each bench |
 
 Every time-out is at least three times the bench's CPU time on the slow host, and `fretta/spicerun.py` keeps no time-out of its own, so a run that `signoff` stops fails as a time-out.
 
@@ -176,4 +176,4 @@ The project needs these tools of the machine image: ngspice 45 with XSPICE and t
 
 ## 5 Open items
 
-Every locked row and every project row is met, and both configurations end SIGNOFF PASS. Four items of `signoff/pending` remain, all of them CI parts above their CPU shares on the slow host: the levels runs (after three recorded attempts and a fourth), the amplifier benches, the mismatch samples and the flow. `make test` prints the list. `signoff run` names a configuration SIGNOFF OPEN when every failure is on that list, and only SIGNOFF PASS is signed off.
+Every locked row and every project row is met, and both configurations end SIGNOFF PASS. Three items of `signoff/pending` remain, all of them CI parts above their CPU shares on the slow host: the levels runs (after three recorded attempts, a fourth, and the charge tolerance that convergence required), the amplifier benches and the mismatch samples. `make test` prints the list. `signoff run` names a configuration SIGNOFF OPEN when every failure is on that list, and only SIGNOFF PASS is signed off.
