@@ -760,11 +760,7 @@ The following table lists the project's open items (``signoff/pending``).
    * - Item
      - Reason
    * - ``levels_cpu``
-     - the eight levels runs with the model's path decks took 52.7 CPU minutes (3138 s user, 25 s system) on an AMD EPYC host, two at a time as on the 2-core target (signoff sim -j 2, levels deck of 5e-15 charge tolerance without bypass), 75.7 on the slow host at the levels ratio of 1.44, against a share of 50; the CMFB clock now runs only before amplification (18 % fewer time points), but the deck's earlier charge tolerance of 2e-14 with bypass moved codes in six of the eight runs, and the converged setting costs about 1.4 times as much (failure notes, sections 6.5, 6.6 and 6.8)
-   * - ``amplifier_benches_cpu``
-     - residue, ota\_ac and ota\_loop (18 runs) took 15.3 CPU minutes (911 s user, 9 s system) on the same host, two at a time with up to seven other simulations beside them, 22.0 on the slow host against a share of 21; not changed since the figure before, apart from the residue bench's CMFB pulses, which follow the logic
-   * - ``mismatch_cpu``
-     - the 30 mismatch samples took 12.0 CPU minutes (709 s user, 10 s system) on the same host, two at a time with two other simulations beside them (24 CPU s a sample), 17.2 on the slow host against a share of 15; the bench was not changed
+     - the eight levels runs with the model's path decks took 52.7 CPU minutes (3138 s user, 25 s system) on an AMD EPYC host, two at a time as on the 2-core target (signoff sim -j 2 of commit 7c5840f, levels deck of 5e-15 charge tolerance without bypass), 75.7 on the slow host at the levels ratio of 1.44, against a share of 50; the CMFB clock now runs only before amplification (18 % fewer time points), but the deck's earlier charge tolerance of 2e-14 with bypass moved codes in six of the eight runs, and the converged setting costs about 1.4 times as much (failure notes, sections 6.5, 6.6 and 6.8); in a scratch copy of the extracted netlist, merging the 40 devices of the mirror row into 12 took 18 % off a run, which would still leave about 62 minutes, so the share needs revisiting in the plan or a further structural change
 
 Every row that failed in this run is on that list.
 

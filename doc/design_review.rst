@@ -327,6 +327,7 @@ that are not built yet stay open in ``signoff/pending``.
        flow's router reuses the stored pin access. The whole ``.ci/run``
        took 115.3 CPU minutes on a clean clone on an AMD EPYC host, with the
        levels deck's converged charge tolerance, about 166 on the slow host
-       against 180. The levels runs, the amplifier benches and the mismatch
-       samples stand above their shares, listed in ``signoff/pending``.
+       against 180. The levels runs stand above their share, listed in
+       ``signoff/pending``; the amplifier benches and the mismatch samples
+       are within theirs on a quiet host.
      - CPU time of ``.ci/run`` in the README, scaled to the slow host.

@@ -105,29 +105,29 @@ The whole `.ci/run` took 115.3 CPU minutes (6836.9 s user and 80.1 s system) and
 | Part | Runs | CPU minutes here | Slow host | Share on the slow host |
 |---|---|---|---|---|
 | levels (tt, ss, ff with the model's path deck; five samples at tt without) | 8 | 52.7 | 75.7 | 50 (missed) |
-| mismatch | 30 | 12.0, with two other runs beside it | 17.2 | 15 (missed) |
-| model, and its planted fault | 3 + 3 | 7.8 on the earlier Xeon | 13.7 | 14 |
-| residue, ota_ac, ota_loop | 18 | 15.3, with up to seven other runs beside it | 22.0 | 21 (missed) |
-| noise, switch_stress, logic, and their faults | 7 + 4 | 3.6 on the earlier Xeon | 6.3 | 8 |
+| mismatch | 30 | 9.5 | 13.8 | 15 |
+| model, and its planted fault | 3 + 3 | 7.0 (3.5 measured for three runs) | 10.1 | 14 |
+| residue, ota_ac, ota_loop | 18 | 11.1 | 16.0 | 21 |
+| noise, switch_stress, logic, and their faults | 7 + 4 | 2.5 (1.9 measured without the faults) | 3.6 | 8 |
 | flow (`python3 flow/run.py` alone) | 1 | 4.6 to 4.7 | 6.6 to 6.7 | 10 |
 | residue_amp.toml (DRC, LVS, extraction, ota_gain on the core, layout fault) | 1 cell | 1.3 on the earlier Xeon | 2.2 | 20 |
 | set-up, builds, layout, pytest | | not measured apart | | 20 |
 
-The three parts that miss their shares stand in `signoff/pending` with these figures. The logic clocks the CMFB only in the five cycles before each amplification, which took 18 % of the time points out of a levels run (section 6.5 of `doc/failures.rst`). The levels deck's earlier charge tolerance of 2e-14 with device bypass moved codes by up to 2 in six of the eight runs, and the deck now runs with 5e-15 and no bypass, whose codes equal those of tighter runs in all eight, at about 1.4 times the CPU time (section 6.8). The flow's detailed router reuses the pin access that global route has stored, which took about a fifth off the flow with the same routing. The amplifier benches' pre-transients are capped at 50 ns, the noise bench runs one transient for the amplifier and the Cf reset, and the inter-stage gain row is judged at both ends of the temperature range, as before.
+The levels runs miss their share and stand in `signoff/pending` with these figures. The amplifier benches and the mismatch samples read 15.3 and 12.0 CPU minutes here when other simulations ran beside them, above their shares once scaled, and 11.1 and 9.5 on a quiet host. The logic clocks the CMFB only in the five cycles before each amplification, which took 18 % of the time points out of a levels run (section 6.5 of `doc/failures.rst`). The levels deck's earlier charge tolerance of 2e-14 with device bypass moved codes by up to 2 in six of the eight runs, and the deck now runs with 5e-15 and no bypass, whose codes equal those of tighter runs in all eight, at about 1.4 times the CPU time (section 6.8). The flow's detailed router reuses the pin access that global route has stored, which took about a fifth off the flow with the same routing. The amplifier benches' pre-transients are capped at 50 ns, the noise bench runs one transient for the amplifier and the Cf reset, and the inter-stage gain row is judged at both ends of the temperature range, as before.
 
 The following table gives the CPU time of one run of each bench with one ngspice thread, model loading included.
 
 | Bench | Runs in CI | CPU time a run | Time-out (`minutes`) |
 |---|---|---|---|
 | levels | 8 (tt, ss, ff, and 5 mismatch samples at tt, which skip the model) | 6.6 min on average, two at a time, model's path deck included at tt, ss and ff | 40 |
-| residue | 6 (each corner at -40 and 85 C) | 63 s at tt, two at a time | 8 |
-| ota_ac | 6 | 31 s on the earlier Xeon | 30 |
-| ota_loop | 6 | 50 to 53 s on the earlier Xeon | 30 |
-| noise | 3 | 36 to 49 s on the earlier Xeon | 30 |
-| model | 3, and 3 more for the planted fault | 69 to 85 s alone on the earlier Xeon | 10 |
+| residue | 6 (each corner at -40 and 85 C) | 48 to 55 s, two at a time | 8 |
+| ota_ac | 6 | 20 to 27 s, two at a time | 30 |
+| ota_loop | 6 | 27 to 50 s, two at a time | 30 |
+| noise | 3 | 27 to 31 s, two at a time | 30 |
+| model | 3, and 3 more for the planted fault | 62 to 78 s, two at a time | 10 |
 | mismatch | 30 samples at tt | 24 s, two at a time | 30 |
-| switch_stress | 3, and 3 more for the planted fault | 9 s on the earlier Xeon | 30 |
-| logic | 1, and 1 more for the planted fault | 16 s on the earlier Xeon | 30 |
+| switch_stress | 3, and 3 more for the planted fault | 5 s, two at a time | 30 |
+| logic | 1, and 1 more for the planted fault | 15 s | 30 |
 | flow | 1 | 4.6 to 4.7 min | 36 |
 | residue_amp.toml, whole | 1 | 75 s on the earlier Xeon | 30 for each bench |
 
@@ -176,4 +176,4 @@ The project needs these tools of the machine image: ngspice 45 with XSPICE and t
 
 ## 5 Open items
 
-Every locked row and every project row is met, and both configurations end SIGNOFF PASS. Three items of `signoff/pending` remain, all of them CI parts above their CPU shares on the slow host: the levels runs (after three recorded attempts, a fourth, and the charge tolerance that convergence required), the amplifier benches and the mismatch samples. `make test` prints the list. `signoff run` names a configuration SIGNOFF OPEN when every failure is on that list, and only SIGNOFF PASS is signed off.
+Every locked row and every project row is met, and both configurations end SIGNOFF PASS. One item of `signoff/pending` remains: the levels runs stand above their CPU share on the slow host, after three recorded attempts, a fourth, and the charge tolerance that convergence required. `make test` prints the list. `signoff run` names a configuration SIGNOFF OPEN when every failure is on that list, and only SIGNOFF PASS is signed off.
