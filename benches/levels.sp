@@ -141,10 +141,11 @@ xadc vinp vinn track
 * comparator latches regenerate and reset, and the charge tolerance sets
 * their step. An LSB is about 1 fC on the stage-1 top plates and on the
 * stage-2 array, so chgtol must stay near it. Against runs with chgtol =
-* 1e-15 and with 2e-16, 2e-14 read codes up to 2 apart in six of the eight
-* runs (1.96 LSB at ss against 0.57), and device bypass moved a code at L4
-* of two mismatch samples (0.54 LSB against 1.19). 5e-15 without bypass
-* reads the codes of the tighter runs (levels, extracted core).
+* 1e-15 and no bypass (and 2e-16 in three of them, which agree), 2e-14 read
+* codes up to 2 apart in six of the eight runs (1.96 LSB at ss against
+* 0.57), and device bypass moved a code at L4 of two mismatch samples (0.54
+* LSB against 1.19). 5e-15 without bypass reads the codes of the tighter
+* runs in all eight (levels, extracted core).
 .option xtrtol=7 klu chgtol=5e-15
 .tran 100n 192u
 

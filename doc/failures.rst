@@ -570,7 +570,11 @@ scratch deck that is not kept.
    residues within 25 uV of a run with 1e-15 at tt (0.05 LSB at the
    input), and its amplified outputs within 0.2 mV, so it was left as it
    is. Without bypass the mismatch bench reads the same comparator offsets
-   in its first three samples and amplifier offsets within 11 uV.
+   in its first three samples and amplifier offsets within 11 uV. The
+   residue bench at ss and 85 C, with the default chgtol of 1e-14, reads
+   its settling error 0.0005 LSB2 and its gain error 0.004 % below a run
+   with 1e-15 (0.2128 against 0.2133 LSB2, 0.229 against 0.233 %), small
+   beside the margins, so it was left as it is.
 
 7 Residue amplifier layout
 --------------------------
