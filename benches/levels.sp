@@ -146,6 +146,9 @@ xadc vinp vinn track
 * 0.57), and device bypass moved a code at L4 of two mismatch samples (0.54
 * LSB against 1.19). 5e-15 without bypass reads the codes of the tighter
 * runs in all eight (levels, extracted core).
+* The reltol of 1e-4 from the configuration's header is needed too: 2e-4
+* moved codes by one in four of the eight runs, and 5e-5 reads the
+* reference codes in all eight.
 .option xtrtol=7 klu chgtol=5e-15
 .tran 100n 192u
 

@@ -264,10 +264,13 @@ that are not built yet stay open in ``signoff/pending``.
        The logic clocks the CMFB only in the five cycles before each
        amplification, which took 18 % of the time points out of a run, and
        the noiseless model skips its noise decks. Every bench's time-out is at least three times its CPU time
-       on the slow host (levels and flow 36 minutes, residue 8, model 10,
+       on the slow host (levels 40 minutes, flow 36, residue 8, model 10,
        the rest 30), and fretta/spicerun.py keeps no limit of its own. The
        levels runs still stand above their share of CI, listed in
-       ``signoff/pending``.
+       ``signoff/pending``: reltol = 2e-4 moved codes in four of the eight
+       runs and 5e-5 reads the kept deck's codes, so both tolerances are
+       converged at their edge, and a profile puts the time where the
+       comparators decide (failure note 6.5).
      - CPU table of the README with its host, and the ``minutes`` of each
        bench in ``signoff/*.toml``; ``tests/test_spicerun.py``; the
        ``logic`` bench checks the CMFB clock's cycles in every conversion.

@@ -520,6 +520,44 @@ scratch deck that is not kept.
    their own. The charge tolerance that 6.8 then required costs about
    half as much again, so the eight runs still stand above their share.
 
+   A profile of the converged deck followed (levels, tt, extracted core,
+   AMD EPYC, 385 CPU s alone): 25,587 accepted and 7,357 rejected time
+   points, 129,573 Newton iterations, and 76 % of the time in loading the
+   398 BSIM4 devices (2,274 equations). A frame takes about 2,900 points:
+   32 to 38 in each quiet cycle, 147 to 158 in each stage-2 decision and
+   173 to 206 in each stage-1 decision, 86 % of them within 20 ns of a
+   clock edge, where the comparators regenerate and the DAC drivers
+   switch. Four more routes were measured, each on the first 52 us of the
+   run (start-up and one conversion), counting Newton iterations against
+   31,961 for the kept deck, and two of them on all eight runs against
+   the reference runs of 6.6 and 6.8:
+
+   * The logic's output ramps: 0.5 ns edges took 3 % of the iterations
+     out, and 4 ns edges added 4 %.
+   * Merging the extracted core's parallel fingers into one device each
+     (scratch copy of the netlist, 92 devices to 42) took 12 % of the CPU
+     time out and dropping the ten dummies 2 %, run side by side. It was
+     not adopted: ngspice passes ``m`` to the kit's subcircuit without its
+     ``mult``, so a merged device takes one mismatch draw at the sigma of
+     one finger. Forty seeds of an nfet of four 1/4 fingers read a current
+     spread of 4.4 % as ``m = 4`` against 2.1 % as four devices. The same
+     holds for the ``m`` devices of the amplifier's schematic, on which no
+     mismatch row is judged.
+   * reltol = 2e-4 in the deck took 19 % of the iterations out, but moved
+     codes by one in four of the eight runs: six levels at ss (INL 0.95
+     against 0.57 LSB), L2 of the second sample (0.88 against 0.54) and
+     the start-up conversion of the third and fifth samples.
+   * reltol = 5e-5, the tighter side, reads the reference codes in all
+     eight runs, so the kept reltol of 1e-4 is converged as well, at the
+     edge where the looser setting fails.
+
+   The deck's tolerances sit where a looser setting moves codes, a frame's
+   points fall where the comparators decide, and the device count is the
+   circuit's. Halving the eight runs would take fewer conversions or fewer
+   devices than the locked rows and the drawn core need, so the share of
+   50 minutes stays missed with the figure of 75.7 on the slow host, in
+   ``signoff/pending``.
+
 6.6 Codes moved by the simulator's settings
    Several codes sit within the simulator's error of a decision threshold. A
    run with chgtol = 1e-15 and no bypass (557 CPU s at tt, 456 s at ff and

@@ -113,7 +113,7 @@ The whole `.ci/run` took 115.3 CPU minutes (6836.9 s user and 80.1 s system) and
 | residue_amp.toml (DRC, LVS, extraction, ota_gain on the core, layout fault) | 1 cell | 1.3 on the earlier Xeon | 2.2 | 20 |
 | set-up, builds, layout, pytest | | not measured apart | | 20 |
 
-The levels runs miss their share and stand in `signoff/pending` with these figures. The amplifier benches and the mismatch samples read 15.3 and 12.0 CPU minutes here when other simulations ran beside them, above their shares once scaled, and 11.1 and 9.5 on a quiet host. The logic clocks the CMFB only in the five cycles before each amplification, which took 18 % of the time points out of a levels run (section 6.5 of `doc/failures.rst`). The levels deck's earlier charge tolerance of 2e-14 with device bypass moved codes by up to 2 in six of the eight runs, and the deck now runs with 5e-15 and no bypass, whose codes equal those of tighter runs in all eight, at about 1.4 times the CPU time (section 6.8). The flow's detailed router reuses the pin access that global route has stored, which took about a fifth off the flow with the same routing. The amplifier benches' pre-transients are capped at 50 ns, the noise bench runs one transient for the amplifier and the Cf reset, and the inter-stage gain row is judged at both ends of the temperature range, as before.
+The levels runs miss their share and stand in `signoff/pending` with these figures. The amplifier benches and the mismatch samples read 15.3 and 12.0 CPU minutes here when other simulations ran beside them, above their shares once scaled, and 11.1 and 9.5 on a quiet host. The logic clocks the CMFB only in the five cycles before each amplification, which took 18 % of the time points out of a levels run (section 6.5 of `doc/failures.rst`). The levels deck's earlier charge tolerance of 2e-14 with device bypass moved codes by up to 2 in six of the eight runs, and the deck now runs with 5e-15 and no bypass, whose codes equal those of tighter runs in all eight, at about 1.4 times the CPU time (section 6.8). Its reltol of 1e-4 is converged the same way: 2e-4 took a fifth of the Newton iterations out but moved codes in four of the eight runs, and 5e-5 reads the same codes in all eight. A profile puts 86 % of a run's time points within 20 ns of a clock edge, where the comparators decide, and three quarters of its time in loading its 398 transistors, so the runs can't be halved without fewer conversions or devices than the locked rows and the drawn core hold (section 6.5). The flow's detailed router reuses the pin access that global route has stored, which took about a fifth off the flow with the same routing. The amplifier benches' pre-transients are capped at 50 ns, the noise bench runs one transient for the amplifier and the Cf reset, and the inter-stage gain row is judged at both ends of the temperature range, as before.
 
 The following table gives the CPU time of one run of each bench with one ngspice thread, model loading included.
 
@@ -176,4 +176,4 @@ The project needs these tools of the machine image: ngspice 45 with XSPICE and t
 
 ## 5 Open items
 
-Every locked row and every project row is met, and both configurations end SIGNOFF PASS. One item of `signoff/pending` remains: the levels runs stand above their CPU share on the slow host, after three recorded attempts, a fourth, and the charge tolerance that convergence required. `make test` prints the list. `signoff run` names a configuration SIGNOFF OPEN when every failure is on that list, and only SIGNOFF PASS is signed off.
+Every locked row and every project row is met, and both configurations end SIGNOFF PASS. One item of `signoff/pending` remains: the levels runs stand above their CPU share on the slow host, after the recorded attempts of section 6.5 of `doc/failures.rst`, which show the share out of reach with the tolerances that convergence requires. `make test` prints the list. `signoff run` names a configuration SIGNOFF OPEN when every failure is on that list, and only SIGNOFF PASS is signed off.
