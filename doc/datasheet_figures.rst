@@ -2,8 +2,8 @@
 .. datasheet_figures.rst : generated datasheet figures, do not edit
 .. ----------------------------------------------------------------------------
 .. Written by fretta/datasheet.py (make datasheet) from build/signoff/fretta
-.. and build/signoff/residue_amp, both at commit 7c5840ff4a871d28edf9665b0c0b3cbf47b6012e
-.. with residue_amp.gds efa76e8feed2f001, and the plots beside
+.. and build/signoff/residue_amp, both at commit d71eaf6663e130b54209fbfc84e416c9c839cde3
+.. with residue_amp.gds faf37c8c368517d0, and the plots beside
 .. them. Edit the script, never this file.
 
 .. begin run
@@ -760,7 +760,7 @@ The following table lists the project's open items (``signoff/pending``).
    * - Item
      - Reason
    * - ``levels_cpu``
-     - the eight levels runs with the model's path decks took 52.7 CPU minutes (3138 s user, 25 s system) on an AMD EPYC host, two at a time as on the 2-core target (signoff sim -j 2 of commit 7c5840f, levels deck of 5e-15 charge tolerance without bypass), 75.7 on the slow host at the levels ratio of 1.44, against a share of 50; the CMFB clock now runs only before amplification (18 % fewer time points), but the deck's earlier charge tolerance of 2e-14 with bypass moved codes in six of the eight runs, and the converged setting costs about 1.4 times as much (failure notes, sections 6.5, 6.6 and 6.8); in a scratch copy of the extracted netlist, merging the 40 devices of the mirror row into 12 took 18 % off a run, which would still leave about 62 minutes, so the share needs revisiting in the plan or a further structural change
+     - the eight levels runs with the model's path decks took 52.7 CPU minutes (3138 s user, 25 s system) on an AMD EPYC host, two at a time as on the 2-core target (signoff sim -j 2 of commit 7c5840f), 75.7 on the slow host at the levels ratio of 1.44, against a share of 50; the deck's tolerances are converged at the edge where a looser setting moves codes: chgtol = 2e-14 with bypass moved codes in six of the eight runs and costs about 1/1.4 of the kept 5e-15 without bypass, and reltol = 2e-4 took 19 % of the Newton iterations out but moved codes in four of the eight, while 5e-5 reads the same codes; the CMFB clock now runs only before amplification (18 % fewer time points), a frame's points fall where the comparators decide, and merging the extracted core's parallel fingers, 12 % in a scratch copy, would give each merged device one mismatch draw at a finger's sigma; halving the runs needs fewer conversions or devices than the locked rows and the drawn core hold, so the share needs revisiting in the plan (failure notes, sections 6.5, 6.6 and 6.8)
 
 Every row that failed in this run is on that list.
 

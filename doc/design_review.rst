@@ -328,9 +328,9 @@ that are not built yet stay open in ``signoff/pending``.
        transient, and the inter-stage gain row runs at the ends of the
        temperature range, which takes three residue runs out of CI. The
        flow's router reuses the stored pin access. The whole ``.ci/run``
-       took 115.3 and 122.8 CPU minutes on two clean-clone runs on an AMD
-       EPYC host, with the levels deck's converged charge tolerance, about
-       166 and 177 on the slow host against 180. The levels runs stand above their share, listed in
+       took 115.3, 122.8 and 101.9 CPU minutes on three clean-clone runs
+       on an AMD EPYC host, with the levels deck's converged charge
+       tolerance, about 166, 177 and 147 on the slow host against 180. The levels runs stand above their share, listed in
        ``signoff/pending``; the amplifier benches and the mismatch samples
        are within theirs on a quiet host.
      - CPU time of ``.ci/run`` in the README, scaled to the slow host.

@@ -100,7 +100,7 @@ The crossed corners (ff hot at 1.71 V, ss hot at 1.89 V, sf and fs at both tempe
 
 The CPU figures below were measured on an AMD EPYC host (`lscpu`: "AMD EPYC", 8 cores, one thread a core), except where a figure names the earlier Intel Xeon Processor at 2.00 GHz. The slowest host seen, a 2.0 GHz Xeon, ran `signoff sim signoff/fretta.toml levels --corner tt --samples 0` in 751 CPU s, where the AMD EPYC host ran the same commit (8e6a940) in 523 s (519 user and 4 system) and the earlier Xeon in 427 s. Figures here are therefore scaled by 1.44 to that host, and the earlier Xeon's by 1.76. Small decks ran relatively slower on the AMD EPYC host than the levels deck (a mismatch sample took 24 CPU s against 14 s on the earlier Xeon), so the one ratio is an estimate for them.
 
-The whole `.ci/run` took 115.3 CPU minutes (6836.9 s user and 80.1 s system) and 18.3 minutes on 8 cores on a clean clone of commit 7c5840f with HOME empty, and 122.8 CPU minutes (7280.2 s user and 86.8 s system) and 19.3 minutes on a clean clone of commit 36c3147, which changed only documents and the pending list, with every figure the same. That is about 166 and 177 CPU minutes on the slow host, against 180, or about 83 to 89 minutes on 2 cores of that speed. Each of these runs had every bench side by side on 8 cores. The parts below, measured two runs at a time, add up to about 87 CPU minutes (126 on the slow host) before set-up, builds and the drawn core's configuration. The following table gives each part of it against its share on the slow host. Each part was measured with `time signoff sim -j 2 signoff/fretta.toml BENCH ...` with the benches as committed, two runs at a time as on the 2-core target. Runs side by side on all 8 cores of this host read up to a third higher.
+The whole `.ci/run` took 115.3 CPU minutes (6836.9 s user and 80.1 s system) and 18.3 minutes on 8 cores on a clean clone of commit 7c5840f with HOME empty, and 122.8 CPU minutes (7280.2 s user and 86.8 s system) and 19.3 minutes on a clean clone of commit 36c3147, which changed only documents and the pending list, with every figure the same. A third clean-clone run, of commit d71eaf6 (documents, the pending list and a deck comment changed), took 101.9 CPU minutes (6034.6 s user and 76.8 s system) and 16.5 minutes, with every figure the same again. That is about 166, 177 and 147 CPU minutes on the slow host, against 180, or about 73 to 89 minutes on 2 cores of that speed; CPU time on this host grows with the load beside a run: the first 52 us of the levels run at tt took 76 CPU s alone, 115 to 116 s with three others beside it and 126 s with four, so the three whole runs differ with the same work. Each of these runs had every bench side by side on 8 cores. The parts below, measured two runs at a time, add up to about 87 CPU minutes (126 on the slow host) before set-up, builds and the drawn core's configuration. The following table gives each part of it against its share on the slow host. Each part was measured with `time signoff sim -j 2 signoff/fretta.toml BENCH ...` with the benches as committed, two runs at a time as on the 2-core target. Runs side by side on all 8 cores of this host read up to a third higher.
 
 | Part | Runs | CPU minutes here | Slow host | Share on the slow host |
 |---|---|---|---|---|
