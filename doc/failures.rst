@@ -521,7 +521,7 @@ scratch deck that is not kept.
    half as much again, so the eight runs still stand above their share.
 
    A profile of the converged deck followed (levels, tt, extracted core,
-   AMD EPYC, 385 CPU s alone): 25,587 accepted and 7,357 rejected time
+   AMD EPYC, 383 CPU s alone): 25,587 accepted and 7,357 rejected time
    points, 129,573 Newton iterations, and 76 % of the time in loading the
    398 BSIM4 devices (2,274 equations). A frame takes about 2,900 points:
    32 to 38 in each quiet cycle, 147 to 158 in each stage-2 decision and
