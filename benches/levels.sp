@@ -15,6 +15,8 @@
 * ----------------------------------------------------------------------------
 * Levels, in the order converted
 * ----------------------------------------------------------------------------
+* vin1 to vin8 are converted in that order after the start-up conversion,
+* which repeats vin1. fretta/levels.py can set another eight and vin_cm.
 * The end levels sit within 0.6 % of full scale, so that a converter whose
 * range falls short of 2 Vpp saturates there and fails the endpoint fit.
 * L4 and L5 sit half an LSB either side of 0 V, where stage 1 decides
@@ -27,15 +29,23 @@
 * -3, +1, +22, -28, -4 and +7 LSB (D1 = code div 64, residue = code - 64 D1
 * - 32).
 
-.param level1 = -0.993994
-.param level2 = -0.60140
-.param level3 = -0.36312
-.param level4 = -0.000244
-.param level5 =  0.000244
-.param level6 =  0.39274
-.param level7 =  0.63298
-.param level8 =  0.996240
+.param vin1 = -0.000244
+.param vin2 = -0.993994
+.param vin3 =  0.996240
+.param vin4 =  0.000244
+.param vin5 = -0.60140
+.param vin6 =  0.63298
+.param vin7 = -0.36312
+.param vin8 =  0.39274
 .param vin_cm = 0.85
+.csparam vin1 = {vin1}
+.csparam vin2 = {vin2}
+.csparam vin3 = {vin3}
+.csparam vin4 = {vin4}
+.csparam vin5 = {vin5}
+.csparam vin6 = {vin6}
+.csparam vin7 = {vin7}
+.csparam vin8 = {vin8}
 
 * Sample k is taken at 15.5 us + 20 us k and read at 31.5 us + 20 us k
 .param frame = 20u
@@ -81,23 +91,23 @@ rrst   rst_s  rst_n 50
 
 .param t0 = 4u
 vinp_s inp_s 0 pwl(
-+ 0 {vin_cm+level4/2}
-+ {t0+2*frame} {vin_cm+level4/2}  {t0+2*frame+2n} {vin_cm+level1/2}
-+ {t0+3*frame} {vin_cm+level1/2}  {t0+3*frame+2n} {vin_cm+level8/2}
-+ {t0+4*frame} {vin_cm+level8/2}  {t0+4*frame+2n} {vin_cm+level5/2}
-+ {t0+5*frame} {vin_cm+level5/2}  {t0+5*frame+2n} {vin_cm+level2/2}
-+ {t0+6*frame} {vin_cm+level2/2}  {t0+6*frame+2n} {vin_cm+level7/2}
-+ {t0+7*frame} {vin_cm+level7/2}  {t0+7*frame+2n} {vin_cm+level3/2}
-+ {t0+8*frame} {vin_cm+level3/2}  {t0+8*frame+2n} {vin_cm+level6/2} )
++ 0 {vin_cm+vin1/2}
++ {t0+2*frame} {vin_cm+vin1/2}  {t0+2*frame+2n} {vin_cm+vin2/2}
++ {t0+3*frame} {vin_cm+vin2/2}  {t0+3*frame+2n} {vin_cm+vin3/2}
++ {t0+4*frame} {vin_cm+vin3/2}  {t0+4*frame+2n} {vin_cm+vin4/2}
++ {t0+5*frame} {vin_cm+vin4/2}  {t0+5*frame+2n} {vin_cm+vin5/2}
++ {t0+6*frame} {vin_cm+vin5/2}  {t0+6*frame+2n} {vin_cm+vin6/2}
++ {t0+7*frame} {vin_cm+vin6/2}  {t0+7*frame+2n} {vin_cm+vin7/2}
++ {t0+8*frame} {vin_cm+vin7/2}  {t0+8*frame+2n} {vin_cm+vin8/2} )
 vinn_s inn_s 0 pwl(
-+ 0 {vin_cm-level4/2}
-+ {t0+2*frame} {vin_cm-level4/2}  {t0+2*frame+2n} {vin_cm-level1/2}
-+ {t0+3*frame} {vin_cm-level1/2}  {t0+3*frame+2n} {vin_cm-level8/2}
-+ {t0+4*frame} {vin_cm-level8/2}  {t0+4*frame+2n} {vin_cm-level5/2}
-+ {t0+5*frame} {vin_cm-level5/2}  {t0+5*frame+2n} {vin_cm-level2/2}
-+ {t0+6*frame} {vin_cm-level2/2}  {t0+6*frame+2n} {vin_cm-level7/2}
-+ {t0+7*frame} {vin_cm-level7/2}  {t0+7*frame+2n} {vin_cm-level3/2}
-+ {t0+8*frame} {vin_cm-level3/2}  {t0+8*frame+2n} {vin_cm-level6/2} )
++ 0 {vin_cm-vin1/2}
++ {t0+2*frame} {vin_cm-vin1/2}  {t0+2*frame+2n} {vin_cm-vin2/2}
++ {t0+3*frame} {vin_cm-vin2/2}  {t0+3*frame+2n} {vin_cm-vin3/2}
++ {t0+4*frame} {vin_cm-vin3/2}  {t0+4*frame+2n} {vin_cm-vin4/2}
++ {t0+5*frame} {vin_cm-vin4/2}  {t0+5*frame+2n} {vin_cm-vin5/2}
++ {t0+6*frame} {vin_cm-vin5/2}  {t0+6*frame+2n} {vin_cm-vin6/2}
++ {t0+7*frame} {vin_cm-vin6/2}  {t0+7*frame+2n} {vin_cm-vin7/2}
++ {t0+8*frame} {vin_cm-vin7/2}  {t0+8*frame+2n} {vin_cm-vin8/2} )
 rinp   inp_s vinp 1k
 rinn   inn_s vinn 1k
 cinp   vinp 0 5p
@@ -160,15 +170,15 @@ run
 let read_first = 31.5e-6
 let frame = 20e-6
 let levels = vector(9)
-let levels[0] = -0.000244
-let levels[1] = -0.000244
-let levels[2] = -0.993994
-let levels[3] =  0.996240
-let levels[4] =  0.000244
-let levels[5] = -0.60140
-let levels[6] =  0.63298
-let levels[7] = -0.36312
-let levels[8] =  0.39274
+let levels[0] = vin1
+let levels[1] = vin1
+let levels[2] = vin2
+let levels[3] = vin3
+let levels[4] = vin4
+let levels[5] = vin5
+let levels[6] = vin6
+let levels[7] = vin7
+let levels[8] = vin8
 let vdd_now = v(vdd_amp)[length(v(vdd_amp))-1]
 echo "vdd = $&vdd_now" > levels.txt
 echo "conversions = 9" >> levels.txt

@@ -2,6 +2,7 @@
 # levels.py : static levels, start-up, power and model agreement
 # ----------------------------------------------------------------------------
 
+import argparse
 import os
 import subprocess
 import sys
@@ -20,6 +21,11 @@ FULL_SCALE_CODES = 2 ** BITS
 # A bit read between these fractions of vdd was not decided
 LOGIC_LOW = 0.2
 LOGIC_HIGH = 0.8
+
+# Eight evenly spaced levels at the middle of the input common-mode range,
+# converted in rising order in place of the deck's own set
+EVEN_LEVELS = (-0.98, -0.70, -0.42, -0.14, 0.14, 0.42, 0.70, 0.98)
+EVEN_COMMON_MODE = 0.9
 
 # Sources whose power makes up the total: one supply a block, the
 # references and the bias generator
@@ -144,12 +150,24 @@ def model_agreement(values, folder):
     return model.largest_code_error(codes[1:], circuit[1:]), codes
 
 
-def main():
+def even_params():
+    """Deck parameters that convert EVEN_LEVELS at EVEN_COMMON_MODE."""
+    params = {f"vin{index}": level for index, level in enumerate(EVEN_LEVELS, 1)}
+    params["vin_cm"] = EVEN_COMMON_MODE
+    return params
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="fretta.levels")
+    parser.add_argument("--even", action="store_true",
+                        help="convert the evenly spaced levels, without the model")
+    options = parser.parse_args(argv)
+    params = even_params() if options.even else {}
     try:
         folder = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
-        run_deck("levels", DECK, header, netlist, folder, [])
+        run_deck("levels", DECK, header, netlist, folder, [], params=params)
         values = read_results(os.path.join(folder, "levels.txt"))
         figures = evaluate(values)
     except (KeyError, OSError, ResultError, subprocess.TimeoutExpired) as error:
@@ -158,10 +176,13 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
-    # No row judges agreement under mismatch, so a sample skips the model
-    # and its decks, and says so.
+    # No row judges agreement under mismatch or on the even levels, so these
+    # runs skip the model and its decks, and say so.
     if os.environ.get("SIGNOFF_SEED", "").strip():
         print("# model_error_lsb not computed: a mismatch sample, which no row judges")
+        return 0
+    if options.even:
+        print("# model_error_lsb not computed: the even levels, which no row judges")
         return 0
     try:
         error, codes = model_agreement(values, folder)

@@ -60,6 +60,21 @@ def expand_includes(body, netlist_text, folder, root):
     return text
 
 
+def with_params(body, params):
+    """The deck with each named .param line set to a new value.
+
+    Each name must be set by exactly one .param line of the deck.
+    """
+    lines = body.splitlines()
+    for name, value in params.items():
+        pattern = re.compile(rf"\s*\.param\s+{re.escape(name)}\s*=", re.IGNORECASE)
+        found = [index for index, line in enumerate(lines) if pattern.match(line)]
+        if len(found) != 1:
+            raise ResultError(f"the deck sets .param {name} {len(found)} times, not once")
+        lines[found[0]] = f".param {name} = {value:.9g}"
+    return "\n".join(lines) + "\n"
+
+
 def deck_text(body, header, netlist, control=""):
     """A bench deck with the tool's header and cells in place of its own."""
     lines = body.splitlines()
@@ -74,18 +89,20 @@ def deck_text(body, header, netlist, control=""):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + kept) + "\n"
 
 
-def run_deck(name, body_path, header, netlist, folder, wanted, control="", signed=()):
+def run_deck(name, body_path, header, netlist, folder, wanted, control="", signed=(),
+             params=None):
     """Run one deck and return the figures named in wanted.
 
     Every figure must be positive, except those also named in signed.
+    params gives new values to .param lines of the deck.
     """
     init = pathlib.Path(folder) / ".spiceinit"
     if not init.exists():
         init.write_text(SPICE_INIT)
     deck = pathlib.Path(folder) / f"{name}.sp"
     root = pathlib.Path(__file__).resolve().parents[1]
-    body = expand_includes(pathlib.Path(body_path).read_text(),
-                           pathlib.Path(netlist).read_text(), folder, root)
+    body = with_params(pathlib.Path(body_path).read_text(), params or {})
+    body = expand_includes(body, pathlib.Path(netlist).read_text(), folder, root)
     deck.write_text(deck_text(body, header, netlist, control))
 
     # No time-out of its own. The bench's minutes limit the run, and signoff

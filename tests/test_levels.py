@@ -4,9 +4,10 @@
 
 import pathlib
 
+import numpy as np
 import pytest
 
-from fretta import levels
+from fretta import levels, spicerun
 from fretta.results import ResultError, read_results
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -139,7 +140,7 @@ def test_missing_conversion_fails(tmp_path):
 
 def test_main_fails_without_results(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert levels.main() == 1
+    assert levels.main([]) == 1
 
 
 def test_read_outside_valid_fails(tmp_path):
@@ -147,3 +148,13 @@ def test_read_outside_valid_fails(tmp_path):
     (tmp_path / "levels.txt").write_text(text)
     with pytest.raises(ResultError):
         levels.evaluate(read_results(tmp_path / "levels.txt"))
+
+
+def test_even_levels_fill_every_input_of_the_deck():
+    params = levels.even_params()
+    deck = (pathlib.Path(__file__).parents[1] / levels.DECK).read_text()
+    text = spicerun.with_params(deck, params)
+    assert ".param vin1 = -0.98" in text and ".param vin8 = 0.98" in text
+    assert ".param vin_cm = 0.9" in text
+    steps = np.diff([params[f"vin{index}"] for index in range(1, 9)])
+    assert steps == pytest.approx([0.28] * 7)

@@ -107,3 +107,20 @@ def test_failed_run_fails_even_with_its_figures(tmp_path, monkeypatch):
     script = "echo 'gain_db = 72.3'\nexit 1"
     with pytest.raises(ResultError, match="exited with 1"):
         run_with(tmp_path, monkeypatch, script, ["gain_db"])
+
+
+def test_params_are_set_in_place():
+    body = "* title\n.param vin1 = -0.5\n.csparam vin1 = {vin1}\n.param vin_cm = 0.85\n.end\n"
+    lines = spicerun.with_params(body, {"vin1": 0.98, "vin_cm": 0.9}).splitlines()
+    assert lines == ["* title", ".param vin1 = 0.98", ".csparam vin1 = {vin1}",
+                     ".param vin_cm = 0.9", ".end"]
+
+
+def test_param_missing_from_the_deck_fails():
+    with pytest.raises(ResultError, match="vin9"):
+        spicerun.with_params("* title\n.param vin1 = 0\n.end\n", {"vin9": 0.1})
+
+
+def test_param_set_twice_in_the_deck_fails():
+    with pytest.raises(ResultError, match="2 times"):
+        spicerun.with_params("* t\n.param vin1 = 0\n.param vin1 = 1\n.end\n", {"vin1": 0.1})
