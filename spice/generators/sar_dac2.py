@@ -55,14 +55,25 @@ for s, i in (("p", "inp"), ("n", "inn")):
     L += [fet(f"xs2{s}_n", f"top{s}", "sample_i", i, "n", s2n, flavour="_lvt"),
           fet(f"xs2{s}_p", f"top{s}", "sample_b", i, "p", s2p, 0.35, "_lvt")]
 L += ["",
-      "* top plates and bridge nodes to vcm while clear = 1",
+      "* top plates to vcm while clear = 1",
       "* Low-threshold gates because a standard nfet at 0.9 V is nearly off at ss",
       "* and -40 C, which left a fifth of the previous residue on the plates.",
       "* Minimum width, since 9.5 us is ample for about 1 pF."]
 for s in "pn":
-    for plate in ("top", "sub"):
-        L += [fet(f"xclear{s}_{plate}_n", f"{plate}{s}", "clear_i", "vcm", "n", 0.42, flavour="_lvt"),
-              fet(f"xclear{s}_{plate}_p", f"{plate}{s}", "clear_b", "vcm", "p", 0.42, 0.35, "_lvt")]
+    L += [fet(f"xclear{s}_top_n", f"top{s}", "clear_i", "vcm", "n", 0.42, flavour="_lvt"),
+          fet(f"xclear{s}_top_p", f"top{s}", "clear_b", "vcm", "p", 0.42, 0.35, "_lvt")]
+L += ["",
+      "* bridge nodes while clear = 1, subp to vrefp and subn to vrefn",
+      "* Each node is cleared to the reference that its sub-array bottom plates",
+      "* hold at mid code, so every bit that the SAR sets moves it toward the",
+      "* other reference. It stays between 0.35 and 1.46 V (stage2_hold, every",
+      "* corner), where its junctions are reverse biased and the off switch's",
+      "* gate sits at least 0.25 V beyond its source. Cleared to vcm, the nodes",
+      "* would swing past both rails. The cleared voltage does not enter the",
+      "* DAC's transfer. One standard-threshold device a node, since it passes",
+      "* its reference with the whole supply on its gate, at ss and -40 C too."]
+L += [fet("xclearp_sub", "subp", "clear_b", "vrefp", "p", 0.42),
+      fet("xclearn_sub", "subn", "clear_i", "vrefn", "n", 0.42)]
 L += ["",
       "* ----------------------------------------------------------------------------",
       "* Bottom-plate drivers",
