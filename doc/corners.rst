@@ -85,7 +85,11 @@ Each block is run once per crossing on its shortest bench. The following
 table gives the bench, the figure and the limit for each block. The limits
 are those of the specification's rows, except the comparator's decision
 time, which must leave the decision well inside the 500 ns high phase of
-its clock.
+its clock, and the stage-2 drifts, each held to half of the settling row's
+quarter LSB2 because both add at the stage-2 input. The whole converter is
+run at ff_hot_low only, where the stage-2 bridge nodes leaked most before
+they were cleared to the references (section 2.5 of the failure notes),
+because a levels run takes about six CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -124,6 +128,18 @@ its clock.
      - largest voltage between two terminals of an input-switch MOSFET (V)
      - at most 1.95 V
      - schematic
+   * - Stage-2 DAC
+     - stage2_hold
+     - drift of the held top-plate difference while bits 5 to 0 are set one
+       a cycle, worst cycle and sum of the six (LSB2)
+     - at most 0.125 LSB2 each
+     - schematic
+   * - Whole converter
+     - levels_even
+     - eight evenly spaced levels from -0.98 to +0.98 V at 0.9 V common
+       mode, largest error from the endpoint line (LSB), at ff_hot_low only
+     - at most 2 LSB
+     - schematic, residue_amp extracted
 
 Every bench that holds the residue amplifier takes the drawn core, at its
 final sizes (32/1.9 standard-threshold input pair, 3/6 standard-threshold
@@ -136,16 +152,15 @@ sizes (32/1 pair, 4/1 latch devices).
 ---------
 
 Every figure below comes from one run of ``make crossings`` (``signoff run
-signoff/crossings.toml``, SIGNOFF PASS, 7 of 7 rows) on the design of
-commit 175d494. All blocks are schematic except residue_amp, which is the extracted
-layout. The run came before the logic clocked the CMFB only in the five
-cycles before each amplification, which changes the residue bench's CMFB
-pulses, and was not repeated since. The following table gives the comparator, the input switch and the
-stage-2 DAC.
+signoff/crossings.toml``, SIGNOFF PASS, 10 of 10 rows) on a clean clone of
+commit 41a56e7. All blocks are schematic except residue_amp, which is the
+extracted layout. The following table gives the comparator, the input
+switch and the stage-2 DAC. The stage-2 drift is given as the worst cycle
+and the sum of the six.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 14 12 12 12 12 12 14 12
 
    * - Crossing
      - Decision time (ns)
@@ -153,70 +168,83 @@ stage-2 DAC.
      - Comparator hysteresis (mV)
      - Gain error (%)
      - Settling (LSB2)
+     - Stage-2 drift (LSB2)
      - Switch stress (V)
    * - ff_hot_low
      - 5.05
      - -0.30
      - -0.50
-     - 0.556
-     - 0.015
+     - 0.525
+     - 0.027
+     - 0.0030 / 0.0133
      - 1.741
    * - ss_hot_high
      - 6.72
      - -0.15
      - -0.20
-     - 0.065
-     - 0.116
+     - 0.136
+     - 0.162
+     - 0.0017 / 0.0076
      - 1.919
    * - sf_cold_low
      - 4.31
      - -0.05
      - 0.00
-     - 0.214
-     - 0.009
+     - 0.205
+     - 0.010
+     - 0.0020 / 0.0085
      - 1.788
    * - sf_hot_high
      - 5.13
      - -0.05
      - 0.00
-     - 0.278
-     - 0.042
+     - 0.231
+     - 0.069
+     - 0.0030 / 0.0130
      - 1.918
    * - fs_cold_low
      - 5.51
      - -0.20
      - -0.30
-     - 0.366
-     - 0.006
+     - 0.356
+     - 0.009
+     - 0.0018 / 0.0071
      - 1.876
    * - fs_hot_high
      - 6.22
      - -0.35
      - -0.60
-     - 0.143
-     - 0.043
+     - 0.082
+     - 0.071
+     - 0.0018 / 0.0080
      - 1.922
    * - ss_rc_low
      - 5.55
      - -0.10
      - -0.10
-     - 0.594
-     - 0.004
+     - 0.584
+     - 0.008
+     - 0.0021 / 0.0079
      - 1.848
    * - ff_rc_high
      - 5.20
      - -0.15
      - -0.20
-     - 0.080
-     - 0.096
+     - 0.159
+     - 0.145
+     - 0.0023 / 0.0101
      - 1.918
 
 The comparator bench reads its thresholds to 0.1 mV on a slow ramp. The
 stage-1 sizes show an offset of up to -0.35 mV without mismatch and a
 negative hysteresis of up to -0.6 mV (fs_hot_high), which the earlier 8/1
 pair did not show. Both are small against the 4.5 mV share of the
-comparator offset, and the hysteresis was not traced further. The following
-table gives the residue amplifier.
+comparator offset, and the hysteresis was not traced further. In the
+stage-2 hold bench the bridge nodes stay between 0.35 and 1.46 V at every
+crossing. The eight evenly spaced levels at ff_hot_low read 0.71 LSB,
+with codes 107, 661, 1216, 1770, 2326, 2880, 3435 and 3989 and the
+start-up conversion equal to the second. The following table gives the
+residue amplifier.
 
 .. list-table::
    :header-rows: 1
@@ -265,10 +293,11 @@ table gives the residue amplifier.
 Every row holds at every crossing. The closest are the amplifier's phase
 margin at ff_hot_low (63.0 deg in the reset phase against 60 deg), its gain
 at fs_hot_high (71.8 dB against 60 dB), the inter-stage gain error at
-ss_rc_low (0.59 % against 1 %) and the input switch's stress at the high
-supply (1.922 V against 1.95 V). No block needed a change for a crossing,
-so ``signoff/crossings.toml`` holds the crossings with the rows of section
-2 and no further case.
+ss_rc_low (0.58 % against 1 %) and the input switch's stress at the high
+supply (1.922 V against 1.95 V). The stage-2 drift had missed its rows at
+ff_hot_low, fs_cold_low, fs_hot_high and ff_rc_high, and the levels at
+ff_hot_low, until the bridge nodes were cleared to the references (section
+2.5 of the failure notes). No other block needed a change for a crossing.
 
 The standard-threshold input pair and loads raised the gain at
 fs_hot_high from 62.7 to 71.8 dB. The corrected loop-gain bench reads the
@@ -276,11 +305,10 @@ common-mode margin 2 to 6 degrees lower than the earlier bench, whose
 Norton probe took the cut admittance as the drawn capacitors alone
 (section 4.11 of the failure notes).
 
-The whole configuration took 56.2 CPU minutes (3339.7 s user and 29.1 s
-system, Intel Xeon Processor at 2.00 GHz, 8 cores shared with other
-simulations) and 18.9 minutes with three cores. It is run by ``make
-crossings``, outside CI, which runs every other configuration in
-``signoff/``.
+The whole configuration took 59.9 CPU minutes (3554.7 s user and 38.1 s
+system) and 12.9 minutes on the 8 cores of an Intel Xeon Processor at
+2.00 GHz, alone on the host. It is run by ``make crossings``, outside CI,
+which runs every other configuration in ``signoff/``.
 
 5 Inter-stage gain under mismatch
 ---------------------------------
@@ -292,7 +320,8 @@ fixed-seed mismatch samples (``signoff sim signoff/fretta.toml residue
 2.00 GHz) on the drawn core at its final sizes, with the stage-1
 comparator at its stage-1 sizes. The following table gives its result next
 to the nominal run of the same command (commit 175d494, before the CMFB
-clock change, not repeated since). The nominal
+clock change and the clear of the stage-2 bridge nodes to the references,
+not repeated since). The nominal
 settling figure is the worse of -40 and 85 C, and the samples are at 27 C.
 
 .. list-table::

@@ -146,7 +146,7 @@ blocks.
    * - sample
      - S2 closed
    * - clear
-     - Stage-2 top plates and bridge node held at vcm
+     - Stage-2 top plates held at vcm, bridge nodes at vrefp and vrefn
    * - ctrl2[6:0]
      - Stage-2 DAC
    * - clk2, comp2
@@ -203,7 +203,7 @@ implements this table, and the whole-converter testbench runs it.
      - dout and valid for the previous sample
      - dout, valid
    * - rise 9
-     - Stage-2 top plates and bridge node cleared to vcm
+     - Stage-2 top plates cleared to vcm, bridge nodes to vrefp and vrefn
      - clear, ctrl2 at mid code
    * - fall 12
      - Tracking ends, and the sample is taken on the stage-1 top plates

@@ -2,8 +2,8 @@
 .. datasheet_figures.rst : generated datasheet figures, do not edit
 .. ----------------------------------------------------------------------------
 .. Written by fretta/datasheet.py (make datasheet) from build/signoff/fretta
-.. and build/signoff/residue_amp, both at commit d71eaf6663e130b54209fbfc84e416c9c839cde3
-.. with residue_amp.gds faf37c8c368517d0, and the plots beside
+.. and build/signoff/residue_amp, both at commit 41a56e7b6f183aba27ac875f796ebee08f10fcdb
+.. with residue_amp.gds fec0ee37c3e14522, and the plots beside
 .. them. Edit the script, never this file.
 
 .. begin run
@@ -23,10 +23,10 @@ The following table gives each check of the run as its report (``build/signoff/f
      - files: pass; limits: pass
    * - spec
      - pass
-     - levels\_tt: pass; levels: pass; levels\_mismatch: pass; startup: pass; power: pass; ota\_gain: pass; ota\_pm: pass; cm\_pm: pass; settling: pass; noise: pass; sndr: pass; agreement: pass; logic\_bench: pass; logic\_setup: pass; logic\_hold: pass; logic\_route: pass; interstage\_gain: pass; fullscale: pass; switch\_stress: pass; comparator\_offset: pass; amplifier\_offset: pass
+     - levels\_tt: pass; levels: pass; levels\_mismatch: pass; startup: pass; power: pass; ota\_gain: pass; ota\_pm: pass; cm\_pm: pass; settling: pass; noise: pass; sndr: pass; agreement: pass; logic\_bench: pass; logic\_setup: pass; logic\_hold: pass; logic\_route: pass; interstage\_gain: pass; stage2\_drift: pass; stage2\_held: pass; fullscale: pass; switch\_stress: pass; comparator\_offset: pass; amplifier\_offset: pass
    * - faults
      - pass
-     - fault\_logic: pass; fault\_circuit: pass; fault\_model\_figure: pass
+     - fault\_circuit: pass; fault\_logic: pass; fault\_model\_figure: pass
 
 The checks logic, liberty, arcs, reference, rebuilt, goals had nothing to judge in this configuration.
 
@@ -38,11 +38,12 @@ The run notes the following about what it left out or estimated:
 - spec: sar\_dac1, comparator, residue\_phases, sar\_dac2: simulated from the SPICE netlist, with no layout extracted.
 - spec: sar\_dac1, residue\_phases, comparator, sar\_dac2: simulated from the SPICE netlist, with no layout extracted.
 - spec: bootstrap\_switch, sar\_dac1, comparator, residue\_phases, sar\_dac2: simulated from the SPICE netlist, with no layout extracted.
-- spec: stretch row sndr\_stretch, missed on the schematic: 68 dB (at least 70) at ff; 3 values from 68 to 70.45, 2 outside.
+- spec: stretch row sndr\_stretch, missed on the schematic: 68.03 dB (at least 70) at ff; 3 values from 68.03 to 70.45, 2 outside.
 - spec: logic\_bench: logic simulation has no process corner, so it is run once.
 - spec: logic\_setup: the flow times its own slow and fast Liberty corners in one run.
 - spec: logic\_hold: the flow times its own slow and fast Liberty corners in one run.
 - spec: logic\_route: the flow is run once, at its own corners.
+- spec: sar\_dac2, comparator: simulated from the SPICE netlist, with no layout extracted.
 - spec: bootstrap\_switch, sar\_dac1, comparator: simulated from the SPICE netlist, with no layout extracted.
 - spec: not run, as no row uses them: stage1\_hold, comparator.
 - spec: commands that simulate no corner: logic (the logic runs in Icarus around the model with ideal parameters, where no process, supply or temperature corner applies), flow (the flow times the logic at its own slow and fast Liberty corners in one run, and routing has no process corner).
@@ -76,7 +77,7 @@ the row, and pending marks a row on the project's list of open items.
      - at most 2 LSB
      - 0.61
      - 0.57
-     - 0.99
+     - 0.49
      - met
      - schematic, residue_amp extracted
      - levels
@@ -90,7 +91,7 @@ the row, and pending marks a row on the project's list of open items.
      - levels
    * - Power while converting
      - at most 90 uW
-     - 35.5
+     - 35.6
      - (33.5)
      - (39.9)
      - met
@@ -100,7 +101,7 @@ the row, and pending marks a row on the project's list of open items.
      - at least 2 Vpp
      - 2.083
      - 2.096
-     - 2.067
+     - 2.066
      - met
      - schematic, residue_amp extracted
      - levels
@@ -108,7 +109,7 @@ the row, and pending marks a row on the project's list of open items.
      - at most 1 %
      - 0.32
      - 0.23
-     - 0.70
+     - 0.69
      - met
      - schematic, residue_amp extracted
      - residue
@@ -160,6 +161,22 @@ the row, and pending marks a row on the project's list of open items.
      - met
      - schematic, residue_amp extracted
      - residue
+   * - Stage-2 top-plate drift in one decision cycle (project row)
+     - at most 0.125 LSB2
+     - 0.001
+     - 0.002
+     - 0.003
+     - met
+     - schematic
+     - stage2_hold
+   * - Stage-2 top-plate drift over six decision cycles (project row)
+     - at most 0.125 LSB2
+     - 0.003
+     - 0.006
+     - 0.013
+     - met
+     - schematic
+     - stage2_hold
    * - SNDR, -1 dBFS tone near Nyquist (model)
      - at least 66 dB
      - 69.6
@@ -303,7 +320,7 @@ and the sample range is that of the figures the samples printed.
      - -3.75 to 3.75 mV
      - -2.86 / +2.46
      - 30
-     - -2.28 to 1.17
+     - -2.28 to 1.16
      - met
      - schematic, residue_amp extracted
 
@@ -318,15 +335,15 @@ met, levels bench, schematic, residue_amp extracted).
    * - Run folder
      - Largest error (LSB)
    * - ``tt_sample_1``
-     - 0.73
+     - 0.64
    * - ``tt_sample_2``
-     - 0.54
+     - 0.73
    * - ``tt_sample_3``
-     - 0.84
+     - 0.54
    * - ``tt_sample_4``
-     - 1.19
+     - 0.64
    * - ``tt_sample_5``
-     - 0.92
+     - 0.54
 
 .. end mismatch
 
@@ -355,13 +372,13 @@ are printed by the model bench without a row of their own.
      - model
      - 75.3
      - 77.5
-     - 71.6
+     - 71.7
      - model, ``spec/model/CORNER``
    * - ENOB (bit)
      - model
-     - 11.28
+     - 11.27
      - 11.41
-     - 11.00
+     - 11.01
      - model, ``spec/model/CORNER``
    * - Largest code difference from the transistors (LSB)
      - model against transistors
@@ -494,7 +511,7 @@ mismatch needs a full-code linearity record, which is later work.
      - 153.5 (noise, worst corner)
    * - Inter-stage gain error of 1 %
      - 90
-     - 0.70 % (residue, worst corner)
+     - 0.69 % (residue, worst corner)
    * - Capacitor mismatch, static
      - 100
      - not measured
@@ -527,7 +544,7 @@ plan counted the phase receivers with the amplifier.
      - levels, ``spec/levels/tt``
    * - Two comparators
      - 2
-     - 0.54
+     - 0.57
      - levels, ``spec/levels/tt``
    * - DAC drivers and reference charge
      - 2
@@ -547,7 +564,7 @@ plan counted the phase receivers with the amplifier.
      - flow, routed netlist
    * - Total
      - 54
-     - 40.93
+     - 40.95
      - levels and flow
 
 .. end budgets
@@ -572,13 +589,13 @@ gives shows a negative figure. The specification's limit binds at tt only.
      - 0.04
      - 0.41
    * - sar_dac1 (vdd_dac1)
-     - 0.04
-     - 0.01
+     - 0.03
+     - 0.00
      - 0.68
    * - comparators (vdd_comp)
-     - 0.54
-     - 0.50
-     - 1.01
+     - 0.57
+     - 0.47
+     - 1.02
    * - residue_phases (vdd_phases)
      - 0.15
      - 0.12
@@ -588,9 +605,9 @@ gives shows a negative figure. The specification's limit binds at tt only.
      - 30.93
      - 34.59
    * - sar_dac2 (vdd_dac2)
-     - 0.03
-     - -0.01
-     - 0.57
+     - 0.04
+     - 0.01
+     - 0.56
    * - vrefp
      - 0.21
      - 0.24
@@ -608,9 +625,9 @@ gives shows a negative figure. The specification's limit binds at tt only.
      - 1.73
      - 1.91
    * - Total
-     - 35.54
-     - 33.50
-     - 39.93
+     - 35.57
+     - 33.48
+     - 39.92
    * - Logic, flow estimate
      - 5.38
      -  

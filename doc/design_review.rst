@@ -12,8 +12,9 @@ Findings R1 to R10 come from the review of the plan against the
 specification before any circuit was designed, worked by hand. R11 and R12
 come from a second reading of the plan, and both held for it. R13 to R24
 come from the review of the first transistor circuit and of the changed
-plan. R25 to R31 come from the review of the whole converter, and R34 from
-the review of the plan for the steps beyond the specification. Rows for
+plan. R25 to R31 come from the review of the whole converter, R34 from
+the review of the plan for the steps beyond the specification, and R39
+from a levels run at a crossed corner. Rows for
 R28 to R30, R32, R33 and R35 to R38 are added with the work that answers
 them. The table gives each finding with its failing case, severity, the fix that was taken
 into the design, and the run or test that now covers it. Parts of a cover
@@ -81,9 +82,9 @@ that are not built yet stay open in ``signoff/pending``.
      - Settling had been derived for one pole, and stage-2 top plates carried
        part of the previous residue into the next.
      - moderate
-     - OTA sized for two-pole settling. The stage-2 top plates and bridge
-       nodes are cleared to vcm in cycles 9 to 18. The residue bench settles a
-       largest residue after one of the other sign.
+     - OTA sized for two-pole settling. The stage-2 top plates are cleared
+       to vcm, and the bridge nodes to the references, in cycles 9 to 18. The
+       residue bench settles a largest residue after one of the other sign.
      - ``settling`` row.
    * - R8
      - Eight levels runs of 15 CPU minutes, plus faults in blocks without a
@@ -334,3 +335,11 @@ that are not built yet stay open in ``signoff/pending``.
        ``signoff/pending``; the amplifier benches and the mismatch samples
        are within theirs on a quiet host.
      - CPU time of ``.ci/run`` in the README, scaled to the slow host.
+   * - R39
+     - Eight levels at 0.9 V read 2.29 LSB at ff, 1.71 V, 85 C, because the
+       stage-2 bridge nodes swung past the rails and their clear switches
+       leaked.
+     - serious
+     - Bridge nodes cleared to vrefp and vrefn.
+     - ``stage2_drift`` and ``stage2_held`` rows; ``levels_even`` in the
+       crossed corners.

@@ -104,6 +104,39 @@ scratch deck that is not kept.
    error between the corners. The CI run reads 0.14 % at tt, 0.31 % at ss
    and 0.61 % at ff.
 
+2.5 Bridge nodes leaking past the rails
+   Eight evenly spaced levels from -0.98 to +0.98 V at 0.9 V common mode
+   read 2.29 LSB at ff, 1.71 V and 85 C against the 2 LSB of the levels row
+   (``levels_even`` in ``signoff/crossings.toml``, extracted core), with
+   -0.70 and +0.70 V at -2.29 and +2.29 LSB. The levels bench had run only
+   at tt, ss and ff. The bridge nodes were cleared to vcm with every
+   sub-array bit at 0, and each bit that the SAR set moved subp down and
+   subn up by its share of the 1.1 V span, so the nodes reached -0.18 V and
+   1.77 V there (1.97 V at tt). There the low-threshold clear switches
+   conducted, and the stage-2 top plates drifted by up to 0.82 LSB2 in one
+   decision cycle and 2.14 LSB2 over six (``stage2_hold``, which clears the
+   DAC, holds its top plates with S2 open and sets bits 5 to 0 one a
+   cycle). The drift read 0.29 and 0.57 LSB2 a cycle at tt and ff, and
+   0.62 LSB2 at fs, 1.71 V and -40 C, where subn reached 1.89 V. No bench
+   had set the sub-array bits with the top plates held at a hot corner with
+   the low supply. Standard-threshold switches passing 0.9 V had left a
+   fifth of the residue on the plates at ss and -40 C (2.3), so the cleared
+   voltage moved instead. subp is now cleared to vrefp and subn to vrefn,
+   the levels that their sub-array bottom plates hold at mid code, by one
+   standard-threshold device each with the whole supply on its gate. The
+   nodes then stay between 0.35 and 1.46 V, the drift is at most 0.0031
+   LSB2 a cycle and 0.013 LSB2 over six at every corner, and the eight
+   levels read 0.71 LSB at ff, 1.71 V and 85 C with codes 107, 661, 1216,
+   1770, 2326, 2880, 3435 and 3989. A node started 0.55 V from its
+   reference is cleared to within 2 uV in 2 us at ss (``stage2_hold``,
+   schematic).
+   The leak reached the locked rows as well. Before the change the levels
+   row at ff read 0.99 LSB with L1 at code 79, and after it 0.49 LSB with L1
+   at 78, on the same host (levels, ff, extracted core). In the CI run of
+   the change the worst of the five mismatch samples at tt reads 0.73 LSB,
+   where the run before it read 1.19 on another host, and tt and ss read
+   the same codes as before.
+
 3 Residue amplifier
 -------------------
 

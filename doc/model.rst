@@ -199,19 +199,19 @@ amplifier core and the schematics of the other blocks.
      - ff
    * - sndr_db
      - at least 66 (70 stretch)
-     - 69.64
+     - 69.63
      - 70.45
-     - 68.00
+     - 68.03
    * - sfdr_db
      -
-     - 75.35
-     - 77.52
-     - 71.59
+     - 75.32
+     - 77.51
+     - 71.68
    * - enob
      -
-     - 11.28
+     - 11.27
      - 11.41
-     - 11.00
+     - 11.01
 
 The stretch row (70 dB) is met at ss only. The planted fault
 ``fault_model_figure`` draws the two quarter units of each Cx at the whole
@@ -254,7 +254,7 @@ model second.
      - 92
      - 104
      - 104
-     - 79
+     - 78
      - 78
    * - L2
      - 865

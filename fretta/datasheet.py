@@ -397,6 +397,8 @@ LABELS = {
     "ota_pm":            "Phase margin, worse of amplification and reset",
     "cm_pm":             "Common-mode phase margin, worse of amplification and reset",
     "settling":          "Residue settling error at the end of the 1 us phase",
+    "stage2_drift":      "Stage-2 top-plate drift in one decision cycle (project row)",
+    "stage2_held":       "Stage-2 top-plate drift over six decision cycles (project row)",
     "sndr":              "SNDR, -1 dBFS tone near Nyquist (model)",
     "sndr_stretch":      "SNDR stretch goal, gates nothing (model)",
     "agreement":         "Model codes against the transistors at the eight levels",
@@ -411,7 +413,7 @@ LABELS = {
 
 CONVERTER_ROWS = ("levels", "startup", "power", "fullscale", "interstage_gain", "noise",
                   "switch_stress", "ota_gain", "ota_pm", "cm_pm", "settling",
-                  "sndr", "sndr_stretch", "agreement")
+                  "stage2_drift", "stage2_held", "sndr", "sndr_stretch", "agreement")
 
 
 def netlist_words(run, name):
