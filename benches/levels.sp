@@ -17,6 +17,7 @@
 * ----------------------------------------------------------------------------
 * vin1 to vin8 are converted in that order after the start-up conversion,
 * which repeats vin1. fretta/levels.py can set another eight and vin_cm.
+* The deck's own set takes them as L4, L1, L8, L5, L2, L7, L3 and L6.
 * The end levels sit within 0.6 % of full scale, so that a converter whose
 * range falls short of 2 Vpp saturates there and fails the endpoint fit.
 * L4 and L5 sit half an LSB either side of 0 V, where stage 1 decides
